@@ -1,0 +1,37 @@
+# radka28 build
+
+CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/radka28.toml
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlist sim test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit; a private HOME keeps parallel xschem runs apart
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Typical run of the whole macro
+sim: netlist
+	$(PYTHON) -m radka28.sim_typical
+
+test: netlist
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""radka28 measurement code"""

@@ -1,0 +1,1 @@
+"""Command benches of the radka28 macro"""

@@ -1,0 +1,75 @@
+"""Stage currents across the supply range after trim"""
+
+import sys
+from pathlib import Path
+
+from radka28 import ngspice, supply, trim
+from radka28.benches import deck
+
+TRIM_TEMPERATURE = 27.0
+TRIM_VDD = 1.2
+SUPPLIES = (1.08, 1.2, 1.32)
+NOMINAL_VDD = 1.2
+STAGES = {
+    "ic1": ("@q.xdut.xstage1.xq1a.qnpn13g2[ic]", "@q.xdut.xstage1.xq1b.qnpn13g2[ic]"),
+    "ic2": ("@q.xdut.xstage2.xq2.qnpn13g2[ic]",),
+}
+
+# Cold slow corners take up to 3.3 us after EN to settle within 0.02% at the top codes,
+# so these reads run 5 us.
+READ_TIMING = trim.Timing(enable_at=100e-9, stop=5e-6, window=(4e-6, 5e-6))
+
+
+def shift_pct(currents, nominal=NOMINAL_VDD):
+    """Spread of a current over the supplies, (max - min) / value at nominal, in percent.
+
+    currents maps each supply (V) to its current.
+    """
+    if nominal not in currents:
+        raise ValueError(f"no current at the nominal {nominal:g} V")
+    if len(currents) < 2:
+        raise ValueError("a shift needs currents at two supplies or more")
+    reference = currents[nominal]
+    if not reference > 0:
+        raise ValueError(f"current at {nominal:g} V is {reference!r}")
+    values = list(currents.values())
+    return (max(values) - min(values)) / reference * 100
+
+
+def main():
+    setup = deck.Setup.from_environment()
+    draw = trim.Draw()
+    try:
+        # Trim at 27 C and 1.2 V on this corner's process and draw
+        print(f"trim at {TRIM_TEMPERATURE:g} C and {TRIM_VDD:g} V", flush=True)
+        trimmer = trim.Tester(setup, temperature=TRIM_TEMPERATURE, vdd=TRIM_VDD, draw=draw,
+                              name="trim")
+        result = trim.trim(trimmer.rail_ma)
+        trim.write_record(Path(setup.folder) / trim.RECORD, setup, trimmer, result)
+        print(f"trimmed to code {result.code}, {result.idd_ma:.4f} mA", flush=True)
+
+        # Read the stages at the corner's temperature and each supply
+        probes = [vector for vectors in STAGES.values() for vector in vectors]
+        currents = {stage: {} for stage in STAGES}
+        for vdd in SUPPLIES:
+            tester = trim.Tester(setup, vdd=vdd, timing=READ_TIMING, probes=probes, draw=draw,
+                                 name=f"supply{round(vdd * 100)}_")
+            reading = tester.read(result.code, True)
+            for stage, vectors in STAGES.items():
+                currents[stage][vdd] = sum(reading.currents[vector] for vector in vectors)
+            print(f"{vdd:g} V at {tester.temperature:g} C: "
+                  + ", ".join(f"{stage} {1e3 * currents[stage][vdd]:.4f} mA" for stage in STAGES),
+                  flush=True)
+        shifts = {stage: shift_pct(values) for stage, values in currents.items()}
+    except (trim.TrimError, deck.SimulationError, deck.NetlistError, ngspice.OutputError,
+            supply.WaveformError, ValueError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for stage, shift in shifts.items():
+        print(f"{stage}_shift_pct = {shift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+6 dB pad noise at 290 K, written to noise_290k.raw by tests/cases/generate.py (ngspice -b noise_290k.cir)
+
+vsource src 0 dc 0 ac 1
+rsource src in 50
+
+* Pi pad, 2:1 in voltage (6.02 dB) and matched to 50 ohm
+rshunt1 in 0 150
+rseries in out 37.5
+rshunt2 out 0 150
+
+* Keep the load silent, since a noise figure counts only the source and the two-port.
+rload out 0 50 noisy=0
+
+.temp 16.85
+
+.control
+set filetype=ascii
+noise v(out) vsource lin 21 20e9 40e9 1
+setplot noise1
+write noise_290k.raw all
+.endc
+
+.end

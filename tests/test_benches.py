@@ -1,0 +1,245 @@
+"""Command bench and compression tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from radka28.benches import deck, loop
+from radka28.benches.supply import shift_pct
+from radka28.post.p1db import CompressionError, available_dbm, compression_point
+
+CELL = Path(__file__).resolve().parent / "cases" / "trim" / "bias_cell.spice"
+
+
+# Supply shift
+
+def test_shift_of_a_current_rising_with_supply():
+    assert shift_pct({1.08: 4.9, 1.2: 5.0, 1.32: 5.05}) == pytest.approx(3.0)
+
+
+def test_shift_of_a_current_falling_with_supply():
+    assert shift_pct({1.08: 5.05, 1.2: 5.0, 1.32: 4.9}) == pytest.approx(3.0)
+
+
+def test_shift_is_taken_against_the_nominal_supply():
+    # Peak at 1.2 V: (5.2 - 5.0) / 5.2, not the mean or an end value
+    assert shift_pct({1.08: 5.0, 1.2: 5.2, 1.32: 5.1}) == pytest.approx(0.2 / 5.2 * 100)
+    assert shift_pct({1.08: 2.0, 1.2: 2.9, 1.32: 3.0}) == pytest.approx(100 / 2.9)
+
+
+def test_shift_needs_the_nominal_supply():
+    with pytest.raises(ValueError, match="nominal"):
+        shift_pct({1.08: 5.0, 1.32: 5.1})
+    with pytest.raises(ValueError):
+        shift_pct({1.08: 5.0, 1.2: 0.0, 1.32: 5.1})
+
+
+# Netlists
+
+def test_continuation_lines_join():
+    cards = deck.cards(CELL.read_text())
+    output = next(card for card in cards if card.startswith("XMO "))
+    assert output == "XMO b gate VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 m=1"
+    assert not any(card.startswith(("*", "+")) for card in cards)
+
+
+def test_split_gate_moves_the_output_gate_alone():
+    cell = deck.subcircuits(CELL.read_text())["radka28_bias"]
+    probed = deck.split_gate(cell)
+    assert probed.name == "radka28_bias_tian"
+    assert probed.ports == (*cell.ports, "tian_fwd", "gate")
+    before = {instance.name: instance for instance in cell.instances()}
+    after = {instance.name: instance for instance in probed.instances()}
+    assert after["XMO"].nodes == ("b", "tian_fwd", "VDD", "VDD")
+    assert after["XMO"].parameters == before["XMO"].parameters
+    changed = [name for name in before if before[name] != after[name]]
+    assert changed == ["XMO"]
+    print(probed.text())
+
+
+def test_split_gate_refuses_a_second_gate_on_the_net():
+    text = CELL.read_text().replace("XCW3 gate VSS cparasitic C=5f",
+                                    "XMX b gate VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1")
+    cell = deck.subcircuits(text)["radka28_bias"]
+    with pytest.raises(deck.NetlistError, match="XMO, XMX"):
+        deck.split_gate(cell)
+
+
+def test_split_gate_refuses_an_output_device_off_the_net():
+    text = CELL.read_text().replace("XMO b gate VDD", "XMO b gate2 VDD")
+    cell = deck.subcircuits(text)["radka28_bias"]
+    with pytest.raises(deck.NetlistError, match="none"):
+        deck.split_gate(cell)
+
+
+def test_probed_top_breaks_both_loops():
+    text = loop.probed_top(CELL.read_text())
+    cells = deck.subcircuits(text)
+    assert set(cells) == {"radka28_bias_tian", "radka28"}
+    top = {instance.name: instance for instance in cells["radka28"].instances()}
+    for number, name in enumerate(loop.LOOPS, 1):
+        assert top[name].model == "radka28_bias_tian"
+        assert top[name].nodes[-2:] == (f"fwd{number}", f"ret{number}")
+        assert f"vprobe{number} fwd{number} ret{number} dc 0 ac 0" in cells["radka28"].body
+        assert f"iprobe{number} 0 fwd{number} dc 0 ac 0" in cells["radka28"].body
+    assert top["xstage1"].model == "radka28_stage1"
+
+
+def test_probed_top_needs_each_bias_instance():
+    top = (deck.SPICE / "radka28.spice").read_text().replace("radka28_bias\nxbias2",
+                                                            "radka28_bias\nxbiasb")
+    with pytest.raises(deck.NetlistError, match="xbias2"):
+        loop.probed_top(CELL.read_text(), top)
+
+
+def test_drawn_parameters_follow_the_hierarchy():
+    names = deck.drawn_parameters(CELL.read_text())
+    assert "@q.xdut.xbias1.xqrep.qnpn13g2[area]" in names
+    assert "@n.xdut.xbias2.xmo.nsg13_lv_pmos[delvto]" in names
+    assert "@n.xdut.xbias1.xrc.nr1[nsmm_rsh]" in names
+    assert "@q.xdut.xstage2.xq2.qnpn13g2[area]" in names
+    assert not any("xcf" in name or "xcw" in name for name in names)
+
+
+# Logs
+
+LOG = """Note: Starting dynamic gmin stepping
+begin draw
+@q.xdut.xstage2.xq2.qnpn13g2[area] = 9.696508e-01
+@n.xdut.xbias1.xm1.nsg13_lv_nmos[delvto] = 8.563571e-05
+end draw
+"""
+NAMES = ["@q.xdut.xstage2.xq2.qnpn13g2[area]", "@n.xdut.xbias1.xm1.nsg13_lv_nmos[delvto]"]
+
+
+def test_printed_block_is_read():
+    values = deck.printed(LOG, "draw", NAMES)
+    assert values == {NAMES[0]: 0.9696508, NAMES[1]: 8.563571e-05}
+
+
+def test_printed_block_faults():
+    with pytest.raises(deck.SimulationError, match="no complete block"):
+        deck.printed(LOG.replace("end draw", ""), "draw", NAMES)
+    with pytest.raises(deck.SimulationError, match="no value"):
+        deck.printed(LOG, "draw", [*NAMES, "@q.xdut.xstage1.xq1a.qnpn13g2[area]"])
+    with pytest.raises(deck.SimulationError, match="not a number"):
+        deck.printed(LOG.replace("9.696508e-01", "9.69-6508e"), "draw", NAMES)
+    repeated = LOG.replace("end draw", NAMES[0] + " = 1.0\nend draw")
+    with pytest.raises(deck.SimulationError, match="more than once"):
+        deck.printed(repeated, "draw", NAMES)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector xdut.fwd1",
+    "doAnalyses: TRAN:  Timestep too small; time = 7.9e-11",
+    "tran simulation(s) aborted",
+    "Warning from checkvalid: vector xdut.fwd1 is not available or has zero length.",
+    " meas tran idd avg i(vsup) from=1.6u to=1.8u failed!",
+    "Error on line 12 : xbias1 ... unknown subckt",
+])
+def test_failure_lines_are_caught(line):
+    assert deck.FAILURE.search(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+])
+def test_routine_lines_pass(line):
+    assert not deck.FAILURE.search(line)
+
+
+def test_analysis_temperature_is_checked():
+    deck.analysis_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", 27)
+    with pytest.raises(deck.SimulationError, match="-40"):
+        deck.analysis_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.0", 27)
+    with pytest.raises(deck.SimulationError, match="no analysis"):
+        deck.analysis_temperature("Circuit: radka28", 27)
+
+
+# Compression
+
+def bent_gain(power_dbm):
+    """13.4 dB flat up to -20 dBm, then 0.25 dB less for every dB more, so -1 dB at -16 dBm."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    return 13.4 - 0.25 * np.clip(power_dbm + 20, 0, None)
+
+
+def test_available_power_of_the_tone():
+    assert available_dbm(6.32456e-3) == pytest.approx(-40.0, abs=1e-4)
+    assert available_dbm(2 * 6.32456e-3) == pytest.approx(-40.0 + 20 * np.log10(2), abs=1e-4)
+
+
+def test_compression_point_of_a_known_curve():
+    powers = np.arange(-40.3, -9, 1.5)
+    assert not np.any(np.isclose(powers, -16))
+    assert compression_point(powers, bent_gain(powers)) == pytest.approx(-16.0, abs=1e-9)
+
+
+def test_compression_takes_the_first_crossing():
+    # Expansion of 0.3 dB before the fall still reads against the lowest step
+    powers = np.arange(-40, -5, 2.0)
+    gains = bent_gain(powers) + 0.3 * np.exp(-((powers + 24) / 3) ** 2)
+    point = compression_point(powers, gains)
+    assert -17 < point < -15
+    assert compression_point(powers, bent_gain(powers), compression=0.5) == pytest.approx(-18.0)
+
+
+def test_uncompressed_sweep_fails():
+    powers = np.arange(-40, -26, 2.0)
+    with pytest.raises(CompressionError, match="falls at most"):
+        compression_point(powers, bent_gain(powers))
+
+
+def test_compression_input_faults():
+    powers = np.arange(-40, -9, 2.0)
+    gains = bent_gain(powers)
+    with pytest.raises(CompressionError, match="rise"):
+        compression_point(powers[::-1], gains[::-1])
+    with pytest.raises(CompressionError, match="NaN"):
+        compression_point(powers, np.where(powers == -30, np.nan, gains))
+    with pytest.raises(CompressionError, match="small-signal"):
+        compression_point(powers[5:], gains[5:] + np.where(powers[5:] == powers[5], 0.2, 0))
+    with pytest.raises(CompressionError, match="against"):
+        compression_point(powers, gains[:-1])
+
+
+# Runs stopped by the time step
+
+def fake_run(failures):
+    """A stand-in for deck.run that fails with the given logs, then succeeds."""
+    tried = []
+
+    def run(folder, name, text, minutes=deck.RUN_MINUTES):
+        tried.append(text)
+        if len(tried) <= len(failures):
+            raise deck.SimulationError("ngspice failed", failures[len(tried) - 1])
+        return "done"
+
+    return run, tried
+
+
+def test_time_step_failure_runs_again_at_the_next_step(monkeypatch):
+    run, tried = fake_run(["doAnalyses: TRAN:  Timestep too small; time = 3.6e-07"])
+    monkeypatch.setattr(deck, "run", run)
+    assert deck.run_stepped("folder", "read", lambda step: f"tran {step:g}", (5e-9, 2e-9)) == "done"
+    assert tried == ["tran 5e-09", "tran 2e-09"]
+
+
+def test_time_step_failure_at_the_last_step_raises(monkeypatch):
+    too_small = "doAnalyses: TRAN:  Timestep too small"
+    run, tried = fake_run([too_small, too_small])
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(deck.SimulationError):
+        deck.run_stepped("folder", "read", lambda step: f"tran {step:g}", (5e-9, 2e-9))
+    assert len(tried) == 2
+
+
+def test_other_failures_are_not_run_again(monkeypatch):
+    run, tried = fake_run(["Error: unknown subckt radka28_dac"])
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(deck.SimulationError):
+        deck.run_stepped("folder", "read", lambda step: f"tran {step:g}", (5e-9, 2e-9))
+    assert tried == ["tran 5e-09"]
