@@ -23,9 +23,13 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) --netlist_filename $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# Typical run of the whole macro
+# Typical run of the whole macro: S-parameters, noise and the transient tone
 sim: netlist
-	$(PYTHON) -m radka28.sim_typical
+	signoff sim $(CONFIG) sp --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) tran --corner tt
+	cp build/signoff/radka28.sim.sp/spec/sp/tt/sp_q15.s2p build/radka28_tt.s2p
+	@echo "Touchstone file of the macro at typical: build/radka28_tt.s2p"
 
 test: netlist
 	$(PYTHON) -m pytest -v tests

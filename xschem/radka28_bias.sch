@@ -16,10 +16,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
 T {replica, one emitter at the stages' 0.34 mA per emitter} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC w=2e-6 l=6.557u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC w=2e-6 l=6.146u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 700 30 0 1 {name=l5 lab=x}
-T {882 ohm, 0.3 V at 0.34 mA} 640 60 0 0 0.2 0.2 {}
+T {834 ohm, 0.3 V at 0.36 mA. Set 6 % above 0.34 mA because stage 1 loses that much to the DC drop of its emitter inductor, so code 16 gives 9 mA} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RZ w=2e-6 l=115.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 1400 30 0 1 {name=l7 lab=itrim}
