@@ -40,7 +40,7 @@ First review
      - The sp bench prints gain at all nine in-band points, so the rows
        ``gain`` and ``gain_typ`` judge every point.
      - sp (``gain``, ``gain_typ``), tran (``function``, ``function_typ``)
-     - RESULT_R2
+     - tt: 15.7 to 18.6 dB in band, 17.2 dB in the transient (met). ss_hot: 12.5 dB in band (missed, listed), 13.8 dB in the transient (met).
    * - R3
      - A 10 % area error on every npn13G2 instance leaves stage against
        replica at 12 to 14 %, beyond a 16 % trim range over several draws.
@@ -49,14 +49,14 @@ First review
        by about a quarter; stage 1 is two repeated instances.
      - trim over its mismatch samples (``idd_trimmed_mismatch``,
        ``idd_untrimmed_spread``); yield
-     - RESULT_R3
+     - Worst trimmed error over 20 draws at tt, ss_cold and ff_cold: 0.53 % (met). Untrimmed spread 3.2 % at tt (sigma/mean, reported). The yield bench is not built yet.
    * - R4
      - Eight emitters in stage 1 put the noise optimum near 130 ohm, so noise
        and input match cannot both be met.
      - high
      - Stage 1 has 16 emitters (two Nx = 8 instances).
      - noise (``nf``, ``nf_typ``), sp (``s11``)
-     - RESULT_R4
+     - tt: noise figure 3.6 to 3.9 dB, S11 -11.1 dB (met). ss_hot noise figure 4.9 dB and ff_cold S11 -4.9 dB (missed, listed).
    * - R5
      - A 2 kohm base feed straight at the base adds about 0.25 dB of noise
        figure.
@@ -64,14 +64,14 @@ First review
      - The feed is 4 kohm (stage 1) and 14 kohm (stage 2) and enters ahead
        of the base inductor.
      - noise post script, ``feed_noise_pct``
-     - RESULT_R5
+     - The two feeds give 0.6 % of the output noise at tt.
    * - R6
      - With 0.2 V across RC and RZ, the comparator pair leaves saturation at
        1.08 V and -40 C.
      - high
      - 0.3 V across RC and RZ; the pair runs in weak inversion.
      - supply at ss_cold; startup at ss_cold
-     - RESULT_R6
+     - ss_cold: supply shift within 3 % for both stages, start-up settles in 1.1 us (met). The worst supply shift is at ff_cold (listed).
    * - R7
      - At ss_cold the output device runs in triode and 10 MHz ripple reaches
        B; sidebands of -26 to -37 dBc against -40 dBc.
@@ -86,20 +86,20 @@ First review
      - The fixture is fixed (0.3 nH in each rail, 50 pH strap); the decap
        holds 21.7 pF undamped and 65 pF behind 4.9 ohm.
      - sp (``k``, ``delta``) from 1 GHz; startup
-     - RESULT_R8
+     - K is 9 to 22 from 1 to 2 GHz, where the supply loop rings; its least value lies near 19.5 GHz (see S3).
    * - R9
      - The current budget did not add up once stage 1 grew.
      - low
      - 5.45 + 2.72 + 2 x 0.34 + 0.15 = 9.0 mA.
      - trim (``idd_untrimmed``, ``power``); startup (``startup_current``)
-     - RESULT_R9
+     - Untrimmed 9.05 mA at code 16; trimmed 8.96 mA at code 15 and 10.75 mW at tt (met).
    * - R10
      - The inductor's series R is fixed at its 28 GHz value, so below the band
        Q is low and K looks better than it is.
      - medium
      - sp sweeps at Q of 15 and again at Q of 30; the worse counts.
      - sp, ``k_min`` and ``delta_max`` for each Q
-     - RESULT_R10
+     - tt: K -0.08 at Q of 15 and -0.13 at Q of 30, delta 0.89 and 0.92. K is listed (see S3).
    * - R11
      - ``.noise`` gives the source resistor's noise at the circuit
        temperature, so a noise figure at 85 C is referred wrongly.
@@ -121,7 +121,7 @@ First review
      - high
      - The IREF diode conducts whatever EN is.
      - startup, own row ``iref_disabled`` (at most 1 V)
-     - RESULT_R13
+     - 0.41 V at tt, 0.46 V at worst (ss_cold) (met).
 
 Second review
 -------------
@@ -153,7 +153,7 @@ Second review
      - The trim procedure reads the rail with EN low first and subtracts it
        from every later read; the trim bench carries a 1 mA baseband load.
      - trim bench; ``tests/test_trim.py``
-     - RESULT_S2
+     - At tt the EN-low read is 1.000 mA and the macro trims to 8.96 mA (0.49 %). The trim tests pass.
    * - S3
      - Input and output both return through the one 50 pH strap, which adds
        Z12 of j8.8 ohm at 28 GHz. With 17.5 dB of gain the feedback is strong
@@ -165,7 +165,7 @@ Second review
        *Stability with the shared ground strap*) did not reach K above 1 with
        the gain and noise rows met.
      - sp (``k``, ``delta``)
-     - RESULT_S3
+     - K -0.13 at tt and -0.21 at ff_cold (listed). With the strap shorted the same circuit has K of at least 1.64.
    * - S4
      - Signed error figures pass any negative error against a lone maximum.
      - high
@@ -173,4 +173,4 @@ Second review
        (maximum less minimum) over 1.08, 1.2 and 1.32 V divided by the 1.2 V
        value.
      - ``tests/test_trim.py``, ``tests/test_benches.py``
-     - RESULT_S4
+     - The tests with errors of each sign pass.
