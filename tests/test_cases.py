@@ -1,4 +1,4 @@
-"""Committed ngspice cases against a fresh run"""
+"""ngspice cases against a fresh run"""
 
 import subprocess
 import sys
@@ -10,9 +10,9 @@ import pytest
 from radka28.ngspice import read_raw_plots, read_touchstone
 
 CASES = Path(__file__).resolve().parent / "cases"
-OUTPUTS = ["pad6db/pad6db.s2p", "pad6db/noise_290k.raw", "pad6db/noise_85c.raw",
-           "pad6db/noise_85c_source_290k.raw", "negative_resistor/negative_resistor.s2p",
-           "two_pole_loop/two_pole_loop.raw"]
+# Raw files are simulated again at the start of every session (conftest.py), so only
+# the Touchstone outputs are kept and compared against a fresh run.
+OUTPUTS = ["pad6db/pad6db.s2p", "negative_resistor/negative_resistor.s2p"]
 
 
 @pytest.fixture(scope="module")

@@ -63,6 +63,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=CASES,
                         help="directory for the outputs (default: in place)")
+    parser.add_argument("--raw-only", action="store_true",
+                        help="run only the decks that write raw files, which are not kept in the repository")
     parser.add_argument("directories", nargs="*", help="case directories (default: all)")
     arguments = parser.parse_args()
 
@@ -71,6 +73,8 @@ def main():
     if unknown:
         sys.exit(f"unknown case directories: {', '.join(sorted(unknown))}")
     for directory, deck, outputs in RUNS:
+        if arguments.raw_only and not any(name.endswith(".raw") for name in outputs):
+            continue
         if not arguments.directories or directory in arguments.directories:
             run(directory, deck, outputs, arguments.out.resolve())
     print("all cases generated", flush=True)
