@@ -19,5 +19,5 @@ Run time
 
 One run of ``.ci/run`` on a clean clone with an empty HOME took 7 minutes 9
 seconds of wall time on 8 cores (31 CPU minutes). The specification rows took
-389 s of it, the planted fault 9 s, and the netlists with the 160 tests about
+389 s of it, the planted fault 9 s, and the netlists with the tests (160 then, 152 now that the raw test cases are simulated at the start of each session) about
 5 s. The verdict was SIGNOFF OPEN, with every failure in ``signoff/pending``.
