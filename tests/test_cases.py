@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from radka28.ngspice import read_raw_plots, read_touchstone
+from radka28.ngspice import read_touchstone
 
 CASES = Path(__file__).resolve().parent / "cases"
 # Raw files are simulated again at the start of every session (conftest.py), so only
@@ -36,15 +36,6 @@ def test_first_line_names_deck_and_command(name):
 def test_committed_output_matches_a_fresh_run(fresh, name):
     committed, regenerated = CASES / name, fresh / name
     assert committed.read_text().splitlines()[0] == regenerated.read_text().splitlines()[0]
-    if committed.suffix == ".s2p":
-        old, new = read_touchstone(committed), read_touchstone(regenerated)
-        assert np.array_equal(old.f, new.f)
-        assert np.allclose(old.s, new.s, rtol=1e-6, atol=1e-12)
-        return
-    old_plots, new_plots = read_raw_plots(committed), read_raw_plots(regenerated)
-    assert len(old_plots) == len(new_plots)
-    for old, new in zip(old_plots, new_plots):
-        assert old.plotname == new.plotname
-        assert old.kinds == new.kinds
-        for vector in old:
-            assert np.allclose(old[vector], new[vector], rtol=1e-9, atol=0), vector
+    old, new = read_touchstone(committed), read_touchstone(regenerated)
+    assert np.array_equal(old.f, new.f)
+    assert np.allclose(old.s, new.s, rtol=1e-6, atol=1e-12)

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
-T {replica, one emitter at the stages' 0.34 mA per emitter} -60 60 0 0 0.2 0.2 {}
+T {replica, one emitter at the stages' current density, 0.355 mA at code 16} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC w=2e-6 l=6.146u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 700 30 0 1 {name=l5 lab=x}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=p14 lab=collector}
 C {lab_pin.sym} 380 0 0 0 {name=p15 lab=base}
 C {lab_pin.sym} 420 30 0 1 {name=p16 lab=emitter}
 C {lab_pin.sym} 420 0 0 1 {name=p17 lab=VSS}
-T {Eight emitters at the stage-1 current density, 2.72 mA} 460 -20 0 0 0.2 0.2 {}
+T {Eight emitters at the replica's current density, 2.88 mA at code 16} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RFB w=1e-6 l=2.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=p18 lab=collector}
 C {lab_pin.sym} 800 30 0 1 {name=p19 lab=feedback}
