@@ -17,7 +17,8 @@ also over 20 mismatch draws at three of them, and the planted fault. CI aims at
 Run time
 --------
 
-One run of ``.ci/run`` on a clean clone with an empty HOME took 7 minutes 9
-seconds of wall time on 8 cores (31 CPU minutes). The specification rows took
-389 s of it, the planted fault 9 s, and the netlists with the tests (160 then, 152 now that the raw test cases are simulated at the start of each session) about
-5 s. The verdict was SIGNOFF OPEN, with every failure in ``signoff/pending``.
+The last run of ``.ci/run`` on a clean clone with an empty HOME took 6 minutes
+37 seconds of wall time on 8 cores (29 CPU minutes). The specification rows
+took 363 s of it, the planted fault 8 s, and the netlists with the 152 tests a
+few seconds. The verdict was SIGNOFF OPEN, with every failure in
+``signoff/pending``, and the run exited 0.
