@@ -4,14 +4,14 @@ radka28 noise from 26 to 30 GHz
 .include spice/radka28.spice
 .include spice/fixture.spice
 
-* 50 ohm source at the pad and a silent 50 ohm line
+* 50 ohm source at the pad and a silent 50 ohm line returning in VSS
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50
-Rload rfout 0 50 noisy=0
+Rload rfout vss 50 noisy=0
 
 .control
 * Write the total and the base feeds' parts by name; PSP devices repeat part names
-noise v(rfout) Vsrc lin 9 26e9 30e9 1
+noise v(rfout,vss) Vsrc lin 9 26e9 30e9 1
 setplot noise1
 set filetype=ascii
 write noise.raw frequency inoise_spectrum onoise_spectrum onoise_n.xdut.xstage1.xrb1.nr1 onoise_n.xdut.xstage2.xrb2.nr1

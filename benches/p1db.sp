@@ -11,7 +11,7 @@ radka28 input 1 dB compression at 28 GHz
 .param pin_dbm=-40
 Vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))} 28e9 0)
 Rsrc src rfin 50
-Rload rfout 0 50
+Rload rfout vss 50
 
 * Force steps of 0.5 ps for the whole of each tone
 Vstep stepguard 0 pulse(0 1 0 0.5p 0.5p 0.5p 2p)
@@ -27,9 +27,9 @@ set filetype=ascii
 foreach pin -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6
   alterparam pin_dbm=$pin
   reset
-  save v(rfout) v(src)
+  save v(rfout) v(vss) v(src)
   tran 1p 0.58n
-  write p1db.raw v(rfout) v(src)
+  write p1db.raw v(rfout) v(vss) v(src)
   set appendwrite
 end
 .endc

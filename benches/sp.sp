@@ -4,9 +4,9 @@ radka28 S-parameters from 1 to 90 GHz
 .include spice/radka28.spice
 .include spice/fixture.spice
 
-* 50 ohm ports at the pad and at the line
+* 50 ohm ports: the source at the pad's ground, the line returning in VSS
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+Vport2 rfout vss dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
 .options method=gear reltol=1e-4

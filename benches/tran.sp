@@ -10,7 +10,7 @@ radka28 transient gain of a 28 GHz tone
 * -40 dBm available from a 50 ohm source, tone from 4 us
 Vsrc src 0 dc 0 sin(0 6.32456m 28e9 4u)
 Rsrc src rfin 50
-Rload rfout 0 50
+Rload rfout vss 50
 
 * Force steps of 0.5 ps once the tone starts; before it the step stays coarse
 Vstep stepguard 0 pulse(0 1 4u 0.5p 0.5p 0.5p 2p)
@@ -19,10 +19,10 @@ Rstep stepguard 0 1k
 .options method=gear reltol=1e-4
 
 .control
-save v(rfout) v(src) i(vsup)
+save v(rfout) v(vss) v(src) i(vsup)
 tran 20n 4.0006u
 set filetype=ascii
-write tran.raw v(rfout) v(src) i(vsup)
+write tran.raw v(rfout) v(vss) v(src) i(vsup)
 .endc
 
 .end

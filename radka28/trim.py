@@ -226,7 +226,7 @@ class Tester:
             "",
             "* Terminated RF ports",
             "Rsource rfin 0 50",
-            "Rload rfout 0 50",
+            "Rload rfout vss 50",
             "",
             "* Digital baseband on the same rail, 1 mA at the supply",
             f"Rbaseband vs vr {{vdd/{BASEBAND_MA * 1e-3:g}}}",

@@ -90,28 +90,4 @@ C {sg13g2_pr/cap_cmim.sym} 2100 720 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 
 C {lab_pin.sym} 2100 690 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 2100 750 0 1 {name=l47 lab=gate}
 T {2.4 pF dominant pole. Tied to VDD so that MO's gate follows supply ripple} 2040 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 720 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2800 690 0 1 {name=l48 lab=x}
-C {lab_pin.sym} 2800 750 0 1 {name=l49 lab=VSS}
-T {estimated wire load, 10fF} 2740 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 720 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3500 690 0 1 {name=l50 lab=itrim}
-C {lab_pin.sym} 3500 750 0 1 {name=l51 lab=VSS}
-T {estimated wire load, 10fF} 3440 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1080 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1050 0 1 {name=l52 lab=gate}
-C {lab_pin.sym} 0 1110 0 1 {name=l53 lab=VSS}
-T {estimated wire load, 5fF} -60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1080 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 1050 0 1 {name=l54 lab=b}
-C {lab_pin.sym} 700 1110 0 1 {name=l55 lab=VSS}
-T {estimated wire load, 15fF} 640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1080 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 1050 0 1 {name=l56 lab=base}
-C {lab_pin.sym} 1400 1110 0 1 {name=l57 lab=VSS}
-T {estimated wire load, 5fF} 1340 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1080 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1050 0 1 {name=l58 lab=vbias}
-C {lab_pin.sym} 2100 1110 0 1 {name=l59 lab=VSS}
-T {estimated wire load, 10fF} 2040 1140 0 0 0.2 0.2 {}
 T {radka28 replica bias cell} -400 -500 0 0 0.3 0.3 {}

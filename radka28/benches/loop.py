@@ -87,7 +87,7 @@ def deck_text(setup, top, step):
         "",
         "* Terminated RF ports",
         "Rsource rfin 0 50",
-        "Rload rfout 0 50",
+        "Rload rfout vss 50",
         "",
         ".control",
         control(setup.vdd, step),

@@ -67,7 +67,7 @@ def main():
     for plot in ngspice.read_raw_plots(folder / "p1db.raw"):
         time = plot["time"].real
         source = tone_amplitude(time, plot["v(src)"].real, start, stop)
-        output = tone_amplitude(time, plot["v(rfout)"].real, start, stop)
+        output = tone_amplitude(time, plot["v(rfout)"].real - plot["v(vss)"].real, start, stop)
         powers.append(available_dbm(source))
         gains.append(20 * np.log10(output / (source / 2)))
         print(f"{powers[-1]:7.2f} dBm in, gain {gains[-1]:.3f} dB")

@@ -29,7 +29,8 @@ def main():
     # Read the tone once the matching networks have settled
     start = TONE_START + SETTLED_CYCLES[0] / TONE_HZ
     stop = TONE_START + SETTLED_CYCLES[1] / TONE_HZ
-    output = tone_amplitude(time, plot["v(rfout)"].real, start, stop)
+    line = plot["v(rfout)"].real - plot["v(vss)"].real
+    output = tone_amplitude(time, line, start, stop)
     figure("gain_db", 20 * np.log10(output / (SOURCE_PEAK / 2)), 3)
 
     # Supply current over the last microsecond before the tone
