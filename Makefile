@@ -11,6 +11,8 @@ export PDK ?= ihp-sg13g2
 
 .PHONY: all netlist sim test signoff clean
 
+include layout/layout.mk
+
 all: netlist
 
 netlist: $(NETLISTS)

@@ -1,6 +1,7 @@
 radka28 noise from 26 to 30 GHz
 
 .include spice/inductor.spice
+.include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice
 
@@ -10,11 +11,11 @@ Rsrc src rfin 50
 Rload rfout vss 50 noisy=0
 
 .control
-* Write the total and the base feeds' parts by name; PSP devices repeat part names
+* Write every device's part; the reader drops the part names that PSP and rppd repeat
 noise v(rfout,vss) Vsrc lin 9 26e9 30e9 1
 setplot noise1
 set filetype=ascii
-write noise.raw frequency inoise_spectrum onoise_spectrum onoise_n.xdut.xstage1.xrb1.nr1 onoise_n.xdut.xstage2.xrb2.nr1
+write noise.raw all
 .endc
 
 .end

@@ -1,6 +1,7 @@
 radka28 input 1 dB compression at 28 GHz
 
 .include spice/inductor.spice
+.include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice
 
@@ -22,9 +23,10 @@ Rstep stepguard 0 1k
 .control
 set filetype=ascii
 
-* Step the tone, 2 dB apart up to -20 dBm and 1 dB apart above. Stage 2 stops the
-* transient with a time step too small from about -4 dBm, so the sweep ends at -6 dBm.
-foreach pin -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6
+* Step the tone, 2 dB apart up to -20 dBm and 1 dB apart above. The transient fails
+* with a time step too small from about -12 dBm, where the gain is already 5 dB down,
+* so the sweep ends at -15 dBm.
+foreach pin -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15
   alterparam pin_dbm=$pin
   reset
   save v(rfout) v(vss) v(src)

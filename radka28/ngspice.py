@@ -32,12 +32,13 @@ class RawData(dict):
     (voltage, current, voltage-density, voltage^2-density, ...).
     """
 
-    def __init__(self, source, title, plotname, kinds, vectors):
+    def __init__(self, source, title, plotname, kinds, vectors, dropped=()):
         super().__init__(vectors)
         self.source = source
         self.title = title
         self.plotname = plotname
         self.kinds = kinds
+        self.dropped = tuple(dropped)
 
     def __missing__(self, name):
         raise OutputError(self.source, f"no vector {name!r} in plot {self.plotname!r} "
@@ -163,17 +164,25 @@ def touchstone_option(tokens, path, line):
     return scale, form, resistance
 
 
-def read_raw(path):
-    """Read an ASCII raw file of exactly one plot into a RawData."""
-    plots = read_raw_plots(path)
+def read_raw(path, repeated="refuse"):
+    """Read an ASCII raw file of exactly one plot into a RawData.
+
+    ngspice can give two vectors one name, as it does for the noise parts of
+    some OpenVAF devices. By default such a file is refused. With
+    repeated="drop" every vector of a repeated name is left out, and the names
+    are listed in the plot's `dropped`.
+    """
+    plots = read_raw_plots(path, repeated)
     if len(plots) != 1:
         names = ", ".join(plot.plotname for plot in plots)
         raise OutputError(path, f"holds {len(plots)} plots ({names}); read it with read_raw_plots")
     return plots[0]
 
 
-def read_raw_plots(path):
+def read_raw_plots(path, repeated="refuse"):
     """Read every plot of an ASCII raw file (write with set appendwrite) into a list of RawData."""
+    if repeated not in ("refuse", "drop"):
+        raise ValueError(f"repeated must be 'refuse' or 'drop', not {repeated!r}")
     lines = load_text(path).splitlines()
     plots = []
     index = 0
@@ -181,12 +190,12 @@ def read_raw_plots(path):
         if not lines[index].strip():
             index += 1
             continue
-        plot, index = read_plot(lines, index, path)
+        plot, index = read_plot(lines, index, path, repeated)
         plots.append(plot)
     return plots
 
 
-def read_plot(lines, index, path):
+def read_plot(lines, index, path, repeated="refuse"):
     """Read one plot that starts at lines[index]; return it and the index after it."""
     header = {}
 
@@ -232,10 +241,11 @@ def read_plot(lines, index, path):
             raise OutputError(path, f"variable {position} is garbled: {lines[index - 1].strip()!r}",
                               index)
         name = fields[1].strip()
-        if name in kinds:
+        if name in kinds and repeated == "refuse":
             raise OutputError(path, f"vector {name!r} is listed twice", index)
         names.append(name)
         kinds[name] = fields[2].split()[0]
+    dropped = sorted({name for name in names if names.count(name) > 1})
     if index >= len(lines) or lines[index].strip() != "Values:":
         raise OutputError(path, "no 'Values:' line after the variable list", index + 1)
     index += 1
@@ -272,8 +282,10 @@ def read_plot(lines, index, path):
         raise OutputError(path, f"more data than 'No. Points' {points} or 'No. Variables' "
                           f"{count}: {lines[index].strip()!r}", index + 1)
 
-    vectors = {name: values[:, position] for position, name in enumerate(names)}
-    plot = RawData(str(path), header["Title"], header["Plotname"], kinds, vectors)
+    vectors = {name: values[:, position] for position, name in enumerate(names)
+               if name not in dropped}
+    kinds = {name: kind for name, kind in kinds.items() if name not in dropped}
+    plot = RawData(str(path), header["Title"], header["Plotname"], kinds, vectors, dropped)
     return plot, index
 
 

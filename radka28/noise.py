@@ -113,3 +113,33 @@ def listed_share(plot, devices):
     if np.any(part > total * (1 + 1e-6)):
         raise OutputError(plot.source, "the listed devices make more noise than the total")
     return part / total
+
+
+def noise_budget(plot, groups):
+    """Share of the total output noise of each group of devices, per frequency.
+
+    groups maps a name to a list of device patterns, as noise_share takes them.
+    Every group must match a device and no device may fall in two groups. The
+    devices that no group names are returned as the group "other".
+    """
+    contributions = noise_contributions(plot)
+    total = noise_power(plot, TOTAL)
+    owner = {}
+    shares = {}
+    for group, patterns in groups.items():
+        if group == "other":
+            raise ValueError("'other' is the name of the devices that no group names")
+        members = set()
+        for pattern in patterns:
+            members.update(fnmatch.filter(contributions, pattern.lower()))
+        if not members:
+            raise OutputError(plot.source, f"group {group!r} matches no device "
+                              f"({', '.join(patterns)})")
+        twice = sorted(device for device in members if device in owner)
+        if twice:
+            raise ValueError(f"{twice[0]} falls in both {owner[twice[0]]!r} and {group!r}")
+        owner.update(dict.fromkeys(members, group))
+        shares[group] = sum(contributions[device] for device in members) / total
+    rest = [device for device in contributions if device not in owner]
+    shares["other"] = sum((contributions[device] for device in rest), np.zeros_like(total)) / total
+    return shares

@@ -20,6 +20,11 @@ def waveform(time, current):
     return time, current
 
 
+def mean_voltage(time, voltage, start, stop):
+    """Time average of a node voltage over a window, taken as mean_current takes a current."""
+    return mean_current(time, voltage, start, stop)
+
+
 def mean_current(time, current, start, stop):
     """Time average over the samples from start to stop (s), both included.
 

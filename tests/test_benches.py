@@ -76,30 +76,58 @@ def test_split_gate_refuses_an_output_device_off_the_net():
 def test_probed_top_breaks_both_loops():
     text = loop.probed_top(CELL.read_text())
     cells = deck.subcircuits(text)
-    assert set(cells) == {"radka28_bias_tian", "radka28"}
-    top = {instance.name: instance for instance in cells["radka28"].instances()}
+    assert set(cells) == {"radka28_bias_tian", "radka28_core_tian", "radka28"}
+    core = cells["radka28_core_tian"]
+    blocks = {instance.name: instance for instance in core.instances()}
     for number, name in enumerate(loop.LOOPS, 1):
-        assert top[name].model == "radka28_bias_tian"
-        assert top[name].nodes[-2:] == (f"fwd{number}", f"ret{number}")
-        assert f"vprobe{number} fwd{number} ret{number} dc 0 ac 0" in cells["radka28"].body
-        assert f"iprobe{number} 0 fwd{number} dc 0 ac 0" in cells["radka28"].body
-    assert top["xstage1"].model == "radka28_stage1"
+        assert blocks[name].model == "radka28_bias_tian"
+        assert blocks[name].nodes[-2:] == (f"fwd{number}", f"ret{number}")
+        assert f"vprobe{number} fwd{number} ret{number} dc 0 ac 0" in core.body
+        assert f"iprobe{number} 0 fwd{number} dc 0 ac 0" in core.body
+    assert blocks["xstage1"].model == "radka28_stage1"
+
+    # Check the top level uses the probed core and keeps its inductors
+    top = {instance.name: instance for instance in cells["radka28"].instances()}
+    assert top["xcore"].model == "radka28_core_tian"
+    assert top["xlb"].model == "ind_q15"
 
 
 def test_probed_top_needs_each_bias_instance():
-    top = (deck.SPICE / "radka28.spice").read_text().replace("radka28_bias\nxbias2",
-                                                            "radka28_bias\nxbiasb")
+    core = (deck.SPICE / "radka28_core.spice").read_text().replace("radka28_bias\nxbias2",
+                                                                  "radka28_bias\nxbiasb")
+    assert "xbiasb" in core
     with pytest.raises(deck.NetlistError, match="xbias2"):
+        loop.probed_top(CELL.read_text(), core_text=core)
+
+
+def test_probed_top_needs_the_core():
+    top = (deck.SPICE / "radka28.spice").read_text().replace("radka28_core\n", "radka28_cor\n")
+    assert "radka28_cor\n" in top
+    with pytest.raises(deck.NetlistError, match="radka28_core once"):
         loop.probed_top(CELL.read_text(), top)
 
 
 def test_drawn_parameters_follow_the_hierarchy():
     names = deck.drawn_parameters(CELL.read_text())
-    assert "@q.xdut.xbias1.xqrep.qnpn13g2[area]" in names
-    assert "@n.xdut.xbias2.xmo.nsg13_lv_pmos[delvto]" in names
-    assert "@n.xdut.xbias1.xrc.nr1[nsmm_rsh]" in names
-    assert "@q.xdut.xstage2.xq2.qnpn13g2[area]" in names
+    assert "@q.xdut.xcore.xbias1.xqrep.qnpn13g2[area]" in names
+    assert "@n.xdut.xcore.xbias2.xmo.nsg13_lv_pmos[delvto]" in names
+    assert "@n.xdut.xcore.xbias1.xrc.nr1[nsmm_rsh]" in names
+    assert "@q.xdut.xcore.xstage2.xq2.qnpn13g2[area]" in names
     assert not any("xcf" in name or "xcw" in name for name in names)
+
+
+def test_drawn_parameters_walk_a_flat_core():
+    flat = """.subckt radka28_core VDD VSS rfin itrim1 itrim2 nbias EN lbin1 base1 emitter1
++ collector1 supply1 lbin2 base2 collector2 supply2 output2
+Xstage1_Q1A collector1 base1 emitter1 VSS npn13G2 Nx=8
+Xbias1_RC VDD bias1_x VSS rppd w=2e-6 l=6.146u m=1 b=0
+C0 base1 VSS 3f
+.ends
+"""
+    names = deck.drawn_parameters(CELL.read_text() + flat)
+    assert "@q.xdut.xcore.xstage1_q1a.qnpn13g2[area]" in names
+    assert "@n.xdut.xcore.xbias1_rc.nr1[nsmm_rsh]" in names
+    assert not any("xbias1.xqrep" in name for name in names)
 
 
 # Logs

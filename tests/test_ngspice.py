@@ -248,6 +248,36 @@ def test_raw_complex_value_without_imaginary_part(tmp_path):
         read_raw_plots(path)
 
 
+def repeat_vector(text, old, new):
+    """Rename one vector in the variable list so that another name is listed twice."""
+    return text.replace(f"\t{old}\t", f"\t{new}\t", 1)
+
+
+def test_raw_repeated_name_is_refused(tmp_path):
+    path = copy_text(PAD_NOISE, tmp_path / "repeated.raw",
+                     lambda text: repeat_vector(text, "onoise_spectrum", "onoise_rsource_thermal"))
+    with pytest.raises(OutputError, match="'onoise_rsource_thermal' is listed twice"):
+        read_raw(path)
+
+
+def test_raw_repeated_name_can_be_dropped(tmp_path):
+    path = copy_text(PAD_NOISE, tmp_path / "repeated.raw",
+                     lambda text: repeat_vector(text, "onoise_spectrum", "onoise_rsource_thermal"))
+    plot = read_raw(path, repeated="drop")
+    reference = read_raw(PAD_NOISE)
+
+    # Check both copies are gone and every other vector is intact
+    assert plot.dropped == ("onoise_rsource_thermal",)
+    assert "onoise_rsource_thermal" not in plot and "onoise_spectrum" not in plot
+    assert set(plot) == set(reference) - {"onoise_rsource_thermal", "onoise_spectrum"}
+    assert np.array_equal(plot["inoise_spectrum"], reference["inoise_spectrum"])
+
+
+def test_raw_repeated_mode_must_be_known():
+    with pytest.raises(ValueError, match="repeated"):
+        read_raw(PAD_NOISE, repeated="keep")
+
+
 def test_raw_binary_file_is_refused(tmp_path):
     path = tmp_path / "binary.raw"
     path.write_bytes(b"Title: x\nDate: y\nPlotname: AC Analysis\nFlags: real\n"

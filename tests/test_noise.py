@@ -146,3 +146,27 @@ def test_listed_share_needs_each_vector():
     plot = read_raw(PAD / "noise_290k.raw")
     with pytest.raises(OutputError, match="no noise vector"):
         noise.listed_share(plot, ["rshunt*"])
+
+
+def test_budget_splits_pad_noise():
+    plot = read_raw(PAD / "noise_290k.raw")
+    shares = noise.noise_budget(plot, {"source": ["rsource"], "shunts": ["rshunt*"]})
+    assert sorted(shares) == ["other", "shunts", "source"]
+    assert shares["source"] == pytest.approx(0.25, abs=1e-6)
+
+    # Check the series resistor, named by no group, lands in other
+    series = noise.noise_share(plot, ["rseries"])
+    assert shares["other"] == pytest.approx(series, abs=1e-9)
+    assert sum(shares.values()) == pytest.approx(np.ones_like(series), abs=1e-6)
+
+
+def test_budget_group_must_match():
+    plot = read_raw(PAD / "noise_290k.raw")
+    with pytest.raises(OutputError, match="group 'load' matches no device"):
+        noise.noise_budget(plot, {"source": ["rsource"], "load": ["rload"]})
+
+
+def test_budget_device_in_two_groups_is_refused():
+    plot = read_raw(PAD / "noise_290k.raw")
+    with pytest.raises(ValueError, match="rshunt1 falls in both"):
+        noise.noise_budget(plot, {"shunt": ["rshunt1"], "resistors": ["rshunt*"]})

@@ -54,8 +54,8 @@ C {lab_pin.sym} 1500 30 0 1 {name=p32 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C16 model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=p33 lab=damp}
 C {lab_pin.sym} 1600 30 0 1 {name=p34 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R1 w=30e-6 l=0.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {Wide and short for about 5 ohm with its contacts} 430 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R1 w=40.54e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Wide and short for about 5 ohm with its contacts. The PDK allows no rppd shorter than 0.5 um} 430 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -230 0 1 {name=p100 lab=VDD}
 C {lab_pin.sym} 400 -170 0 1 {name=p101 lab=damp}
 C {iopin.sym} -200 -250 0 0 {name=p102 lab=VDD}

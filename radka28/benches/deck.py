@@ -85,6 +85,7 @@ def includes(setup, overrides=(), top=None):
     return "\n".join([f'.include "{setup.header}"', *overrides,
                       f'.include "{setup.netlist}"',
                       f'.include "{SPICE / "inductor.spice"}"',
+                      f'.include "{SPICE / "radka28_core.spice"}"',
                       f'.include "{top}"',
                       f'.include "{SPICE / "fixture.spice"}"'])
 
@@ -274,22 +275,36 @@ def top_level(text=None):
 
 
 def drawn_parameters(netlist_text, top_text=None):
-    """Device parameters that carry the mismatch draw, as ngspice names them in the fixture."""
+    """Device parameters that carry the mismatch draw, as ngspice names them in the fixture.
+
+    The cells of netlist_text, as signoff passes them, win over the project's
+    levels of the same name, so an extracted core is walked as it is drawn.
+    """
     cells = subcircuits(netlist_text)
+    for name, cell in subcircuits(levels_text()).items():
+        cells.setdefault(name, cell)
     names = []
-    for block in top_level(top_text).instances():
-        cell = cells.get(block.model.lower())
-        if cell is None:
-            continue
+
+    # Walk the hierarchy below the top level
+    def walk(cell, path):
         for device in cell.instances():
             kind = DRAWN.get(device.model.lower())
             if kind:
                 prefix, inner, parameter = kind
-                names.append(f"@{prefix}.{DUT}.{block.name}.{device.name}.{inner}[{parameter}]"
+                names.append(f"@{prefix}.{'.'.join(path)}.{device.name}.{inner}[{parameter}]"
                              .lower())
+            elif device.model.lower() in cells:
+                walk(cells[device.model.lower()], [*path, device.name])
+
+    walk(top_level(top_text), [DUT])
     if not names:
         raise NetlistError("no device of the macro carries a mismatch draw")
     return names
+
+
+def levels_text():
+    """The hand-written levels above the leaf cells."""
+    return "\n".join((SPICE / name).read_text() for name in ("radka28_core.spice", "radka28.spice"))
 
 
 def split_gate(cell, net="gate", device="xmo", forward="tian_fwd"):

@@ -11,8 +11,8 @@ TRIM_VDD = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 NOMINAL_VDD = 1.2
 STAGES = {
-    "ic1": ("@q.xdut.xstage1.xq1a.qnpn13g2[ic]", "@q.xdut.xstage1.xq1b.qnpn13g2[ic]"),
-    "ic2": ("@q.xdut.xstage2.xq2.qnpn13g2[ic]",),
+    "ic1": ("@q.xdut.xcore.xstage1.xq1a.qnpn13g2[ic]", "@q.xdut.xcore.xstage1.xq1b.qnpn13g2[ic]"),
+    "ic2": ("@q.xdut.xcore.xstage2.xq2.qnpn13g2[ic]",),
 }
 
 # Cold slow corners take up to 3.3 us after EN to settle within 0.02% at the top codes,

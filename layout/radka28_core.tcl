@@ -1,0 +1,531 @@
+# radka28 core layout
+
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+set gds_dir [file normalize [expr {[info exists env(RADKA28_GDS)] ? $env(RADKA28_GDS) : "build/gds"}]]
+
+# Read the kit's npn13G2 cells as fixed GDS
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# Geometry helpers
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias of 0.32 um hold one cut with the end-cap enclosure on every side
+proc via {layer x y} {
+    square $layer $x $y 0.32
+}
+
+# A stub's vias are 0.22 um wide and take their end caps above and below, so that a stub
+# fits between two stripes of a short-channel transistor
+proc narrow_via {layer x y} {
+    rect $layer [expr {$x - 0.11}] [expr {$y - 0.21}] [expr {$x + 0.11}] [expr {$y + 0.21}]
+}
+
+# Stack from Metal3 up to Metal5, and on to TopMetal1 when asked. Metal4 appears only in
+# these stacks, so its pad, and Metal3's off a track, are drawn up to the minimum area.
+proc stack {x y {top metal5}} {
+    square metal3 $x $y 0.4
+    via via3 $x $y
+    square metal4 $x $y 0.4
+    via via4 $x $y
+    if {$top eq "metal6"} {
+        square via5 $x $y 1.0
+        square metal6 $x $y 2.0
+    }
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make
+}
+
+# Devices
+
+proc device {name gencell x y args} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$gencell $name {*}$args
+    set abutment [instance list abutment $name]
+    set definition [instance list celldef $name]
+    load $definition
+    if {[catch {property FIXED_BBOX} fixed] || $fixed eq ""} {
+        select top cell
+        set fixed [box values]
+    }
+    load $::cell
+    set ::origin($name) [list [expr {[lindex $abutment 0] - [lindex $fixed 0]}] \
+        [expr {[lindex $abutment 1] - [lindex $fixed 1]}]]
+    set ::outline($name) $abutment
+    set ::definition($name) $definition
+    return $abutment
+}
+
+proc kit_cell {name cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell
+    identify $name
+    load $cell
+    select top cell
+    set bounds [box values]
+    load $::cell
+    set ::origin($name) [list [expr {$x - [lindex $bounds 0]}] [expr {$y - [lindex $bounds 1]}]]
+    set ::outline($name) [list $x $y [expr {$x + [lindex $bounds 2] - [lindex $bounds 0]}] \
+        [expr {$y + [lindex $bounds 3] - [lindex $bounds 1]}]]
+}
+
+# Find a label of a placed generator cell, in the parent's coordinates
+proc pin {name text} {
+    set definition $::definition($name)
+    if {![info exists ::labels($definition,$text)]} {
+        load $definition
+        box values -999um -999um -999um -999um
+        catch {findlabel $text}
+        set found [box values]
+        load $::cell
+        if {[lindex $found 0] == -999} {
+            error "no label $text in $name"
+        }
+        set ::labels($definition,$text) [lrange $found 0 1]
+    }
+    lassign $::labels($definition,$text) x y
+    lassign $::origin($name) dx dy
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+proc top {name} { return [lindex $::outline($name) 3] }
+proc bottom {name} { return [lindex $::outline($name) 1] }
+proc left {name} { return [lindex $::outline($name) 0] }
+proc right {name} { return [lindex $::outline($name) 2] }
+
+# Channel wiring: Metal3 tracks and Metal2 stubs down or up to them. A net used by both rows
+# gets a low and a high track, so that stubs from below and above never share an x.
+
+proc tracks {y0 nets} {
+    array unset ::track
+    set y $y0
+    foreach net $nets {
+        if {$net ne "-"} {
+            lappend ::track($net) $y
+        }
+        set y [expr {$y + 1.0}]
+    }
+    set ::stubs {}
+}
+
+proc track_of {net y} {
+    set ys [lsort -real $::track($net)]
+    if {$y < [lindex $ys 0]} {
+        return [lindex $ys 0]
+    }
+    return [lindex $ys end]
+}
+
+# Run a stub from a Metal1 point, or a Metal2 one, to its net's track; stubs of different
+# nets must not touch
+proc stub {net x y {from metal1}} {
+    set ytrack [track_of $net $y]
+    set low [expr {min($y, $ytrack) - 0.21}]
+    set high [expr {max($y, $ytrack) + 0.21}]
+    foreach other $::stubs {
+        lassign $other onet ox olow ohigh
+        if {$onet ne $net && abs($ox - $x) < 0.42 && $low < $ohigh + 0.21 && $olow < $high + 0.21} {
+            error "stub of $net at ($x, $y) meets a stub of $onet at x = $ox"
+        }
+    }
+    lappend ::stubs [list $net $x $low $high]
+    if {$from eq "metal1"} {
+        narrow_via via1 $x $y
+    }
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ytrack
+    narrow_via via2 $x $ytrack
+}
+
+# Draw the tracks, and join the two tracks of a net with a Metal2 strap in the left margin
+proc draw_tracks {x1 x2} {
+    set strap [expr {$x1 + 0.3}]
+    foreach net [lsort [array names ::track]] {
+        foreach y $::track($net) {
+            rect metal3 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+        }
+        if {[llength $::track($net)] > 1} {
+            set ys [lsort -real $::track($net)]
+            rect metal2 [expr {$strap - 0.1}] [lindex $ys 0] [expr {$strap + 0.1}] [lindex $ys end]
+            foreach y $ys {
+                via via2 $strap $y
+            }
+            set strap [expr {$strap + 0.6}]
+        }
+    }
+}
+
+proc port_on_track {net x} {
+    set y [lindex [lsort -real $::track($net)] end]
+    label_port $net metal3 $x [expr {$y - 0.22}] [expr {$x + 0.4}] [expr {$y + 0.22}]
+}
+
+# Tie every stripe of a generator transistor to its net; stripe 0 is D0 and the pitch follows S1
+proc mos_stubs {name nets gates body side} {
+    if {[catch {pin $name D0} first]} {
+        set first [pin $name D]
+        set second [pin $name S]
+    } else {
+        set second [pin $name S1]
+    }
+    set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+    set y [lindex $first 1]
+    set index 0
+    foreach net $nets {
+        stub $net [expr {[lindex $first 0] + $index * $pitch}] $y
+        incr index
+    }
+
+    # Gates have contacts at both ends and a label at one; the via sits on the end facing the
+    # channel, overlaps its contact and reaches inward, since the ring leaves no room outside it
+    set ycentre [lindex $::origin($name) 1]
+    foreach {label net} $gates {
+        lassign [pin $name $label] x ygate
+        set reach [expr {abs($ygate - $ycentre)}]
+        if {$side eq "up"} {
+            set ygate [expr {$ycentre + $reach}]
+            set ypad [expr {$ygate - 0.13}]
+        } else {
+            set ygate [expr {$ycentre - $reach}]
+            set ypad [expr {$ygate + 0.13}]
+        }
+        stub $net $x $ypad
+    }
+
+    # Body from the left side of the guard ring
+    lassign $::outline($name) x1 y1 x2 y2
+    if {$side eq "up"} {
+        set ybody [expr {$y2 - 0.6}]
+    } else {
+        set ybody [expr {$y1 + 0.6}]
+    }
+    stub $body [expr {$x1 - 0.08}] $ybody
+}
+
+# A straight rppd segment, standing upright with its lower edge at y. The generator would
+# stretch a segment shorter than 0.5 um, so its limit is lowered and the schematic's length is
+# drawn as it is, for DRC to judge.
+proc resistor {name x y width length} {
+    device $name rppd $x $y w $width l $length bar 0 guard 0 vias 0 snake 0 lmin [expr {min(0.5, $length)}]
+}
+
+# Join two resistor heads with Metal1
+proc jumper {from to head} {
+    lassign [pin $from $head] x1 y1
+    lassign [pin $to $head] x2 y2
+    rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+}
+
+# Capacitor plate pins: the top plate on TopMetal1, the bottom plate on Metal5
+proc capacitor {name x y width length} {
+    device $name cap_cmim $x $y w $width l $length wmax 0 lmax 0
+}
+
+# Feed a top plate from a Metal5 island below the bottom plate's lower edge
+proc top_plate_feed {name net x} {
+    set ytrack [lindex $::track($net) 0]
+    lassign [pin $name C1] xc yc
+    stack $x $ytrack metal6
+    rect metal6 [expr {$x - 1.0}] $ytrack [expr {$x + 1.0}] $yc
+}
+
+proc bottom_plate_feed {net x} {
+    stack $x [lindex [lsort -real $::track($net)] end]
+}
+
+# The replica bias cell
+proc draw_bias {prefix x0 y0} {
+    set p $prefix
+
+    # Place the bottom row: tail source, and the replica in the corner that will face its stage
+    set margin 3.0
+
+    # Capacitor plates are 1.2 um wider than their MIM, and 2 um apart
+    set plates_right [expr {$x0 + $margin + 2 * 42.0 + 41.2 + 9.2 + 3 * 2.0}]
+    device ${p}MT sg13_lv_nmos [expr {$x0 + $margin}] [expr {$y0 + 0.5}] \
+        w 1 l 10 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    kit_cell ${p}QREP npn13G2 [expr {$plates_right - 7.0}] [expr {$y0 + 0.5}]
+    set row_top [expr {max([top ${p}MT], [top ${p}QREP])}]
+
+    # Lay out the channel: top-plate nets lie below the capacitors' lower edge, bottom-plate nets under it
+    set ychannel [expr {$row_top + 1.5}]
+    tracks $ychannel {nbias tail VSS x base EN tail mir itrim x b VDD vbias - VSS gate base}
+    set plate_edge [expr {$::track(vbias) + 1.45}]
+    set yabove [expr {[lindex $::track(base) end] + 1.5}]
+
+    # Place the upper row: comparator pair, mirror, output device and its switch
+    set x [expr {$x0 + $margin}]
+    device ${p}PAIR sg13_lv_nmos $x $yabove \
+        w 4 l 2 nf 4 guard 1 topc 1 botc 1 conn_gates 0 viasrc 0 viadrn 0 viagate 0
+    set x [expr {[right ${p}PAIR] + 2.0}]
+    device ${p}MIRROR sg13_lv_pmos $x $yabove \
+        w 4 l 1 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    set x [expr {[right ${p}MIRROR] + 2.0}]
+    device ${p}MO sg13_lv_pmos $x $yabove \
+        w 5 l 0.5 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    # The switch has no ring of its own: its well joins the output device's
+    set x [expr {[right ${p}MO] + 0.3}]
+    device ${p}MOFF sg13_lv_pmos $x [expr {$yabove + 1.0}] \
+        w 0.5 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+    set x [expr {[right ${p}MOFF] + 3.0}]
+
+    # Place the resistor field: RZ in two halves about RC, then RF, RREP and RPD
+    set half [expr {115.8 / 2.0}]
+    resistor ${p}RZA $x $yabove 2 $half
+    set rz_top [top ${p}RZA]
+    set x [expr {[right ${p}RZA] + 1.0}]
+    set rc_length 6.146
+    set rc_bottom [expr {($yabove + $rz_top) / 2.0 - $rc_length / 2.0 - 0.43}]
+    resistor ${p}RC $x $rc_bottom 2 $rc_length
+    set x [expr {[right ${p}RC] + 1.0}]
+    resistor ${p}RZB $x $yabove 2 $half
+    set x [expr {[right ${p}RZB] + 1.4}]
+    resistor ${p}RF $x $yabove 0.5 11.54
+    set x [expr {[right ${p}RF] + 1.2}]
+    foreach string {RREP RPD} length {314.8 354.2} {
+        for {set segment 1} {$segment <= 6} {incr segment} {
+            resistor ${p}${string}$segment $x $yabove 0.5 [expr {$length / 6.0}]
+            set x [expr {[right ${p}${string}$segment] + 0.8}]
+        }
+        set x [expr {$x + 0.4}]
+    }
+    set field_right $x
+
+    # Join the resistor segments in series
+    jumper ${p}RZA ${p}RZB R1
+    foreach string {RREP RPD} {
+        foreach {a b head} {1 2 R1 2 3 R2 3 4 R1 4 5 R2 5 6 R1} {
+            jumper ${p}${string}$a ${p}${string}$b $head
+        }
+    }
+
+    # Tie the transistors to the channel
+    mos_stubs ${p}MT {tail VSS tail VSS tail VSS tail VSS tail} {G nbias} VSS up
+    mos_stubs ${p}PAIR {mir tail gate tail mir} {G0 itrim G1 x G2 x G3 itrim} VSS down
+    mos_stubs ${p}MIRROR {mir VDD gate VDD mir VDD gate VDD mir} {G mir} VDD down
+    mos_stubs ${p}MO {b VDD b VDD b VDD b VDD b} {G gate} VDD down
+
+    # The switch is too narrow for a gate stub between its contacts, so its gate leaves below
+    lassign [pin ${p}MOFF D] xd yd
+    lassign [pin ${p}MOFF S] xs ys
+    lassign [pin ${p}MOFF G] xg yg
+    set yg [expr {[lindex $::origin(${p}MOFF) 1] - abs($yg - [lindex $::origin(${p}MOFF) 1])}]
+    stub gate $xd $yd
+    stub VDD $xs $ys
+    set yexit [expr {[bottom ${p}MOFF] - 0.5}]
+    rect metal1 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] $yexit
+    rect metal1 [expr {$xg - 0.1}] [expr {$yexit - 0.16}] [expr {$xg + 0.86}] [expr {$yexit + 0.16}]
+    stub EN [expr {$xg + 0.7}] $yexit
+
+    # Tie the replica: its emitter is already on Metal2 across the middle of the cell, so the
+    # base leaves beyond that plate and the collector's via sits above its strip
+    lassign $::origin(${p}QREP) qx qy
+    rect metal1 [expr {$qx + 0.44}] [expr {$qy + 1.01}] [expr {$qx + 0.76}] [expr {$qy + 1.46}]
+    stub x [expr {$qx + 0.6}] [expr {$qy + 1.25}]
+    stub VSS $qx $qy metal2
+    rect metal1 [expr {$qx - 1.46}] [expr {$qy - 1.26}] [expr {$qx - 0.5}] [expr {$qy - 1.02}]
+    rect metal1 [expr {$qx - 1.46}] [expr {$qy - 1.35}] [expr {$qx - 1.14}] [expr {$qy - 1.02}]
+    stub base [expr {$qx - 1.3}] [expr {$qy - 1.14}]
+
+    # Tie the resistors: RC's upper end runs down beside its lower one
+    stub VDD {*}[pin ${p}RZA R2]
+    stub itrim {*}[pin ${p}RZB R2]
+    lassign [pin ${p}RC R2] xr yr
+    rect metal1 [expr {$xr - 0.66}] [expr {$yr - 0.16}] $xr [expr {$yr + 0.16}]
+    stub x [expr {$xr - 0.5}] $yr
+    lassign [pin ${p}RC R1] xr yr
+    rect metal1 $xr [expr {$yr - 0.16}] [expr {$xr + 0.66}] [expr {$yr + 0.16}]
+    stub VDD [expr {$xr + 0.5}] $yr
+    stub b {*}[pin ${p}RF R2]
+    lassign [pin ${p}RF R1] xr yr
+    rect metal1 $xr [expr {$yr - 0.16}] [expr {$xr + 0.76}] [expr {$yr + 0.16}]
+    stub vbias [expr {$xr + 0.6}] $yr
+    stub b {*}[pin ${p}RREP1 R2]
+    stub base {*}[pin ${p}RREP6 R2]
+    stub b {*}[pin ${p}RPD1 R2]
+    stub VSS {*}[pin ${p}RPD6 R2]
+
+    # Place the capacitors along the channel, their bottom plates overhanging the top tracks
+    set x [expr {$x0 + $margin}]
+    set yplate $plate_edge
+    capacitor ${p}CFA $x $yplate 40.8 81.6
+    set x [expr {[right ${p}CFA] + 2.0}]
+    capacitor ${p}CFB $x $yplate 40.8 81.6
+    set x [expr {[right ${p}CFB] + 2.0}]
+    capacitor ${p}CC $x $yplate 40 40
+    set x [expr {[right ${p}CC] + 2.0}]
+    capacitor ${p}CREP $x $yplate 8 8
+
+    # Feed the plates from the channel
+    foreach cap {CFA CFB} {
+        top_plate_feed ${p}$cap vbias [expr {[left ${p}$cap] + 4.0}]
+        bottom_plate_feed VSS [expr {[left ${p}$cap] + 8.0}]
+        bottom_plate_feed VSS [expr {[right ${p}$cap] - 8.0}]
+    }
+    top_plate_feed ${p}CC VDD [expr {[left ${p}CC] + 4.0}]
+    bottom_plate_feed gate [expr {[left ${p}CC] + 8.0}]
+    top_plate_feed ${p}CREP b [expr {[left ${p}CREP] + 2.0}]
+    bottom_plate_feed base [expr {[left ${p}CREP] + 6.0}]
+
+    set x_right [expr {max($field_right, [right ${p}CREP], [right ${p}QREP]) + 0.5}]
+    draw_tracks $x0 $x_right
+    return [list $x0 $y0 $x_right [expr {max([top ${p}CFA], [top ${p}RPD1]) + 0.5}]]
+}
+
+# The decoupling: four plates straight across the supply, twelve behind the damping resistor
+set damping_width 30
+set damping_length 0.3
+
+proc draw_decap {prefix x0 y0} {
+    set p $prefix
+    set plate 61.2
+    set gap 2.0
+    set resistor_gap 8.0
+
+    # Place the 4 x 4 array; row 0 is undamped, and the resistor sits in the gap above it
+    set index 1
+    for {set row 0} {$row < 4} {incr row} {
+        set y [expr {$y0 + $row * ($plate + $gap) + ($row > 0 ? $resistor_gap - $gap : 0)}]
+        set ::row_bottom($row) $y
+        for {set column 0} {$column < 4} {incr column} {
+            set x [expr {$x0 + $column * ($plate + $gap)}]
+            capacitor ${p}C$index $x $y 60 60
+            incr index
+        }
+    }
+    set x_right [expr {$x0 + 4 * $plate + 3 * $gap}]
+    set y_top [expr {$::row_bottom(3) + $plate}]
+
+    # Join the top plates of each row with a TopMetal1 bar, and rows 1 to 3 with columns
+    for {set row 0} {$row < 4} {incr row} {
+        set yc [expr {$::row_bottom($row) + $plate / 2.0}]
+        rect metal6 [expr {$x0 + 4.0}] [expr {$yc - 3.0}] [expr {$x_right - 4.0}] [expr {$yc + 3.0}]
+    }
+    for {set column 0} {$column < 4} {incr column} {
+        set xc [expr {$x0 + $column * ($plate + $gap) + $plate / 2.0}]
+        rect metal6 [expr {$xc - 3.0}] [expr {$::row_bottom(1) + $plate / 2.0}] \
+            [expr {$xc + 3.0}] [expr {$::row_bottom(3) + $plate / 2.0}]
+    }
+
+    # Bridge the bottom plates in Metal5, except where the resistor's feeds cross the first gap
+    for {set row 0} {$row < 4} {incr row} {
+        set yc [expr {$::row_bottom($row) + $plate / 2.0}]
+        for {set column 0} {$column < 3} {incr column} {
+            set xg [expr {$x0 + ($column + 1) * ($plate + $gap) - $gap}]
+            rect metal5 [expr {$xg - 1.0}] [expr {$yc - 5.0}] [expr {$xg + $gap + 1.0}] [expr {$yc + 5.0}]
+        }
+    }
+    for {set row 0} {$row < 3} {incr row} {
+        set yg [expr {$::row_bottom($row) + $plate}]
+        for {set column 0} {$column < 4} {incr column} {
+            if {$row == 0 && $column == 1} {
+                continue
+            }
+            set xc [expr {$x0 + $column * ($plate + $gap) + $plate / 2.0}]
+            rect metal5 [expr {$xc - 5.0}] [expr {$yg - 1.0}] [expr {$xc + 5.0}] [expr {$::row_bottom([expr {$row + 1}]) + 1.0}]
+        }
+    }
+
+    # Place the damping resistor across the first gap under column 1, its heads to either row
+    set xc [expr {$x0 + ($plate + $gap) + $plate / 2.0}]
+    set yg [expr {$::row_bottom(0) + $plate + $resistor_gap / 2.0}]
+    set width $::damping_width
+    set length $::damping_length
+    resistor ${p}R1 [expr {$xc - $width / 2.0}] [expr {$yg - $length / 2.0 - 0.43}] $width $length
+    set x1 [expr {$xc - $width / 2.0 + 0.5}]
+    set x2 [expr {$xc + $width / 2.0 - 0.5}]
+    foreach head {R2 R1} direction {-1 1} {
+        lassign [pin ${p}R1 $head] xh yh
+        set yfeed [expr {$yh + $direction * 2.0}]
+        rect metal1 $x1 $yh $x2 $yfeed
+        rect via1 $x1 [expr {$yfeed - 0.3}] $x2 [expr {$yfeed + 0.3}]
+        rect via2 $x1 [expr {$yfeed - 0.3}] $x2 [expr {$yfeed + 0.3}]
+        rect via3 $x1 [expr {$yfeed - 0.3}] $x2 [expr {$yfeed + 0.3}]
+        rect via4 $x1 [expr {$yfeed - 0.3}] $x2 [expr {$yfeed + 0.3}]
+        rect via5 $x1 [expr {$yfeed - 0.5}] $x2 [expr {$yfeed + 0.5}]
+        rect metal5 [expr {$x1 - 0.1}] [expr {$yfeed - 0.6}] [expr {$x2 + 0.1}] [expr {$yfeed + 0.6}]
+        set yplate [expr {$direction < 0 ? $::row_bottom(0) + $plate / 2.0 : $::row_bottom(1) + $plate / 2.0}]
+        rect metal6 [expr {$x1 - 0.5}] [expr {$yfeed - $direction * 1.0}] [expr {$x2 + 0.5}] $yplate
+    }
+
+    # Tap the substrate under a ground bridge of the same gap, for the resistor's body
+    set xt [expr {$x0 + 2 * ($plate + $gap) + $plate / 2.0}]
+    square psubdiff $xt $yg 1.2
+    square psubdiffcont $xt $yg 0.6
+    via via1 $xt $yg
+    square metal2 $xt $yg 0.4
+    via via2 $xt $yg
+    stack $xt $yg
+
+    return [list $x0 $y0 $x_right $y_top]
+}
+
+# Label the supply on the undamped row's bar and the ground on a bottom plate's margin
+proc label_decap {x0 y0} {
+    set yc [expr {$::row_bottom(0) + 30.6}]
+    label_port VDD metal6 [expr {$x0 + 4.0}] [expr {$yc - 3.0}] [expr {$x0 + 6.0}] [expr {$yc + 3.0}]
+    label_port VSS metal5 [expr {$x0 + 0.1}] [expr {$yc - 1.0}] [expr {$x0 + 0.5}] [expr {$yc + 1.0}]
+}
+
+# Label the bias cell's ports at the left end of their tracks
+proc label_bias {x0 y0} {
+    foreach net {VDD VSS itrim nbias EN vbias} {
+        port_on_track $net $x0
+    }
+}
+
+# Write one block as a cell of its own
+proc write_block {cell block} {
+    set ::cell $cell
+    load $cell -force
+    draw_$block "" 0 0
+    label_$block 0 0
+    select top cell
+    puts "$cell: [box values] um"
+    gds write $::gds_dir/$cell.gds
+}
+
+# Assemble the core from what is drawn so far: the decoupling, with both bias cells beside it
+proc write_core {} {
+    set ::cell radka28_core
+    load radka28_core -force
+    set decap [draw_decap D_ 0 0]
+    set x [expr {[lindex $decap 2] + 5.0}]
+    set bias1 [draw_bias B1_ $x 0]
+    set y [expr {[lindex $decap 3] - ([lindex $bias1 3] - [lindex $bias1 1])}]
+    draw_bias B2_ $x $y
+    select top cell
+    puts "radka28_core: [box values] um"
+    gds write $::gds_dir/radka28_core.gds
+}
+
+# Build every block, and stop with a trace on the first fault
+if {[catch {
+    write_block radka28_bias bias
+    write_block radka28_decap decap
+    write_core
+}]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
