@@ -15,7 +15,7 @@ include layout/layout.mk
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/radka28_core.spice
 
 # Netlist each leaf as a subcircuit; a private HOME keeps parallel xschem runs apart
 build/netlist/%.spice: xschem/%.sch
@@ -24,6 +24,12 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) --netlist_filename $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Join the core's level with the leaves inside it, the schematic that LVS reads
+CORE_LEAVES := radka28_bias radka28_stage1 radka28_stage2 radka28_decap
+
+build/netlist/radka28_core.spice: spice/radka28_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	cat $^ > $@
 
 # Typical run of the whole macro: S-parameters, noise and the transient tone.
 # signoff sim exits 1 when a row misses (K does, see signoff/pending), so each
