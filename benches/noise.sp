@@ -1,6 +1,7 @@
 radka28 noise from 26 to 30 GHz
 
 .include spice/inductor.spice
+.include spice/radka28_inductors.spice
 .include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice

@@ -1,6 +1,7 @@
 radka28 input 1 dB compression at 28 GHz
 
 .include spice/inductor.spice
+.include spice/radka28_inductors.spice
 .include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice

@@ -1,6 +1,7 @@
 radka28 S-parameters from 1 to 90 GHz
 
 .include spice/inductor.spice
+.include spice/radka28_inductors.spice
 .include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice

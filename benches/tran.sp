@@ -1,6 +1,7 @@
 radka28 transient gain of a 28 GHz tone
 
 .include spice/inductor.spice
+.include spice/radka28_inductors.spice
 .include spice/radka28_core.spice
 .include spice/radka28.spice
 .include spice/fixture.spice

@@ -89,7 +89,7 @@ def test_probed_top_breaks_both_loops():
     # Check the top level uses the probed core and keeps its inductors
     top = {instance.name: instance for instance in cells["radka28"].instances()}
     assert top["xcore"].model == "radka28_core_tian"
-    assert top["xlb"].model == "ind_q15"
+    assert top["xind"].model == "radka28_inductors"
 
 
 def test_probed_top_needs_each_bias_instance():

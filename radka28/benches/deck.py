@@ -85,6 +85,7 @@ def includes(setup, overrides=(), top=None):
     return "\n".join([f'.include "{setup.header}"', *overrides,
                       f'.include "{setup.netlist}"',
                       f'.include "{SPICE / "inductor.spice"}"',
+                      f'.include "{SPICE / "radka28_inductors.spice"}"',
                       f'.include "{SPICE / "radka28_core.spice"}"',
                       f'.include "{top}"',
                       f'.include "{SPICE / "fixture.spice"}"'])

@@ -13,13 +13,13 @@ SOURCE_OHMS = 50.0
 BUDGET = {
     "source": ["rsrc"],
     "q1": ["q.xdut.xcore.xstage1?xq1a.*", "q.xdut.xcore.xstage1?xq1b.*"],
-    "lb": ["r.xdut.xlb.r1"],
-    "le": ["r.xdut.xle.r1"],
-    "stage1_load": ["r.xdut.xlc1.r1", "*xstage1?xrp1*", "*xstage1?xrd1*"],
-    "stage2": ["q.xdut.xcore.xstage2?xq2.*", "r.xdut.xlb2.r1", "r.xdut.xlc2.r1",
+    "lb": ["r.xdut.xind.xlb.r1"],
+    "le": ["r.xdut.xind.xle.r1"],
+    "stage1_load": ["r.xdut.xind.xlc1.r1", "*xstage1?xrp1*", "*xstage1?xrd1*"],
+    "stage2": ["q.xdut.xcore.xstage2?xq2.*", "r.xdut.xind.xlb2.r1", "r.xdut.xind.xlc2.r1",
                "*xstage2?xrp2*", "*xstage2?xrd2*"],
     "feeds": ["*xstage1?xrb1*", "*xstage2?xrb2*", "*xbias1*", "*xbias2*"],
-    "output": ["*xstage2?xrout*", "r.xdut.xlo.r1"],
+    "output": ["*xstage2?xrout*", "r.xdut.xind.xlo.r1"],
 }
 FEEDS = "feeds"
 
