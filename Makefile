@@ -12,6 +12,7 @@ export PDK ?= ihp-sg13g2
 .PHONY: all netlist sim test signoff clean
 
 include layout/layout.mk
+include crossings/crossings.mk
 
 all: netlist
 

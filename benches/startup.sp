@@ -13,7 +13,7 @@ radka28 start-up from a supply ramp
 
 .control
 save i(vsup) v(iref) v(en)
-tran 10n 10u uic
+tran 5n 10u uic
 set filetype=ascii
 write startup.raw i(vsup) v(iref) v(en)
 .endc

@@ -3,9 +3,13 @@
 set pdk $env(PDK_ROOT)/ihp-sg13g2
 set gds_dir [file normalize [expr {[info exists env(RADKA28_GDS)] ? $env(RADKA28_GDS) : "build/gds"}]]
 
-# Read the kit's npn13G2 cells as fixed GDS
+set npn_gds [expr {[info exists env(RADKA28_NPN)] ? $env(RADKA28_NPN) : \
+    [file join [file dirname $gds_dir] layout npn13g2_nx8.gds]}]
+
+# Read the kit's npn13G2 cells and the Nx = 8 device from its PCell as fixed GDS
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read [file normalize $npn_gds]
 
 # Geometry helpers
 
@@ -55,6 +59,58 @@ proc label_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make
+}
+
+# Multilevel helpers, which take their coordinates as expressions in the caller's variables
+
+set metals {- metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+
+proc evaluate {expressions} {
+    set values {}
+    foreach expression $expressions {
+        lappend values [uplevel 2 [list expr $expression]]
+    }
+    return $values
+}
+
+proc draw {layer args} {
+    rect $layer {*}[evaluate $args]
+}
+
+# Fill a rectangle with vias from one metal level to another. TopVia1 is inset so that
+# TopMetal1 encloses its cuts by 0.42 um; TopVia2's own border already gives 0.5 um.
+proc via_stack {from to args} {
+    lassign [evaluate $args] x1 y1 x2 y2
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $::metals $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [lindex {- 0.06 0.06 0.06 0.06 0.4 0.0} $level]
+        rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+# Remember a pad for the top cell's labels
+proc keep {name args} {
+    set ::pad($name) [evaluate $args]
+}
+
+# The rectangle over a resistor head, reaching out from the body
+proc head {name label width reach} {
+    lassign [pin $name $label] x y
+    lassign $::outline($name) x1 y1 x2 y2
+    set half [expr {max($width / 2.0 - 0.3, 0.25)}]
+    if {$y > ($y1 + $y2) / 2.0} {
+        return [list [expr {$x - $half}] [expr {$y - 0.21}] [expr {$x + $half}] [expr {$y + $reach}]]
+    }
+    return [list [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + 0.21}]]
+}
+
+proc head_stack {name label width reach from to} {
+    set rectangle [head $name $label $width $reach]
+    via_stack $from $to {*}$rectangle
+    return $rectangle
 }
 
 # Devices
@@ -251,6 +307,39 @@ proc top_plate_feed {name net x} {
 
 proc bottom_plate_feed {net x} {
     stack $x [lindex [lsort -real $::track($net)] end]
+}
+
+# An Nx = 8 npn13G2 from IHP's PCell with its first emitter at (x, y), upside down when
+# flip is 1. The emitter is stacked to TopMetal2 along its Metal2 strip; the collector and
+# base strips get Via1 rows, and the caller joins them on Metal2.
+proc hbt {name x y flip} {
+    load npn13G2_nx8
+    select top cell
+    lassign [box values] left bottom right top
+    load $::cell
+    if {$flip} {
+        box values [snap [expr {$x + $left}]]um [snap [expr {$y - $top}]]um \
+            [snap [expr {$x + $left}]]um [snap [expr {$y - $top}]]um
+        getcell npn13G2_nx8 v
+    } else {
+        box values [snap [expr {$x + $left}]]um [snap [expr {$y + $bottom}]]um \
+            [snap [expr {$x + $left}]]um [snap [expr {$y + $bottom}]]um
+        getcell npn13G2_nx8
+    }
+    identify $name
+    set side [expr {$flip ? -1 : 1}]
+
+    foreach layer {metal3 metal4 metal5} {
+        draw $layer {$x - 0.81} {$y - 0.75} {$x + 13.76} {$y + 0.75}
+    }
+    draw metal6 {$x - 1.25} {$y - 0.97} {$x + 14.2} {$y + 0.97}
+    draw metal7 {$x - 1.25} {$y - 1.0} {$x + 14.2} {$y + 1.0}
+    foreach layer {via2 via3 via4 via5} {
+        draw $layer {$x - 0.75} {$y - 0.55} {$x + 13.7} {$y + 0.55}
+    }
+    draw via6 {$x - 1.25} {$y - 0.97} {$x + 14.2} {$y + 0.97}
+    draw via1 {$x - 0.8} {$y + $side * 1.14} {$x + 13.75} {$y + $side * 1.34}
+    draw via1 {$x - 0.85} {$y - $side * 1.04} {$x + 13.8} {$y - $side * 1.24}
 }
 
 # The replica bias cell
@@ -494,6 +583,130 @@ proc label_bias {x0 y0} {
     }
 }
 
+# Stage 1: the pair on its replica's axis a, upside down as the replica is, so that the
+# collectors face down to the supply network and the bases face up to the input
+proc draw_stage1 {prefix x0 a} {
+    set p $prefix
+
+    # Place the pair and join its terminals
+    hbt ${p}Q1A [expr {$x0 + 6.0}] $a 1
+    hbt ${p}Q1B [expr {$x0 + 27.5}] $a 1
+    draw metal2 {$x0 + 5.0} {$a - 6.5} {$x0 + 48.0} {$a - 1.02}
+    draw metal2 {$x0 + 5.0} {$a + 1.03} {$x0 + 56.0} {$a + 3.2}
+    draw metal7 {$x0 + 2.0} {$a - 3.0} {$x0 + 44.5} {$a + 3.0}
+    keep emitter1 {$x0 + 2.0} {$a - 3.0} {$x0 + 6.0} {$a + 3.0}
+
+    # Bring the base to its pad and the collector up to TopMetal1 beside the pair
+    via_stack 2 7 {$x0 + 50.0} {$a + 1.03} {$x0 + 56.0} {$a + 5.5}
+    keep base1 {$x0 + 50.0} {$a + 1.03} {$x0 + 56.0} {$a + 5.5}
+    via_stack 2 6 {$x0 + 44.0} {$a - 6.5} {$x0 + 48.0} {$a - 2.5}
+    set ::collector1 [list [expr {$x0 + 44.0}] [expr {$a - 6.5}] [expr {$x0 + 48.0}]]
+
+    # Place the input capacitor with its bottom plate tab beside the base pad
+    capacitor ${p}CIN [expr {$x0 + 58.0}] [expr {$a - 34.0}] 29.57 29.57
+    set cin_top [top ${p}CIN]
+    draw metal5 {$x0 + 60.0} {$cin_top - 0.5} {$x0 + 66.0} {$a + 5.5}
+    via_stack 5 7 {$x0 + 60.0} {$a + 1.03} {$x0 + 66.0} {$a + 5.5}
+    keep lbin1 {$x0 + 60.0} {$a + 1.03} {$x0 + 66.0} {$a + 5.5}
+    lassign [pin ${p}CIN C1] xc yc
+    draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    draw metal7 {$xc - 3.0} {$yc - 3.0} {$x0 + 92.0} {$yc + 3.0}
+    keep rfin {$x0 + 88.0} {$yc - 3.0} {$x0 + 92.0} {$yc + 3.0}
+
+    # Feed the bias into the tab through RB1
+    resistor ${p}RB1 [expr {$x0 + 52.0}] [expr {$a - 14.4}] 0.5 7.6
+    set ::vbias1 [head_stack ${p}RB1 R2 0.5 0.9 1 4]
+    lassign [head_stack ${p}RB1 R1 0.5 1.2 1 5] x1 y1 x2 y2
+    draw metal5 {$x1} {$y1} {$x0 + 58.6} {$y2}
+
+    # Place the supply network: RP1 under the collectors, CD1 and RD1 below it
+    capacitor ${p}CD1 [expr {$x0 + 2.0}] [expr {$a - 52.0}] 36.46 36.46
+    set cd_top [top ${p}CD1]
+    set cd_bottom [bottom ${p}CD1]
+    resistor ${p}RP1 [expr {$x0 + 30.0}] [expr {$a - 10.5}] 4 1.06
+    lassign [head_stack ${p}RP1 R1 4 0.3 1 2] x1 y1 x2 y2
+    draw metal2 {$x1} {$y1} {$x2} {$a - 6.4}
+    lassign [head_stack ${p}RP1 R2 4 1.8 1 6] x1 y1 x2 y2
+    draw metal6 {$x1} {$y2} {$x2} {$cd_top - 1.5}
+    lassign [pin ${p}CD1 C1] xc yc
+    draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    keep supply1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+
+    resistor ${p}RD1 [expr {$x0 + 4.0}] [expr {$a - 60.0}] 30 4.02
+    lassign [head_stack ${p}RD1 R1 30 1.8 1 6] x1 y1 x2 y2
+    draw metal6 {$x1} {$y1} {$x2} {$cd_bottom + 1.5}
+    set ::vdd1 [head_stack ${p}RD1 R2 30 1.8 1 7]
+}
+
+# Stage 2: Q2 on its replica's axis a, the right way up, with the interstage capacitor
+# below it, and the output and supply networks above
+proc draw_stage2 {prefix x0 a} {
+    set p $prefix
+
+    # Place Q2 and join its terminals
+    hbt ${p}Q2 [expr {$x0 + 6.0}] $a 0
+    draw metal2 {$x0 + 5.0} {$a + 1.02} {$x0 + 31.0} {$a + 6.5}
+    draw metal2 {$x0 + 5.0} {$a - 3.2} {$x0 + 34.0} {$a - 1.03}
+    via_stack 2 7 {$x0 + 28.0} {$a - 5.0} {$x0 + 34.0} {$a - 1.03}
+    keep base2 {$x0 + 28.0} {$a - 5.0} {$x0 + 34.0} {$a - 1.03}
+    via_stack 2 6 {$x0 + 26.0} {$a + 3.0} {$x0 + 30.0} {$a + 6.5}
+
+    # Place the interstage capacitor, its bottom plate tab beside the base pad
+    capacitor ${p}CC [expr {$x0 + 14.0}] [expr {$a - 46.86}] 36.46 36.46
+    set cc_top [top ${p}CC]
+    draw metal5 {$x0 + 38.0} {$cc_top - 0.5} {$x0 + 44.0} {$a - 1.03}
+    via_stack 5 7 {$x0 + 38.0} {$a - 5.0} {$x0 + 44.0} {$a - 1.03}
+    keep lbin2 {$x0 + 38.0} {$a - 5.0} {$x0 + 44.0} {$a - 1.03}
+    lassign [pin ${p}CC C1] xc yc
+    draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    keep collector1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+
+    # Feed the bias into the tab through RB2, which stands beside the stage
+    resistor ${p}RB2 [expr {$x0 + 57.0}] [expr {$a - 7.0}] 0.5 27.29
+    lassign [head_stack ${p}RB2 R2 0.5 0.9 1 5] x1 y1 x2 y2
+    draw metal5 {$x0 + 43.0} {$y1} {$x2} {$y2}
+    set ::vbias2 [head_stack ${p}RB2 R1 0.5 0.9 1 4]
+
+    # Place the output capacitor over the collector, its bottom plate tab next to the spine
+    capacitor ${p}COUT [expr {$x0 + 14.0}] [expr {$a + 10.0}] 15.14 15.14
+    set cout_top [top ${p}COUT]
+    draw metal6 {$x0 + 26.0} {$a + 3.0} {$x0 + 30.0} {$a + 11.5}
+    lassign [pin ${p}COUT C1] xc yc
+    draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    keep collector2 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    draw metal5 {$x0 + 14.0} {$cout_top - 0.5} {$x0 + 20.0} {$a + 35.6}
+    via_stack 5 7 {$x0 + 14.0} {$a + 28.5} {$x0 + 20.0} {$a + 33.0}
+    keep output2 {$x0 + 14.0} {$a + 28.5} {$x0 + 20.0} {$a + 33.0}
+
+    # Return ROUT to the spine
+    resistor ${p}ROUT [expr {$x0 + 14.3}] [expr {$a + 35.0}] 2 2.04
+    head_stack ${p}ROUT R2 2 1.2 1 5
+    lassign [head_stack ${p}ROUT R1 2 0.3 1 2] x1 y1 x2 y2
+    draw metal2 {$x0 + 5.0} {$y1} {$x2} {$y1 + 0.42}
+    via_stack 2 7 {$x0 + 4.0} {$y1 - 0.9} {$x0 + 9.0} {$y1 + 1.3}
+
+    # Place the supply network: RP2 beside the collector, CD2 and RD2 above
+    resistor ${p}RP2 [expr {$x0 + 33.5}] [expr {$a + 1.5}] 4 1.98
+    lassign [head_stack ${p}RP2 R2 4 0.3 1 2] x1 y1 x2 y2
+    draw metal2 {$x0 + 30.0} {$y1} {$x2} {$y2}
+    lassign [head_stack ${p}RP2 R1 4 1.8 1 6] x1 y1 x2 y2
+    draw metal6 {$x1} {$y1} {$x0 + 39.0} {$a + 11.5}
+    capacitor ${p}CD2 [expr {$x0 + 36.0}] [expr {$a + 10.0}] 36.46 36.46
+    set cd_top [top ${p}CD2]
+    lassign [pin ${p}CD2 C1] xc yc
+    draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+    keep supply2 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
+
+    # Return CD2's bottom plate to the spine over the top of COUT
+    draw metal5 {$x0 + 2.0} {$cd_top - 0.66} {$x0 + 40.0} {$cd_top + 2.34}
+    via_stack 5 7 {$x0 + 2.0} {$cd_top - 0.66} {$x0 + 10.0} {$cd_top + 2.34}
+
+    resistor ${p}RD2 [expr {$x0 + 44.0}] [expr {$a + 53.0}] 16 4.31
+    lassign [head_stack ${p}RD2 R2 16 1.8 1 6] x1 y1 x2 y2
+    draw metal6 {$x1} {$cd_top - 1.5} {$x2} {$y2}
+    set ::vdd2 [head_stack ${p}RD2 R1 16 1.8 1 7]
+}
+
 # Write one block as a cell of its own
 proc write_block {cell block} {
     set ::cell $cell
@@ -505,15 +718,150 @@ proc write_block {cell block} {
     gds write $::gds_dir/$cell.gds
 }
 
-# Assemble the core from what is drawn so far: the decoupling, with both bias cells beside it
+# Place a copy of the unlabelled bias cell with its lower edge at y, upside down when flip is
+# 1, and return the map from the cell's y to the core's as {offset sign}
+proc place_bias {name x y flip} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {$flip} {
+        getcell radka28_core_bias v
+        set map [list [expr {$y + $::bias_top}] -1]
+    } else {
+        getcell radka28_core_bias
+        set map [list [expr {$y - $::bias_bottom}] 1]
+    }
+    identify $name
+    return $map
+}
+
+proc mapped {map y} {
+    lassign $map offset sign
+    return [expr {$offset + $sign * $y}]
+}
+
+# Assemble the core: decoupling, the two bias cells beside it with their replicas facing each
+# other, and the stages in a column on their right around the one VSS spine
 proc write_core {} {
+
+    # Draw the bias cell once, without labels, and keep where its tracks and plates lie
+    set ::cell radka28_core_bias
+    load radka28_core_bias -force
+    draw_bias "" 0 0
+    array set tracks [array get ::track]
+    set qrep_axis [lindex $::origin(QREP) 1]
+    set bias_cc $::outline(CC)
+    select top cell
+    lassign [box values] bias_left ::bias_bottom bias_right ::bias_top
+
     set ::cell radka28_core
     load radka28_core -force
     set decap [draw_decap D_ 0 0]
-    set x [expr {[lindex $decap 2] + 5.0}]
-    set bias1 [draw_bias B1_ $x 0]
-    set y [expr {[lindex $decap 3] - ([lindex $bias1 3] - [lindex $bias1 1])}]
-    draw_bias B2_ $x $y
+    set decap_right [lindex $decap 2]
+    set decap_top [lindex $decap 3]
+
+    # Bias 1 lies upside down at the bottom, so that its replica sits at its top
+    set xb [expr {$decap_right + 5.0}]
+    set map1 [place_bias B1 $xb $::bias_bottom 1]
+    set map2 [place_bias B2 $xb [expr {$decap_top - ($::bias_top - $::bias_bottom)}] 0]
+    set xr [expr {$xb + $bias_right}]
+    set x0 [expr {$xr + 3.0}]
+    set axis1 [mapped $map1 $qrep_axis]
+    set axis2 [mapped $map2 $qrep_axis]
+    puts "replica axes at y = $axis1 and $axis2 um, stage column at x = $x0 um"
+
+    draw_stage1 S1_ $x0 $axis1
+    draw_stage2 S2_ $x0 $axis2
+
+    # Join stage 1's collector to the interstage capacitor's top plate
+    lassign $::collector1 x1 y1 x2
+    draw metal6 {$x1} {$y1} {$x2} {$axis1 + 9.0}
+
+    # Draw the VSS spine on TopMetal2 over Q2, down to the emitter plate of stage 1
+    draw metal7 {$x0} {$axis1 + 5.5} {$x0 + 11.5} {$axis2 + 52.0}
+    draw metal7 {$x0} {$axis2 - 3.0} {$x0 + 24.0} {$axis2 + 3.5}
+    keep VSS_input {$x0 + 1.0} {$axis1 + 5.5} {$x0 + 6.0} {$axis1 + 8.0}
+    keep VSS_output {$x0 + 7.5} {$axis2 + 28.5} {$x0 + 11.5} {$axis2 + 33.0}
+
+    # Join the spine to the decoupling's bottom plates through the gap between the bias cells
+    set ymid [expr {($axis1 + $axis2) / 2.0}]
+    draw metal7 {$decap_right + 1.2} {$ymid - 14.0} {$x0} {$ymid + 14.0}
+    draw metal5 {$decap_right - 0.5} {$ymid - 14.0} {$x0 - 0.3} {$ymid + 14.0}
+    for {set x [expr {$xb + 6.0}]} {$x < $x0 - 8.0} {set x [expr {$x + 26.0}]} {
+        via_stack 5 7 {$x - 4.0} {$ymid - 4.0} {$x + 4.0} {$ymid + 4.0}
+    }
+
+    # Tie both bias cells' VSS tracks and CD1's bottom plate to a Metal5 rail beside the column
+    set rail_top [mapped $map2 [lindex [lsort -real $tracks(VSS)] end]]
+    draw metal5 {$x0 - 2.1} {$axis1 - 45.0} {$x0 - 0.3} {$rail_top + 0.5}
+    draw metal5 {$x0 - 2.1} {$axis1 - 45.0} {$x0 + 3.0} {$axis1 - 22.0}
+    foreach map [list $map1 $map2] {
+        foreach y $tracks(VSS) {
+            set y [mapped $map $y]
+            draw metal3 {$xr - 0.2} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
+            via_stack 3 5 {$x0 - 2.1} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
+        }
+    }
+
+    # Run each bias output on Metal4 from its track's end to the feed resistor
+    foreach map [list $map1 $map2] feed [list $::vbias1 $::vbias2] {
+        set y [mapped $map $tracks(vbias)]
+        lassign $feed x1 y1 x2 y2
+        via_stack 3 4 {$xr - 0.6} {$y - 0.22} {$xr} {$y + 0.22}
+        draw metal4 {$xr - 0.6} {$y - 0.2} {$x2} {$y + 0.2}
+        draw metal4 {$x1} {$y - 0.2} {$x2} {($y1 + $y2) / 2.0}
+    }
+
+    # Bring itrim, nbias and EN down the gap between the decoupling and the bias cells to the
+    # core's lower edge, on Metal4 lines that the tracks' Metal3 crosses
+    set lines {itrim1 {1 itrim} itrim2 {2 itrim} nbias {1 nbias 2 nbias} EN {1 EN 2 EN}}
+    set x [expr {$xb - 4.4}]
+    foreach {port taps} $lines {
+        set ytop 0
+        foreach {bias net} $taps {
+            set y [mapped [set map$bias] $tracks($net)]
+            draw metal3 {$x - 0.2} {$y - 0.22} {$xb} {$y + 0.22}
+            via_stack 3 4 {$x - 0.2} {$y - 0.22} {$x + 0.2} {$y + 0.22}
+            set ytop [expr {max($ytop, $y + 0.22)}]
+        }
+        draw metal4 {$x - 0.2} 0.3 {$x + 0.2} {$ytop}
+        keep $port {$x - 0.2} 0.3 {$x + 0.2} 1.3
+        set x [expr {$x + 1.0}]
+    }
+
+    # Draw the VDD grid on TopMetal2: a bar along the top, a bar over the undamped row of the
+    # decoupling, stripes between them, and spurs onto each bias cell's VDD plate
+    set column_right [expr {$x0 + 92.0}]
+    set ybar [expr {$::row_bottom(0) + 30.6}]
+    draw metal7 4.0 {$decap_top - 8.8} {$column_right} {$decap_top}
+    draw metal7 4.0 {$ybar - 4.0} {$x0 + 36.0} {$ybar + 4.0}
+    draw via6 6.0 {$ybar - 2.5} {$decap_right - 6.0} {$ybar + 2.5}
+    for {set column 0} {$column < 4} {incr column} {
+        set xc [expr {$column * 63.2 + 30.6}]
+        draw metal7 {$xc - 5.0} {$ybar} {$xc + 5.0} {$decap_top}
+    }
+    lassign $bias_cc cx1 cy1 cx2 cy2
+    set yc1 [mapped $map1 $cy2]
+    set yc2 [mapped $map1 $cy1]
+    draw metal7 {$xb + $cx1 + 4.0} {$ybar} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
+    draw via6 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
+    set yc1 [mapped $map2 $cy1]
+    set yc2 [mapped $map2 $cy2]
+    draw metal7 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$decap_top}
+    draw via6 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
+    lassign $::vdd1 x1 y1 x2 y2
+    draw metal7 {$x1} {$ybar} {$x2} {$y2}
+    lassign $::vdd2 x1 y1 x2 y2
+    draw metal7 {$x1} {$y1} {$x2} {$decap_top}
+    keep VDD 4.0 {$decap_top - 8.8} 10.0 {$decap_top}
+
+    # Label the ports: the supplies and RF nodes on TopMetal2, the bias inputs at the edge
+    foreach port {VDD VSS_input VSS_output rfin lbin1 base1 emitter1 collector1 supply1
+            lbin2 base2 collector2 supply2 output2} {
+        label_port [lindex [split $port _] 0] metal7 {*}$::pad($port)
+    }
+    foreach port {itrim1 itrim2 nbias EN} {
+        label_port $port metal4 {*}$::pad($port)
+    }
+
     select top cell
     puts "radka28_core: [box values] um"
     gds write $::gds_dir/radka28_core.gds
