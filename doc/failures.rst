@@ -35,22 +35,46 @@ Amplifier
 ---------
 
 Regeneration through the ground strap
-   The first matched designs had S11 or S22 above 0 dB and K below 0 in the
-   fixture. Input and output share the 50 pH strap, and the strap's feedback
-   is regenerative near the band. The stages were made low-Q (a 46 ohm load
-   resistor on stage 1, 600 ohm shunt feedback on stage 2), which keeps S11
-   and S22 below 0 dB everywhere and delta below 1, but K stays below 1. See
-   *Stability with the shared ground strap*.
+   The first matched designs had S11 or S22 above 0 dB and K below 0. The
+   fixture returned the load, like the source, through the one 50 pH strap,
+   and the strap's feedback was regenerative near the band. The stages were
+   made low-Q (a 46 ohm load resistor on stage 1, 600 ohm shunt feedback on
+   stage 2), which still left K below 1. The fixture was wrong, because the
+   output line returns in the macro's own VSS. With the load returned to VSS
+   the RF path was redesigned (see *Stability*).
+
+Noise figure of 3.9 dB at tt
+   The 46 ohm resistor across Lc1 loaded stage 1 so heavily that stage 2's
+   noise counted, and the stages were tuned near 19 GHz. Both lossy elements
+   were removed and the stages retuned to the band, which gives 2.2 dB.
+
+Stage currents moved 3.2 and 4.3 % over the supply at ff_cold
+   The replica's collector sat 0.3 V below its stage's, and the model's
+   avalanche base current, which grows fast with Vcb at the fast corner,
+   moved the stage's base-feed drop and not the replica's. Each stage's
+   collector is now fed through an rppd that drops 0.2 V (37 ohm for stage 1,
+   74 ohm for stage 2), so the two collectors sit within 0.1 V. The shifts
+   fell to 0.8 and 0.9 %.
+
+Delta of 0.95 at 1 GHz
+   Below the band both ports see only their series capacitors, so both
+   reflect almost fully. A 298 ohm resistor from the output to VSS absorbs
+   the output there, which gives 0.7.
+
+Input match at -8.5 dB once the wire loads left
+   The stages lost their estimated wire loads (10 to 20 fF on each node) when
+   they moved into the drawn core, and the input match moved up to 31 GHz.
+   The values were searched again without them: Cin from 1.59 to 1.32 pF, Lb
+   from 178 to 163 pH, and the other passives with them.
 
 Supply current 8.4 mA at code 16
    Stage 1 drew 4.94 mA where 16 times the replica was 5.34 mA. The emitter
    inductor's lumped model carries its 28 GHz series resistance (1.4 to 2 ohm)
    at DC too, which degenerates the stage and not the replica, and the trim
    needed code 24 at tt with too little range left for mismatch. RC is now
-   834 ohm instead of 882, so the replicas run at 0.355 mA and code 16 gives
-   9.05 mA (stage 1 at 5.38 mA, stage 2 at 2.88 mA). Stage 1 still runs 5 %
-   below 16 replicas, so its current depends a little on the inductor's
-   resistance.
+   834 ohm instead of 882, so the replicas run at 0.355 mA. Stage 1 still runs
+   a few percent below 16 replicas, so its current depends a little on the
+   inductor's resistance.
 
 Simulation
 ----------
@@ -60,7 +84,19 @@ Transient stops 0.3 us after EN
    the supply already up. Tighter absolute and charge tolerances
    (``abstol=1e-13 chgtol=1e-16``) in every bench let it through.
 
+Start-up stops 0.28 us after EN at ff, -40 C with slow passives
+   At the crossing ff_cold_rc_wcs the start-up bench stopped with a time step
+   too small on stage 2's HBT as it turned on. The bench's largest time step
+   is now 5 ns instead of 10 ns, and the crossing is a corner of the CI
+   configuration.
+
+Compression sweep stops from -12 dBm
+   The p1db transient stops with a time step too small on the replica above
+   about -13 dBm of input, where the gain is already 5 dB down. The sweep now
+   ends at -15 dBm.
+
 Unreadable noise plot
-   The PSP transistors repeat a part name in their noise vectors, so the
-   noise bench's whole plot could not be read. The deck writes the total and
-   the two base-feed resistors by name.
+   The PSP transistors and the rppd resistors repeat the names of their noise
+   parts in the raw file. The reader can now drop every repeated name, and
+   since each device's total has a name of its own, the noise bench writes
+   the whole plot and reads each element's share.

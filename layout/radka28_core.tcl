@@ -482,8 +482,8 @@ proc draw_bias {prefix x0 y0} {
 }
 
 # The decoupling: four plates straight across the supply, twelve behind the damping resistor
-set damping_width 30
-set damping_length 0.3
+set damping_width 40.54
+set damping_length 0.5
 
 proc draw_decap {prefix x0 y0} {
     set p $prefix
@@ -584,46 +584,49 @@ proc label_bias {x0 y0} {
 }
 
 # Stage 1: the pair on its replica's axis a, upside down as the replica is, so that the
-# collectors face down to the supply network and the bases face up to the input
+# collectors face down to the supply network and the bases face up toward stage 2
 proc draw_stage1 {prefix x0 a} {
     set p $prefix
 
     # Place the pair and join its terminals
-    hbt ${p}Q1A [expr {$x0 + 6.0}] $a 1
-    hbt ${p}Q1B [expr {$x0 + 27.5}] $a 1
-    draw metal2 {$x0 + 5.0} {$a - 6.5} {$x0 + 48.0} {$a - 1.02}
-    draw metal2 {$x0 + 5.0} {$a + 1.03} {$x0 + 56.0} {$a + 3.2}
-    draw metal7 {$x0 + 2.0} {$a - 3.0} {$x0 + 44.5} {$a + 3.0}
-    keep emitter1 {$x0 + 2.0} {$a - 3.0} {$x0 + 6.0} {$a + 3.0}
+    hbt ${p}Q1A [expr {$x0 + 14.0}] $a 1
+    hbt ${p}Q1B [expr {$x0 + 35.5}] $a 1
+    draw metal2 {$x0 + 13.0} {$a - 6.5} {$x0 + 56.0} {$a - 1.02}
+    draw metal2 {$x0 + 13.0} {$a + 1.03} {$x0 + 64.0} {$a + 3.2}
+    draw metal7 {$x0 + 10.0} {$a - 3.0} {$x0 + 52.5} {$a + 2.0}
+    keep emitter1 {$x0 + 10.0} {$a - 3.0} {$x0 + 14.0} {$a + 2.0}
 
     # Bring the base to its pad and the collector up to TopMetal1 beside the pair
-    via_stack 2 7 {$x0 + 50.0} {$a + 1.03} {$x0 + 56.0} {$a + 5.5}
-    keep base1 {$x0 + 50.0} {$a + 1.03} {$x0 + 56.0} {$a + 5.5}
-    via_stack 2 6 {$x0 + 44.0} {$a - 6.5} {$x0 + 48.0} {$a - 2.5}
-    set ::collector1 [list [expr {$x0 + 44.0}] [expr {$a - 6.5}] [expr {$x0 + 48.0}]]
+    via_stack 2 7 {$x0 + 58.0} {$a + 1.03} {$x0 + 64.0} {$a + 5.5}
+    keep base1 {$x0 + 58.0} {$a + 1.03} {$x0 + 64.0} {$a + 5.5}
+    via_stack 2 6 {$x0 + 52.0} {$a - 6.5} {$x0 + 56.0} {$a - 2.5}
+    set ::collector1 [list [expr {$x0 + 52.0}] [expr {$a - 6.5}] [expr {$x0 + 56.0}]]
 
     # Place the input capacitor with its bottom plate tab beside the base pad
-    capacitor ${p}CIN [expr {$x0 + 58.0}] [expr {$a - 34.0}] 29.57 29.57
+    capacitor ${p}CIN [expr {$x0 + 66.0}] [expr {$a - 34.0}] 29.57 29.57
     set cin_top [top ${p}CIN]
-    draw metal5 {$x0 + 60.0} {$cin_top - 0.5} {$x0 + 66.0} {$a + 5.5}
-    via_stack 5 7 {$x0 + 60.0} {$a + 1.03} {$x0 + 66.0} {$a + 5.5}
-    keep lbin1 {$x0 + 60.0} {$a + 1.03} {$x0 + 66.0} {$a + 5.5}
+    draw metal5 {$x0 + 68.0} {$cin_top - 0.5} {$x0 + 74.0} {$a + 5.5}
+    via_stack 5 7 {$x0 + 68.0} {$a + 1.03} {$x0 + 74.0} {$a + 5.5}
+    keep lbin1 {$x0 + 68.0} {$a + 1.03} {$x0 + 74.0} {$a + 5.5}
     lassign [pin ${p}CIN C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
-    draw metal7 {$xc - 3.0} {$yc - 3.0} {$x0 + 92.0} {$yc + 3.0}
-    keep rfin {$x0 + 88.0} {$yc - 3.0} {$x0 + 92.0} {$yc + 3.0}
+    draw metal7 {$xc - 3.0} {$yc - 3.0} {$x0 + 100.0} {$yc + 3.0}
+    keep rfin {$x0 + 96.0} {$yc - 3.0} {$x0 + 100.0} {$yc + 3.0}
 
     # Feed the bias into the tab through RB1
-    resistor ${p}RB1 [expr {$x0 + 52.0}] [expr {$a - 14.4}] 0.5 7.6
+    resistor ${p}RB1 [expr {$x0 + 60.0}] [expr {$a - 14.4}] 0.5 7.6
     set ::vbias1 [head_stack ${p}RB1 R2 0.5 0.9 1 4]
     lassign [head_stack ${p}RB1 R1 0.5 1.2 1 5] x1 y1 x2 y2
-    draw metal5 {$x1} {$y1} {$x0 + 58.6} {$y2}
+    draw metal5 {$x1} {$y1} {$x0 + 66.6} {$y2}
 
-    # Place the supply network: RP1 under the collectors, CD1 and RD1 below it
-    capacitor ${p}CD1 [expr {$x0 + 2.0}] [expr {$a - 52.0}] 36.46 36.46
+    # Place the supply network: RP1 under the collectors, CD1 and RD1 below it, and return
+    # CD1's bottom plate to the spine on the column's left edge
+    capacitor ${p}CD1 [expr {$x0 + 10.0}] [expr {$a - 52.0}] 36.46 36.46
     set cd_top [top ${p}CD1]
     set cd_bottom [bottom ${p}CD1]
-    resistor ${p}RP1 [expr {$x0 + 30.0}] [expr {$a - 10.5}] 4 1.06
+    draw metal5 {$x0 + 1.0} {$a - 40.0} {$x0 + 10.5} {$a - 26.0}
+    via_stack 5 7 {$x0 + 1.0} {$a - 40.0} {$x0 + 8.0} {$a - 26.0}
+    resistor ${p}RP1 [expr {$x0 + 38.0}] [expr {$a - 10.5}] 4 1.06
     lassign [head_stack ${p}RP1 R1 4 0.3 1 2] x1 y1 x2 y2
     draw metal2 {$x1} {$y1} {$x2} {$a - 6.4}
     lassign [head_stack ${p}RP1 R2 4 1.8 1 6] x1 y1 x2 y2
@@ -632,76 +635,75 @@ proc draw_stage1 {prefix x0 a} {
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep supply1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
 
-    resistor ${p}RD1 [expr {$x0 + 4.0}] [expr {$a - 60.0}] 30 4.02
+    resistor ${p}RD1 [expr {$x0 + 12.0}] [expr {$a - 60.0}] 30 4.02
     lassign [head_stack ${p}RD1 R1 30 1.8 1 6] x1 y1 x2 y2
     draw metal6 {$x1} {$y1} {$x2} {$cd_bottom + 1.5}
     set ::vdd1 [head_stack ${p}RD1 R2 30 1.8 1 7]
 }
 
-# Stage 2: Q2 on its replica's axis a, the right way up, with the interstage capacitor
-# below it, and the output and supply networks above
+# Stage 2: Q2 on its replica's axis a, 12 um above stage 1's, the right way up, so that its
+# emitter lies in the ground block that also takes Le's foot and the output's return
 proc draw_stage2 {prefix x0 a} {
     set p $prefix
 
     # Place Q2 and join its terminals
-    hbt ${p}Q2 [expr {$x0 + 6.0}] $a 0
-    draw metal2 {$x0 + 5.0} {$a + 1.02} {$x0 + 31.0} {$a + 6.5}
-    draw metal2 {$x0 + 5.0} {$a - 3.2} {$x0 + 34.0} {$a - 1.03}
-    via_stack 2 7 {$x0 + 28.0} {$a - 5.0} {$x0 + 34.0} {$a - 1.03}
-    keep base2 {$x0 + 28.0} {$a - 5.0} {$x0 + 34.0} {$a - 1.03}
-    via_stack 2 6 {$x0 + 26.0} {$a + 3.0} {$x0 + 30.0} {$a + 6.5}
+    hbt ${p}Q2 [expr {$x0 + 14.0}] $a 0
+    draw metal2 {$x0 + 13.0} {$a + 1.02} {$x0 + 39.0} {$a + 6.5}
+    draw metal2 {$x0 + 13.0} {$a - 3.2} {$x0 + 42.0} {$a - 1.03}
+    via_stack 2 7 {$x0 + 36.0} {$a - 5.0} {$x0 + 42.0} {$a - 1.03}
+    keep base2 {$x0 + 36.0} {$a - 5.0} {$x0 + 42.0} {$a - 1.03}
+    via_stack 2 6 {$x0 + 32.0} {$a + 3.0} {$x0 + 36.0} {$a + 6.5}
 
-    # Place the interstage capacitor, its bottom plate tab beside the base pad
-    capacitor ${p}CC [expr {$x0 + 14.0}] [expr {$a - 46.86}] 36.46 36.46
-    set cc_top [top ${p}CC]
-    draw metal5 {$x0 + 38.0} {$cc_top - 0.5} {$x0 + 44.0} {$a - 1.03}
-    via_stack 5 7 {$x0 + 38.0} {$a - 5.0} {$x0 + 44.0} {$a - 1.03}
-    keep lbin2 {$x0 + 38.0} {$a - 5.0} {$x0 + 44.0} {$a - 1.03}
+    # Place the interstage capacitor right of the bases, its bottom plate tab beside the pad
+    capacitor ${p}CC [expr {$x0 + 52.0}] [expr {$a - 4.0}] 36.46 36.46
+    draw metal5 {$x0 + 44.0} {$a - 5.0} {$x0 + 52.5} {$a - 1.03}
+    via_stack 5 7 {$x0 + 44.0} {$a - 5.0} {$x0 + 50.0} {$a - 1.03}
+    keep lbin2 {$x0 + 44.0} {$a - 5.0} {$x0 + 50.0} {$a - 1.03}
     lassign [pin ${p}CC C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep collector1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
 
-    # Feed the bias into the tab through RB2, which stands beside the stage
-    resistor ${p}RB2 [expr {$x0 + 57.0}] [expr {$a - 7.0}] 0.5 27.29
+    # Feed the bias into the tab through RB2, which stands between the tab and CC
+    resistor ${p}RB2 [expr {$x0 + 50.5}] [expr {$a - 7.0}] 0.5 27.29
     lassign [head_stack ${p}RB2 R2 0.5 0.9 1 5] x1 y1 x2 y2
-    draw metal5 {$x0 + 43.0} {$y1} {$x2} {$y2}
+    draw metal5 {$x0 + 47.0} {$y1} {$x2} {$a - 4.9}
     set ::vbias2 [head_stack ${p}RB2 R1 0.5 0.9 1 4]
 
-    # Place the output capacitor over the collector, its bottom plate tab next to the spine
-    capacitor ${p}COUT [expr {$x0 + 14.0}] [expr {$a + 10.0}] 15.14 15.14
-    set cout_top [top ${p}COUT]
-    draw metal6 {$x0 + 26.0} {$a + 3.0} {$x0 + 30.0} {$a + 11.5}
+    # Place the output capacitor over the collector, its bottom plate tab down to a pad just
+    # above the ground block
+    capacitor ${p}COUT [expr {$x0 + 20.0}] [expr {$a + 12.0}] 15.14 15.14
+    draw metal6 {$x0 + 32.0} {$a + 3.0} {$x0 + 36.0} {$a + 13.0}
     lassign [pin ${p}COUT C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep collector2 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
-    draw metal5 {$x0 + 14.0} {$cout_top - 0.5} {$x0 + 20.0} {$a + 35.6}
-    via_stack 5 7 {$x0 + 14.0} {$a + 28.5} {$x0 + 20.0} {$a + 33.0}
-    keep output2 {$x0 + 14.0} {$a + 28.5} {$x0 + 20.0} {$a + 33.0}
+    draw metal5 {$x0 + 20.0} {$a + 5.5} {$x0 + 24.0} {$a + 12.5}
+    via_stack 5 7 {$x0 + 18.0} {$a + 5.5} {$x0 + 24.0} {$a + 10.0}
+    keep output2 {$x0 + 18.0} {$a + 5.5} {$x0 + 24.0} {$a + 10.0}
 
-    # Return ROUT to the spine
-    resistor ${p}ROUT [expr {$x0 + 14.3}] [expr {$a + 35.0}] 2 2.04
-    head_stack ${p}ROUT R2 2 1.2 1 5
-    lassign [head_stack ${p}ROUT R1 2 0.3 1 2] x1 y1 x2 y2
-    draw metal2 {$x0 + 5.0} {$y1} {$x2} {$y1 + 0.42}
-    via_stack 2 7 {$x0 + 4.0} {$y1 - 0.9} {$x0 + 9.0} {$y1 + 1.3}
+    # Shunt the output with ROUT to the spine
+    resistor ${p}ROUT [expr {$x0 + 10.5}] [expr {$a + 11.0}] 2 2.04
+    lassign [head_stack ${p}ROUT R2 2 1.2 1 5] x1 y1 x2 y2
+    draw metal5 {$x1} {$y1} {$x0 + 20.6} {$y2}
+    lassign [head_stack ${p}ROUT R1 2 1.8 1 5] x1 y1 x2 y2
+    draw metal5 {$x0 + 1.0} {$y1} {$x2} {$y2}
+    via_stack 5 7 {$x0 + 1.0} {$y1} {$x0 + 8.0} {$y2}
 
-    # Place the supply network: RP2 beside the collector, CD2 and RD2 above
-    resistor ${p}RP2 [expr {$x0 + 33.5}] [expr {$a + 1.5}] 4 1.98
+    # Place the supply network: RP2 beside the collector, CD2 and RD2 above, and return CD2's
+    # bottom plate to the spine
+    resistor ${p}RP2 [expr {$x0 + 41.5}] [expr {$a + 1.5}] 4 1.98
     lassign [head_stack ${p}RP2 R2 4 0.3 1 2] x1 y1 x2 y2
-    draw metal2 {$x0 + 30.0} {$y1} {$x2} {$y2}
+    draw metal2 {$x0 + 38.0} {$y1} {$x2} {$y2}
     lassign [head_stack ${p}RP2 R1 4 1.8 1 6] x1 y1 x2 y2
-    draw metal6 {$x1} {$y1} {$x0 + 39.0} {$a + 11.5}
-    capacitor ${p}CD2 [expr {$x0 + 36.0}] [expr {$a + 10.0}] 36.46 36.46
+    draw metal6 {$x1} {$y1} {$x0 + 47.0} {$a + 36.5}
+    capacitor ${p}CD2 [expr {$x0 + 10.0}] [expr {$a + 35.0}] 36.46 36.46
     set cd_top [top ${p}CD2]
+    draw metal5 {$x0 + 1.0} {$a + 45.0} {$x0 + 10.5} {$a + 60.0}
+    via_stack 5 7 {$x0 + 1.0} {$a + 45.0} {$x0 + 8.0} {$a + 60.0}
     lassign [pin ${p}CD2 C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep supply2 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
 
-    # Return CD2's bottom plate to the spine over the top of COUT
-    draw metal5 {$x0 + 2.0} {$cd_top - 0.66} {$x0 + 40.0} {$cd_top + 2.34}
-    via_stack 5 7 {$x0 + 2.0} {$cd_top - 0.66} {$x0 + 10.0} {$cd_top + 2.34}
-
-    resistor ${p}RD2 [expr {$x0 + 44.0}] [expr {$a + 53.0}] 16 4.31
+    resistor ${p}RD2 [expr {$x0 + 18.0}] [expr {$cd_top + 3.5}] 16 4.31
     lassign [head_stack ${p}RD2 R2 16 1.8 1 6] x1 y1 x2 y2
     draw metal6 {$x1} {$cd_top - 1.5} {$x2} {$y2}
     set ::vdd2 [head_stack ${p}RD2 R1 16 1.8 1 7]
@@ -739,16 +741,17 @@ proc mapped {map y} {
 }
 
 # Assemble the core: decoupling, the two bias cells beside it with their replicas facing each
-# other, and the stages in a column on their right around the one VSS spine
+# other, and the stages in a column on their right around one VSS point
 proc write_core {} {
 
-    # Draw the bias cell once, without labels, and keep where its tracks and plates lie
+    # Draw the bias cell once, without labels, and keep where its tracks and plates lie. Its
+    # devices need names of their own, since generator cells are found by instance name.
     set ::cell radka28_core_bias
     load radka28_core_bias -force
-    draw_bias "" 0 0
+    draw_bias B_ 0 0
     array set tracks [array get ::track]
-    set qrep_axis [lindex $::origin(QREP) 1]
-    set bias_cc $::outline(CC)
+    set qrep_axis [lindex $::origin(B_QREP) 1]
+    set bias_cc $::outline(B_CC)
     select top cell
     lassign [box values] bias_left ::bias_bottom bias_right ::bias_top
 
@@ -758,47 +761,62 @@ proc write_core {} {
     set decap_right [lindex $decap 2]
     set decap_top [lindex $decap 3]
 
-    # Bias 1 lies upside down at the bottom, so that its replica sits at its top
+    # Bias 1 lies upside down at the bottom, so that its replica sits at its top. Bias 2 sits
+    # just above it, placed so that the two replica axes, and the two stages' rows, are 12 um
+    # apart and the stages' grounds can meet in one block.
     set xb [expr {$decap_right + 5.0}]
     set map1 [place_bias B1 $xb $::bias_bottom 1]
-    set map2 [place_bias B2 $xb [expr {$decap_top - ($::bias_top - $::bias_bottom)}] 0]
+    set axis1 [mapped $map1 $qrep_axis]
+    set gap_bottom [mapped $map1 $::bias_bottom]
+    set gap_top [expr {$axis1 + 12.0 - $qrep_axis + $::bias_bottom}]
+    if {$gap_top < $gap_bottom + 4.0} {
+        error "the bias cells would be [expr {$gap_top - $gap_bottom}] um apart"
+    }
+    set map2 [place_bias B2 $xb $gap_top 0]
+    set axis2 [mapped $map2 $qrep_axis]
     set xr [expr {$xb + $bias_right}]
     set x0 [expr {$xr + 3.0}]
-    set axis1 [mapped $map1 $qrep_axis]
-    set axis2 [mapped $map2 $qrep_axis]
-    puts "replica axes at y = $axis1 and $axis2 um, stage column at x = $x0 um"
+    puts [format "replica axes at y = %.2f and %.2f um, stage column at x = %.2f um" \
+        $axis1 $axis2 $x0]
 
     draw_stage1 S1_ $x0 $axis1
     draw_stage2 S2_ $x0 $axis2
 
     # Join stage 1's collector to the interstage capacitor's top plate
     lassign $::collector1 x1 y1 x2
-    draw metal6 {$x1} {$y1} {$x2} {$axis1 + 9.0}
+    draw metal6 {$x1} {$y1} {$x2} {$axis1 + 10.0}
 
-    # Draw the VSS spine on TopMetal2 over Q2, down to the emitter plate of stage 1
-    draw metal7 {$x0} {$axis1 + 5.5} {$x0 + 11.5} {$axis2 + 52.0}
-    draw metal7 {$x0} {$axis2 - 3.0} {$x0 + 24.0} {$axis2 + 3.5}
-    keep VSS_input {$x0 + 1.0} {$axis1 + 5.5} {$x0 + 6.0} {$axis1 + 8.0}
-    keep VSS_output {$x0 + 7.5} {$axis2 + 28.5} {$x0 + 11.5} {$axis2 + 33.0}
+    # Draw the VSS point: a TopMetal2 block over Q2's emitter that reaches down to stage 1's
+    # emitter plate, where Le's foot is labelled, and up to the output pad, where the
+    # output's return is labelled. A spine on the column's left edge takes the decoupling
+    # capacitors' returns; it widens over CD1 and beside COUT to keep those returns short.
+    draw metal7 {$x0} {$axis1 + 4.5} {$x0 + 32.0} {$axis2 + 3.5}
+    draw metal7 {$x0} {$axis1 - 40.0} {$x0 + 8.0} {$axis2 + 60.0}
+    draw metal7 {$x0} {$axis1 - 40.0} {$x0 + 22.0} {$axis1 - 5.0}
+    draw metal7 {$x0} {$axis2 + 3.5} {$x0 + 16.0} {$axis2 + 60.0}
+    keep VSS_input {$x0 + 10.0} {$axis1 + 4.5} {$x0 + 14.0} {$axis1 + 7.0}
+    keep VSS_output {$x0 + 18.0} {$axis2 + 1.5} {$x0 + 24.0} {$axis2 + 3.5}
 
-    # Join the spine to the decoupling's bottom plates through the gap between the bias cells
-    set ymid [expr {($axis1 + $axis2) / 2.0}]
-    draw metal7 {$decap_right + 1.2} {$ymid - 14.0} {$x0} {$ymid + 14.0}
-    draw metal5 {$decap_right - 0.5} {$ymid - 14.0} {$x0 - 0.3} {$ymid + 14.0}
-    for {set x [expr {$xb + 6.0}]} {$x < $x0 - 8.0} {set x [expr {$x + 26.0}]} {
-        via_stack 5 7 {$x - 4.0} {$ymid - 4.0} {$x + 4.0} {$ymid + 4.0}
+    # Join the VSS point to the decoupling's bottom plates with a TopMetal2 bar over the
+    # replicas' rows, which drops to a Metal5 strip in the gap between the bias cells
+    draw metal7 {$decap_right + 1.2} {$axis1 - 5.5} {$x0} {$axis1 + 19.5}
+    draw metal5 {$decap_right - 0.5} {$gap_bottom + 0.3} {$x0 - 0.3} {$gap_top - 0.3}
+    for {set x [expr {$xb + 4.0}]} {$x < $x0 - 4.0} {set x [expr {$x + 20.0}]} {
+        via_stack 5 7 {$x - 3.0} {$gap_bottom + 0.3} {$x + 3.0} {$gap_top - 0.3}
     }
 
-    # Tie both bias cells' VSS tracks and CD1's bottom plate to a Metal5 rail beside the column
-    set rail_top [mapped $map2 [lindex [lsort -real $tracks(VSS)] end]]
-    draw metal5 {$x0 - 2.1} {$axis1 - 45.0} {$x0 - 0.3} {$rail_top + 0.5}
-    draw metal5 {$x0 - 2.1} {$axis1 - 45.0} {$x0 + 3.0} {$axis1 - 22.0}
+    # Tie both bias cells' VSS tracks to a Metal5 rail beside the column
+    set rail [list]
     foreach map [list $map1 $map2] {
         foreach y $tracks(VSS) {
-            set y [mapped $map $y]
-            draw metal3 {$xr - 0.2} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
-            via_stack 3 5 {$x0 - 2.1} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
+            lappend rail [mapped $map $y]
         }
+    }
+    set rail [lsort -real $rail]
+    draw metal5 {$x0 - 2.1} {[lindex $rail 0] - 0.5} {$x0 - 0.3} {[lindex $rail end] + 0.5}
+    foreach y $rail {
+        draw metal3 {$xr - 0.2} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
+        via_stack 3 5 {$x0 - 2.1} {$y - 0.22} {$x0 - 0.3} {$y + 0.22}
     }
 
     # Run each bias output on Metal4 from its track's end to the feed resistor
@@ -828,8 +846,8 @@ proc write_core {} {
     }
 
     # Draw the VDD grid on TopMetal2: a bar along the top, a bar over the undamped row of the
-    # decoupling, stripes between them, and spurs onto each bias cell's VDD plate
-    set column_right [expr {$x0 + 92.0}]
+    # decoupling, and stripes between them
+    set column_right [expr {$x0 + 100.0}]
     set ybar [expr {$::row_bottom(0) + 30.6}]
     draw metal7 4.0 {$decap_top - 8.8} {$column_right} {$decap_top}
     draw metal7 4.0 {$ybar - 4.0} {$x0 + 36.0} {$ybar + 4.0}
@@ -838,15 +856,21 @@ proc write_core {} {
         set xc [expr {$column * 63.2 + 30.6}]
         draw metal7 {$xc - 5.0} {$ybar} {$xc + 5.0} {$decap_top}
     }
+
+    # Land a spur on each bias cell's VDD plate. TopMetal2 wider than 30 um needs slits
+    # (Slt.c), so the spurs are 20 um wide.
     lassign $bias_cc cx1 cy1 cx2 cy2
+    set xs [expr {$xb + ($cx1 + $cx2) / 2.0}]
     set yc1 [mapped $map1 $cy2]
     set yc2 [mapped $map1 $cy1]
-    draw metal7 {$xb + $cx1 + 4.0} {$ybar} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
-    draw via6 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
+    draw metal7 {$xs - 10.0} {$ybar} {$xs + 10.0} {$yc2 - 4.0}
+    draw via6 {$xs - 10.0} {$yc1 + 4.0} {$xs + 10.0} {$yc2 - 4.0}
     set yc1 [mapped $map2 $cy1]
     set yc2 [mapped $map2 $cy2]
-    draw metal7 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$decap_top}
-    draw via6 {$xb + $cx1 + 4.0} {$yc1 + 4.0} {$xb + $cx2 - 4.0} {$yc2 - 4.0}
+    draw metal7 {$xs - 10.0} {$yc1 + 4.0} {$xs + 10.0} {$decap_top}
+    draw via6 {$xs - 10.0} {$yc1 + 4.0} {$xs + 10.0} {$yc2 - 4.0}
+
+    # Feed the stages' load resistors from the bars
     lassign $::vdd1 x1 y1 x2 y2
     draw metal7 {$x1} {$ybar} {$x2} {$y2}
     lassign $::vdd2 x1 y1 x2 y2
