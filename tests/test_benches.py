@@ -130,6 +130,33 @@ C0 base1 VSS 3f
     assert not any("xbias1.xqrep" in name for name in names)
 
 
+def test_collector_probes_follow_the_schematic():
+    stage2 = deck.collector_probes(CELL.read_text(), "xdut.collector2")
+    assert stage2 == ["@q.xdut.xcore.xstage2.xq2.qnpn13g2[ic]"]
+
+    # Check a replica, whose collector is an inner net, is never taken
+    inner = deck.collector_probes(CELL.read_text(), "xdut.xcore.xbias1.x")
+    assert inner == ["@q.xdut.xcore.xbias1.xqrep.qnpn13g2[ic]"]
+
+
+def test_collector_probes_find_unnamed_devices_of_a_flat_core():
+    flat = """.subckt radka28_core VDD VSS rfin itrim1 itrim2 nbias EN lbin1 base1 emitter1
++ collector1 supply1 lbin2 base2 collector2 supply2 output2
+X127 collector1 base1 emitter1 VSS npn13g2 nx=8
+X128 collector1 base1 emitter1 VSS npn13g2 nx=8
+Xbias1_XQREP xbias1_x xbias1_base VSS VSS npn13g2 nx=1
+Xstage2_XQ2 collector2 base2 VSS VSS npn13g2 nx=8
+.ends
+"""
+    text = CELL.read_text() + flat
+    assert deck.collector_probes(text, "xdut.collector1") == [
+        "@q.xdut.xcore.x127.qnpn13g2[ic]", "@q.xdut.xcore.x128.qnpn13g2[ic]"]
+    assert deck.collector_probes(text, "xdut.collector2") == [
+        "@q.xdut.xcore.xstage2_xq2.qnpn13g2[ic]"]
+    with pytest.raises(deck.NetlistError, match="collector3"):
+        deck.collector_probes(text, "xdut.collector3")
+
+
 # Logs
 
 LOG = """Note: Starting dynamic gmin stepping

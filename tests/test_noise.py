@@ -170,3 +170,34 @@ def test_budget_device_in_two_groups_is_refused():
     plot = read_raw(PAD / "noise_290k.raw")
     with pytest.raises(ValueError, match="rshunt1 falls in both"):
         noise.noise_budget(plot, {"shunt": ["rshunt1"], "resistors": ["rshunt*"]})
+
+
+def test_budget_elements_follow_the_nets():
+    from radka28.post.noise import element
+    assert element("npn13g2", ("xdut.collector1", "xdut.base1", "xdut.emitter1", "VSS")) == "q1"
+    assert element("npn13g2", ("xdut.collector2", "xdut.base2", "VSS", "VSS")) == "stage2"
+    assert element("rppd", ("xdut.collector1", "xdut.supply1", "VSS")) == "stage1_load"
+    assert element("rppd", ("VDD", "xdut.supply2", "VSS")) == "stage2"
+    assert element("rppd", ("VSS", "xdut.output2", "VSS")) == "output"
+    assert element("rppd", ("xdut.lbin1", "xdut.xcore.vbias1", "VSS")) == "feeds"
+
+    # Check a replica, whose collector is no stage's, counts with the feeds
+    assert element("npn13g2", ("xdut.xcore.xbias1.x", "xdut.xcore.xbias1.base", "VSS",
+                               "VSS")) == "feeds"
+
+
+def test_budget_groups_of_a_flat_core():
+    from radka28.post.noise import budget_groups
+    cells = Path(__file__).resolve().parent / "cases" / "trim" / "bias_cell.spice"
+    flat = """.subckt radka28_core VDD VSS rfin itrim1 itrim2 nbias EN lbin1 base1 emitter1
++ collector1 supply1 lbin2 base2 collector2 supply2 output2
+X127 collector1 base1 emitter1 VSS npn13g2 nx=8
+X90 collector1 supply1 VSS rppd l=1.06u w=4u
+X29 lbin1 vbias1 VSS rppd l=7.6u w=0.5u
+X3 VDD gate cap_cmim l=40u w=40u
+.ends
+"""
+    groups = budget_groups(cells.read_text() + flat)
+    assert groups["q1"] == ["q.xdut.xcore.x127.qnpn13g2"]
+    assert groups["stage1_load"] == ["r.xdut.xind.xlc1.r1", "n.xdut.xcore.x90.nr1"]
+    assert groups["feeds"] == ["n.xdut.xcore.x29.nr1"]

@@ -303,6 +303,48 @@ def drawn_parameters(netlist_text, top_text=None):
     return names
 
 
+def kit_devices(netlist_text, top_text=None):
+    """Every kit device of the macro as (path, instance, nets named as at the top level).
+
+    The walk maps each subcircuit's ports to its parent's nets, so a device is
+    found by what it connects to, in a schematic hierarchy and in a flat
+    extracted core alike, where devices are renumbered. The cells of
+    netlist_text win over the project's levels of the same name. A net inside
+    a level is named by its path, such as xdut.collector1.
+    """
+    cells = subcircuits(netlist_text)
+    for name, cell in subcircuits(levels_text()).items():
+        cells.setdefault(name, cell)
+    found = []
+
+    # Walk the hierarchy with each level's nets named as the top level's
+    def walk(cell, path, nets):
+        for device in cell.instances():
+            nodes = tuple(nets.get(node, f"{'.'.join(path)}.{node}") for node in device.nodes)
+            child = cells.get(device.model.lower())
+            if child is None:
+                found.append(((*path, device.name.lower()), device, nodes))
+                continue
+            if len(child.ports) != len(nodes):
+                raise NetlistError(f"{device.name} gives {child.name} {len(nodes)} nets "
+                                   f"for {len(child.ports)} ports")
+            walk(child, [*path, device.name.lower()], dict(zip(child.ports, nodes)))
+
+    top = top_level(top_text)
+    walk(top, [DUT], {port: port for port in top.ports})
+    return found
+
+
+def collector_probes(netlist_text, collector, top_text=None):
+    """Collector-current probes of every npn13G2 whose collector is the net collector."""
+    probes = [f"@q.{'.'.join(path)}.qnpn13g2[ic]"
+              for path, device, nodes in kit_devices(netlist_text, top_text)
+              if device.model.lower() == "npn13g2" and nodes[0] == collector]
+    if not probes:
+        raise NetlistError(f"no npn13G2 has its collector on {collector}")
+    return probes
+
+
 def levels_text():
     """The hand-written levels above the leaf cells."""
     return "\n".join((SPICE / name).read_text() for name in ("radka28_core.spice", "radka28.spice"))

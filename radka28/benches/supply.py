@@ -10,10 +10,7 @@ TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 NOMINAL_VDD = 1.2
-STAGES = {
-    "ic1": ("@q.xdut.xcore.xstage1.xq1a.qnpn13g2[ic]", "@q.xdut.xcore.xstage1.xq1b.qnpn13g2[ic]"),
-    "ic2": ("@q.xdut.xcore.xstage2.xq2.qnpn13g2[ic]",),
-}
+STAGES = {"ic1": "xdut.collector1", "ic2": "xdut.collector2"}
 
 # Cold slow corners take up to 3.3 us after EN to settle within 0.02% at the top codes,
 # so these reads run 5 us.
@@ -48,15 +45,21 @@ def main():
         trim.write_record(Path(setup.folder) / trim.RECORD, setup, trimmer, result)
         print(f"trimmed to code {result.code}, {result.idd_ma:.4f} mA", flush=True)
 
+        # Find each stage's devices by the net of their collectors
+        netlist = Path(setup.netlist).read_text()
+        vectors = {stage: deck.collector_probes(netlist, net) for stage, net in STAGES.items()}
+        for stage, names in vectors.items():
+            print(f"{stage}: {', '.join(names)}", flush=True)
+        probes = [name for names in vectors.values() for name in names]
+
         # Read the stages at the corner's temperature and each supply
-        probes = [vector for vectors in STAGES.values() for vector in vectors]
         currents = {stage: {} for stage in STAGES}
         for vdd in SUPPLIES:
             tester = trim.Tester(setup, vdd=vdd, timing=READ_TIMING, probes=probes, draw=draw,
                                  name=f"supply{round(vdd * 100)}_")
             reading = tester.read(result.code, True)
-            for stage, vectors in STAGES.items():
-                currents[stage][vdd] = sum(reading.currents[vector] for vector in vectors)
+            for stage, names in vectors.items():
+                currents[stage][vdd] = sum(reading.currents[name] for name in names)
             print(f"{vdd:g} V at {tester.temperature:g} C: "
                   + ", ".join(f"{stage} {1e3 * currents[stage][vdd]:.4f} mA" for stage in STAGES),
                   flush=True)

@@ -3,25 +3,58 @@
 import numpy as np
 
 from radka28 import ngspice, noise
+from radka28.benches import deck
 from radka28.post import corner_kelvin, figure, run_folder
 
 SOURCE_OHMS = 50.0
 
-# Elements of the budget, as device patterns of the noise plot. The patterns
-# hold for the schematic (xcore.xstage1.xq1a) and the extracted core
-# (xcore.xstage1_xq1a) alike.
-BUDGET = {
+# Inductors and the source keep their names; the core's devices are found by their nets
+NAMED = {
     "source": ["rsrc"],
-    "q1": ["q.xdut.xcore.xstage1?xq1a.*", "q.xdut.xcore.xstage1?xq1b.*"],
     "lb": ["r.xdut.xind.xlb.r1"],
     "le": ["r.xdut.xind.xle.r1"],
-    "stage1_load": ["r.xdut.xind.xlc1.r1", "*xstage1?xrp1*", "*xstage1?xrd1*"],
-    "stage2": ["q.xdut.xcore.xstage2?xq2.*", "r.xdut.xind.xlb2.r1", "r.xdut.xind.xlc2.r1",
-               "*xstage2?xrp2*", "*xstage2?xrd2*"],
-    "feeds": ["*xstage1?xrb1*", "*xstage2?xrb2*", "*xbias1*", "*xbias2*"],
-    "output": ["*xstage2?xrout*", "r.xdut.xind.xlo.r1"],
+    "stage1_load": ["r.xdut.xind.xlc1.r1"],
+    "stage2": ["r.xdut.xind.xlb2.r1", "r.xdut.xind.xlc2.r1"],
+    "output": ["r.xdut.xind.xlo.r1"],
 }
+CORE = ("xdut", "xcore")
 FEEDS = "feeds"
+
+
+def element(model, nets):
+    """The budget element of one device of the core, from the nets it joins.
+
+    What is neither a stage's device nor its load is a base feed or part of a
+    bias cell or the decoupling, all counted as feeds.
+    """
+    if model == "npn13g2" and nets[0] == "xdut.collector1":
+        return "q1"
+    if model == "npn13g2" and nets[0] == "xdut.collector2":
+        return "stage2"
+    if model == "rppd":
+        ends = set(nets[:2])
+        if ends in ({"xdut.supply1", "xdut.collector1"}, {"VDD", "xdut.supply1"}):
+            return "stage1_load"
+        if ends in ({"xdut.supply2", "xdut.collector2"}, {"VDD", "xdut.supply2"}):
+            return "stage2"
+        if "xdut.output2" in ends:
+            return "output"
+    return FEEDS
+
+
+def budget_groups(netlist_text):
+    """Noise device patterns of each budget element; the core's bias cells count as feeds."""
+    groups = {name: list(patterns) for name, patterns in NAMED.items()}
+    groups.setdefault("q1", [])
+    groups.setdefault(FEEDS, [])
+    for path, device, nets in deck.kit_devices(netlist_text):
+        model = device.model.lower()
+        if path[:2] != CORE or model not in deck.DRAWN:
+            continue
+        name = element(model, nets)
+        prefix, inner, _ = deck.DRAWN[model]
+        groups[name].append(f"{prefix}.{'.'.join(path)}.{inner}")
+    return groups
 
 
 def main():
@@ -40,7 +73,7 @@ def main():
     figure("nf_28g_db", figures[at_28[0]], 3)
 
     # Print each element's share of the output noise at 28 GHz
-    shares = noise.noise_budget(plot, BUDGET)
+    shares = noise.noise_budget(plot, budget_groups((folder / "cells.spice").read_text()))
     for name, share in shares.items():
         figure(f"noise_{name}_pct", 100 * float(share[at_28[0]]), 2)
     figure("feed_noise_pct", 100 * float(np.max(shares[FEEDS])), 3)

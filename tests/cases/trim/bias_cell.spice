@@ -18,7 +18,7 @@ XCC VDD gate cap_cmim w=40u l=40u m=1
 XCW3 gate VSS cparasitic C=5f
 .ends
 
-.subckt radka28_stage2 VDD VSS input vbias lbin base emitter collector output
-XQ2 collector base emitter VSS npn13G2 Nx=8
+.subckt radka28_stage2 VDD VSS input vbias lbin base collector supply output
+XQ2 collector base VSS VSS npn13G2 Nx=8
 XRB2 vbias lbin VSS rppd w=0.5e-6 l=27.29e-6 m=1 b=0
 .ends
