@@ -32,25 +32,19 @@ CORE_LEAVES := radka28_bias radka28_stage1 radka28_stage2 radka28_decap
 build/netlist/radka28_core.spice: spice/radka28_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
 	cat $^ > $@
 
-# Typical run of the whole macro: S-parameters, noise and the transient tone.
-# signoff sim exits 1 when a row misses (K does, see signoff/pending), so each
-# bench's own output is checked instead; a bench that did not run fails here.
-SIM_OUTPUTS := sp/spec/sp/tt/sp_q15.s2p noise/spec/noise/tt/noise.raw tran/spec/tran/tt/tran.raw
-
-sim: netlist
-	-signoff sim $(CONFIG) sp --corner tt
-	-signoff sim $(CONFIG) noise --corner tt
-	-signoff sim $(CONFIG) tran --corner tt
-	@for output in $(SIM_OUTPUTS); do \
-	  test -s build/signoff/radka28.sim.$$output || { echo "sim: no $$output, so a bench did not run"; exit 1; }; \
-	done
+# Typical run of the whole macro on the extracted core: S-parameters, noise and the
+# transient tone. signoff sim exits non-zero when a bench fails or a row misses.
+sim: netlist layout
+	signoff sim $(CONFIG) sp --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) tran --corner tt
 	cp build/signoff/radka28.sim.sp/spec/sp/tt/sp_q15.s2p build/radka28_tt.s2p
 	@echo "Touchstone file of the macro at typical: build/radka28_tt.s2p"
 
 test: netlist
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:

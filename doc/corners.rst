@@ -253,6 +253,15 @@ The output PMOS of both bias loops is in triode at ss_hot_rc_bcs (0.12 V
 across it against a saturation voltage of 0.16 V), as it is at ss_hot, and
 both loops still meet their rows.
 
+After the core was drawn
+------------------------
+
+The tables on this page are from the schematic, before the core was drawn and
+its inductors retuned on the extraction. ff_cold_rc_wcs is now a corner of the
+sign-off configuration, so every bench runs there on the extracted core in CI,
+and its figures are in the README's table of results. The other crossings were
+not rerun on the extracted core.
+
 Locked corners
 --------------
 

@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan of radka28 was reviewed before any circuit existed, and a second
-reading of the plan against the specification followed. Each finding below
-keeps its failing case, its severity, the fix taken (or why there is none), the
-bench or test that covers it and the last result. The last results come from
-the runs named in the README's table of results, on the schematic at the
-typical corner unless the row says otherwise.
+reading of the plan against the specification followed. The first circuit was
+then read against its own sign-off run, and the revised plan went through one
+more review. Each finding below keeps its failing case, its severity, the fix
+taken (or why there is none), the bench or test that covers it and the last
+result. Unless a row says otherwise, the last results come from ``signoff run
+signoff/radka28.toml`` on commit 0de8588, with the drawn core extracted and the
+DAC as its schematic, and the worst over the five corners of that
+configuration is given.
 
 Severity is *high* where a specification row fails without the fix, *medium*
 where a row loses its margin, and *low* where only a measurement or a record is
@@ -32,7 +35,9 @@ First review
      - Each drawn leaf gets its own configuration of kind analog with one row
        on that block.
      - analog configurations in ``signoff/``
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+     - radka28_core has its own configuration of kind analog,
+       signoff/radka28_core.toml: zero DRC errors, LVS match,
+       core current 9.35 to 9.50 mA, the layout fault caught (SIGNOFF PASS).
    * - R2
      - Gain falls about 4 dB from tt to ss_hot, and the band tilts; a design
        at 16.5 dB typical misses 13 dB at ss_hot.
@@ -40,7 +45,8 @@ First review
      - The sp bench prints gain at all nine in-band points, so the rows
        ``gain`` and ``gain_typ`` judge every point.
      - sp (``gain``, ``gain_typ``), tran (``function``, ``function_typ``)
-     - tt: 15.7 to 18.6 dB in band, 17.2 dB in the transient (met). ss_hot: 12.5 dB in band (missed, listed), 13.8 dB in the transient (met).
+     - tt: 17.5 to 18.7 dB in band, 18.1 dB in the transient (met).
+       ss_hot: 14.7 dB in band, 15.4 dB in the transient (met).
    * - R3
      - A 10 % area error on every npn13G2 instance leaves stage against
        replica at 12 to 14 %, beyond a 16 % trim range over several draws.
@@ -49,14 +55,17 @@ First review
        by about a quarter; stage 1 is two repeated instances.
      - trim over its mismatch samples (``idd_trimmed_mismatch``,
        ``idd_untrimmed_spread``); yield
-     - Worst trimmed error over 20 draws at tt, ss_cold and ff_cold: 0.53 % (met). Untrimmed spread 3.2 % at tt (sigma/mean, reported). The yield bench is not built yet.
+     - Worst trimmed error over 20 draws at tt, ss_cold and ff_cold:
+       0.58 % (met). Untrimmed spread 2.4 to 4.4 % (sigma/mean,
+       reported). The yield bench is not built yet.
    * - R4
      - Eight emitters in stage 1 put the noise optimum near 130 ohm, so noise
        and input match cannot both be met.
      - high
      - Stage 1 has 16 emitters (two Nx = 8 instances).
      - noise (``nf``, ``nf_typ``), sp (``s11``)
-     - tt: noise figure 3.6 to 3.9 dB, S11 -11.1 dB (met). ss_hot noise figure 4.9 dB and ff_cold S11 -4.9 dB (missed, listed).
+     - Noise figure 2.2 dB at tt and 3.1 dB at ss_hot, S11 -12.3 dB
+       at worst (met).
    * - R5
      - A 2 kohm base feed straight at the base adds about 0.25 dB of noise
        figure.
@@ -64,14 +73,16 @@ First review
      - The feed is 4 kohm (stage 1) and 14 kohm (stage 2) and enters ahead
        of the base inductor.
      - noise post script, ``feed_noise_pct``
-     - The two feeds give 0.6 % of the output noise at tt.
+     - The two feeds and the bias cells give 0.75 % of the output
+       noise at 28 GHz at tt (noise bench, feeds share).
    * - R6
      - With 0.2 V across RC and RZ, the comparator pair leaves saturation at
        1.08 V and -40 C.
      - high
      - 0.3 V across RC and RZ; the pair runs in weak inversion.
      - supply at ss_cold; startup at ss_cold
-     - ss_cold: supply shift within 3 % for both stages, start-up settles in 1.1 us (met). The worst supply shift is at ff_cold (listed).
+     - Supply shift at ss_cold 0.50 % (stage 1) and 0.49 % (stage 2);
+       start-up settles in 1.19 us (met).
    * - R7
      - At ss_cold the output device runs in triode and 10 MHz ripple reaches
        B; sidebands of -26 to -37 dBc against -40 dBc.
@@ -86,20 +97,22 @@ First review
      - The fixture is fixed (0.3 nH in each rail, 50 pH strap); the decap
        holds 21.7 pF undamped and 65 pF behind 4.9 ohm.
      - sp (``k``, ``delta``) from 1 GHz; startup
-     - K is 9 to 22 from 1 to 2 GHz, where the supply loop rings; its least value lies near 19.5 GHz (see S3).
+     - K at least 1.27 from 1 to 90 GHz at every corner; the supply
+       loop is damped and no longer sets the least K.
    * - R9
      - The current budget did not add up once stage 1 grew.
      - low
      - 5.45 + 2.72 + 2 x 0.34 + 0.15 = 9.0 mA.
      - trim (``idd_untrimmed``, ``power``); startup (``startup_current``)
-     - Untrimmed 9.05 mA at code 16; trimmed 8.96 mA at code 15 and 10.75 mW at tt (met).
+     - Untrimmed 9.24 mA at code 16; trimmed 10.76 mW at tt (met).
    * - R10
      - The inductor's series R is fixed at its 28 GHz value, so below the band
        Q is low and K looks better than it is.
      - medium
      - sp sweeps at Q of 15 and again at Q of 30; the worse counts.
      - sp, ``k_min`` and ``delta_max`` for each Q
-     - tt: K -0.08 at Q of 15 and -0.13 at Q of 30, delta 0.89 and 0.92. K is listed (see S3).
+     - The least K is at a Q of 30 at every corner (1.27 at
+       ff_cold_rc_wcs); both Q values are judged.
    * - R11
      - ``.noise`` gives the source resistor's noise at the circuit
        temperature, so a noise figure at 85 C is referred wrongly.
@@ -135,16 +148,20 @@ Second review
      - Severity
      - Fix, or the reason for none
      - Covered by
-     - Last result
+     - 0.38 to 0.46 V at every corner (met). The planted DAC fault
+       drives it to 1.7 V and is caught.
    * - S1
      - Gain, noise figure, S11, K and supply rows are judged on schematics, so
        layout capacitance that detunes the match would go unseen.
      - high
-     - Once the core is drawn, the assembled core with its wiring is to be
-       extracted and used in every whole-macro bench, with the figures
-       labelled as extracted.
+     - The core is drawn as one cell, radka28_core, which the models
+       configuration lists with its layout in place of its leaves, so the
+       assembled core with its wiring is extracted for every whole-macro
+       bench. The inductors were retuned on the extraction.
      - whole-macro benches on the extracted core
-     - Not built yet: the core is not drawn. Listed.
+     - Built. Every sp, noise, tran, startup, trim and supply run
+       simulates the extracted core. signoff labels the rows
+       "schematic" because the DAC stays a schematic in each run.
    * - S2
      - The rail is shared with the baseband, so a tester reads both currents.
        A static 1 mA baseband moves the trim down by about 11 codes and ships
@@ -153,19 +170,21 @@ Second review
      - The trim procedure reads the rail with EN low first and subtracts it
        from every later read; the trim bench carries a 1 mA baseband load.
      - trim bench; ``tests/test_trim.py``
-     - At tt the EN-low read is 1.000 mA and the macro trims to 8.96 mA (0.49 %). The trim tests pass.
+     - The trimmed error is at most 0.42 % at every corner and 0.58 % over
+       the mismatch draws. The trim tests pass.
    * - S3
      - Input and output both return through the one 50 pH strap, which adds
        Z12 of j8.8 ohm at 28 GHz. With 17.5 dB of gain the feedback is strong
        enough that K falls below 1 wherever the amplifier's phase brings it
        near regeneration.
      - high
-     - Still open. The pins are fixed in this phase, so stage 2 cannot have a
-       ground pin of its own. Three recorded design attempts (see
-       *Stability with the shared ground strap*) did not reach K above 1 with
-       the gain and noise rows met.
-     - sp (``k``, ``delta``)
-     - K -0.13 at tt and -0.21 at ff_cold (listed). With the strap shorted the same circuit has K of at least 1.64.
+     - The output drives an on-chip line whose return runs in VSS, so the
+       fixture's load returns to VSS and the strap lies in the input loop
+       alone. The three attempts against the shared strap are summarised in
+       *Stability*.
+     - sp (``k``, ``delta``) at every corner, Q of 15 and 30
+     - Fixed by the corrected fixture and the redesigned RF path:
+       K 1.27 to 3.53, delta 0.66 to 0.79 at every corner (met).
    * - S4
      - Signed error figures pass any negative error against a lone maximum.
      - high
@@ -174,3 +193,92 @@ Second review
        value.
      - ``tests/test_trim.py``, ``tests/test_benches.py``
      - The tests with errors of each sign pass.
+
+Review of the first circuit
+---------------------------
+
+V1 to V3 were read from the first circuit's netlists and its sign-off run at
+every corner. V4 to V8 came from a review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Last result
+   * - V1
+     - The replica's collector sat 0.3 V below its stage's, and the
+       avalanche base current, which grows fast with Vcb at the fast corner,
+       moved the stages by 3.2 and 4.3 % over the supply at ff_cold.
+     - high
+     - Each stage's collector is fed through an rppd that drops 0.2 V (RD1
+       and RD2), so stage and replica collectors sit within 0.1 V.
+     - supply (``ic1_supply``, ``ic2_supply``) at every corner and at the
+       crossings
+     - 0.83 % and 0.91 % at ff_cold, at most 0.72 % at the fast, hot,
+       low-supply crossing (met).
+   * - V2
+     - The noise figure read 3.6 to 3.9 dB at tt with no breakdown.
+     - medium
+     - The noise bench prints each element's share of the output noise at
+       28 GHz, with the core's devices found by their nets.
+     - noise (``noise_*_pct``)
+     - tt: source 61.6 %, Q1 20.0 %, stage 2 8.9 %, stage-1 load 4.2 %,
+       Lb 3.7 %, feeds 0.75 %, Le 0.6 %; noise figure 2.2 dB.
+       ss_hot: Q1 23.1 %, stage 2 12.4 %; 3.1 dB.
+   * - V3
+     - The bias loop's output PMOS runs in triode at ss, 85 C and 1.08 V, so
+       node B's headroom fails first as the stages draw more.
+     - medium
+     - Shown rather than changed. The loop bench prints node B's headroom at
+       the end of its start-up transient and the output device's margin to
+       saturation at the operating point that follows it.
+     - loop (``b_headroom_v``, ``mo_saturation_v``), schematic
+     - ss_hot: B 0.078 V below VDD, the PMOS 0.07 V into triode, phase
+       margin 90.9 degrees at 3.9 MHz. ss_cold: 0.108 V, 0.009 V into
+       saturation, 70.8 degrees.
+   * - V4
+     - A second ground pin does not part the loops, because the decoupling
+       joins the two grounds at RF.
+     - high
+     - No second ground. One VSS, and the fixture's load returns to VSS.
+     - sp at every corner
+     - See S3.
+   * - V5
+     - At ff_cold's gain even 15 pH common to input and output takes K to
+       0.35 to 0.5.
+     - high
+     - Le's foot, stage 2's emitter and the output's return meet at one
+       TopMetal2 block of the core, within about 6 um (about 1 pH, a hand
+       estimate, since extraction gives no inductance).
+     - sp on the extracted core at every corner
+     - K at least 1.27, at ff_cold_rc_wcs.
+   * - V6
+     - Two grounds on one substrate are shorted by extraction.
+     - low
+     - Moot with one VSS.
+     - LVS of the drawn core
+     - LVS matches, 64 devices and 17 ports.
+   * - V7
+     - A bench cannot probe inside the extracted core, where the loop probe
+       sits.
+     - medium
+     - The loop bench keeps Tian's probe and builds the core from the
+       schematics of its leaves, which the configuration lists for that
+       bench alone. Its figure is labelled schematic.
+     - loop (``loop_stability``)
+     - 56.7 degrees at ff_cold_rc_wcs (met).
+   * - V8
+     - A fault patched into a leaf's schematic no longer reaches the
+       extracted core.
+     - medium
+     - The circuit fault is a slip in the DAC, which stays a schematic (its
+       reference diode gated by EN). The layout fault leaves out the Via1 of
+       the replica's base feed in the layout script.
+     - faults of both configurations
+     - Both caught: the DAC fault by ``iref_disabled`` (1.7 V), the layout
+       fault by LVS of radka28_core.

@@ -76,6 +76,38 @@ Supply current 8.4 mA at code 16
    a few percent below 16 replicas, so its current depends a little on the
    inductor's resistance.
 
+Drawn core
+----------
+
+Damping resistor shorter than the PDK allows
+   The decoupling's damping rppd was 30 um wide and 0.3 um long. The PDK
+   allows no rppd shorter than 0.5 um (Rppd.a, Rppd.e, Sal.a), so it is now
+   40.54 um wide and 0.5 um long, the same 4.9 ohm.
+
+No kit cell for an Nx = 8 npn13G2
+   The kit's GDS holds an npn13G2 of one emitter only, and Magic's own npn
+   generator fails the KLayout deck. The Nx = 8 devices come from IHP's
+   KLayout PCell, saved under the name npn13G2_nx8 because the PCell's own
+   name clashes with the kit cell's.
+
+Filter capacitor larger than one MIM may be
+   The bias cell's 10 pF CF (81.6 um square) is over the deck's largest MIM
+   (MIM.g, 5,625 um2). It is drawn as two halves, which LVS merges.
+
+TopMetal2 wider than 30 um
+   The first VDD spurs were 33 um wide and needed slits (Slt.c). They are
+   20 um wide.
+
+Gain 1.2 dB lower on the extraction
+   The extracted core adds 12 to 35 fF on each RF node, and its interstage
+   peaked near 23 GHz. The six inductors, which lie outside the core, were
+   searched again on the extraction.
+
+K of 0.99 at ff_cold_rc_wcs
+   The first retune on the extraction left K at 0.99 near 14 GHz with a Q of
+   30, where the input network is almost lossless. A second search over all
+   five corners gives 1.27 there.
+
 Simulation
 ----------
 

@@ -96,3 +96,88 @@ The values were found by a search over the passive values with ngspice on the
 whole macro at all four corners, scored on K, delta, S11, gain, tilt and noise
 figure, and then checked with the project's sp and noise benches. The search
 scripts ran outside the project and are not kept.
+
+The search was first run on the schematic, whose leaves had lost their wire
+loads. Once the core was drawn, the extracted core was 1.2 dB lower in gain at
+tt and its interstage peaked near 23 GHz, so the six inductors, which lie
+outside the core, were searched again on the extracted netlist at all five
+corners of the sign-off configuration. A first retune left K at 0.99 near
+14 GHz at ff_cold_rc_wcs with a Q of 30, where the input is almost lossless,
+and the final values trade a little in-band tilt for K there.
+
+.. list-table:: Inductors, lumped with the Q of the bench
+   :header-rows: 1
+
+   * - Inductor
+     - Lb
+     - Le
+     - Lc1
+     - Lb2
+     - Lc2
+     - Lo
+   * - Value (pH)
+     - 188.8
+     - 42.4
+     - 264.8
+     - 62.3
+     - 260.4
+     - 29.2
+
+Results
+-------
+
+These figures are from ``signoff run signoff/radka28.toml`` on commit 0de8588,
+with the drawn core extracted and the DAC as its schematic. K and delta are
+the least and greatest over 1 to 90 GHz and over both inductor Q values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K least
+     - Where
+     - Delta greatest
+     - Gain, 26 to 30 GHz (dB)
+     - S11 worst (dB)
+   * - tt
+     - 2.30
+     - 79 GHz, Q of 30
+     - 0.75
+     - 17.5 to 18.7
+     - -12.5
+   * - ss_cold
+     - 1.53
+     - 15 GHz, Q of 30
+     - 0.78
+     - 18.0 to 19.3
+     - -12.9
+   * - ss_hot
+     - 2.12
+     - 16 GHz, Q of 30
+     - 0.77
+     - 14.7 to 16.0
+     - -12.4
+   * - ff_cold
+     - 1.45
+     - 78 GHz, Q of 30
+     - 0.71
+     - 20.7 to 21.8
+     - -13.5
+   * - ff_cold_rc_wcs
+     - 1.27
+     - 15 GHz, Q of 30
+     - 0.79
+     - 21.7 to 23.0
+     - -12.3
+
+K stays above 1.2 and delta below 0.9 at every corner. The least K lies
+either near 15 GHz, where the input network is almost lossless at a Q of 30,
+or near 78 GHz, where the stages' own base-collector feedback remains. The
+gain peak lies near 23 GHz, about 0.4 dB above the band's upper value at tt.
+
+Note that Magic extracts capacitance only. The inductance of the core's VSS
+wiring is not in these figures. Le's foot, stage 2's emitter and the output's
+return meet at one TopMetal2 block, within about 6 um of each other, which is
+estimated at about 1 pH of common path. The decoupling of each stage's load
+inductor (CD1 and CD2) reaches that block through 10 to 40 um of wide
+TopMetal2, estimated at 10 to 20 pH, which no bench sees.

@@ -1,83 +1,99 @@
 # radka28
 
-radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the core.
+radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the drawn core.
 
-This is the first complete circuit. Every block is transistors on the kit and the macro works at the typical corner. Corners, mismatch, the drawn core, the Python model and the datasheet are not finished; `signoff/pending` lists what is open.
+Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. The Python model and the datasheet are not built yet; `signoff/pending` lists what is open.
 
 ## Block diagram
 
 ```
-              VDD (1.08-1.32 V behind 0.3 nH)               VSS (0.3 nH return, 50 pH strap to the RF reference)
+              VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
  IREF 20 uA ---+
- TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-----+
- EN -----------+               --itrim2--> radka28_bias --vbias2--Rb2--------------------+
-                               --nbias---> (both bias cells)               |               |
- RFIN --Cin--+--Lb--[radka28_stage1: 2 x npn13G2 Nx=8, Le, Lc1 || 46 ohm]--Cc--+--Lb2--[radka28_stage2: npn13G2 Nx=8, 600 ohm feedback, Lc2]--Cout--Lo-- RFOUT
- (pad 50 fF)                                                                                                  (50 ohm line)
+ TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
+ EN -----------+               --itrim2--> radka28_bias --vbias2--Rb2-----------------------------+
+                               --nbias---> (both bias cells)                 |                    |
+ RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc--+--Lb2--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
+ (pad 50 fF)                                                 |                                       |        |
+                                       Lc1 || 86 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 145 ohm, 74 ohm feed  298 ohm to VSS
  radka28_decap: 21.7 pF from VDD to VSS, and 65 pF behind 4.9 ohm
+ radka28_core: both stages, both bias cells and the decoupling, drawn as one cell; Lb, Le, Lc1, Lb2, Lc2 and Lo lie outside it
 ```
-
-## Results
-
-Figures are from the schematic (leaf cells with estimated wire loads), at the typical corner (tt, 1.2 V, 27 C, code 16 unless the row is a trim row). Each comes from the named bench in the sign-off run `signoff run signoff/radka28.toml` of this revision; `signoff sim signoff/radka28.toml BENCH --corner tt` repeats one. Limits are the specification's. The other corners are not closed yet, and `signoff/pending` gives their misses.
-
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| Gain, 26 to 30 GHz | 14 to 19 dB | 15.7 to 18.6 dB | sp |
-| Gain at 28 GHz, transient tone at -40 dBm | 14 to 19 dB | 17.2 dB | tran |
-| Noise figure, 26 to 30 GHz, referred to 290 K | at most 4.0 dB | 3.6 to 3.9 dB | noise |
-| S11, 26 to 30 GHz | at most -8 dB | -11.1 dB worst | sp |
-| K, 1 to 90 GHz, Q of 15 and 30 | above 1 | -0.13 worst (not met) | sp |
-| Delta, 1 to 90 GHz, Q of 15 and 30 | below 1 | 0.92 worst | sp |
-| Supply current, code 16 | reported | 9.05 mA | tran |
-| Supply current after trim | within 4 % of 9 mA | 8.96 mA at code 15 (0.49 %) | trim |
-| Supply power after trim | at most 22 mW | 10.75 mW | trim |
-| Collector current shift, 1.08 to 1.32 V | at most 3 % | 2.19 % (stage 1), 2.64 % (stage 2) | supply |
-| Bias loop phase margin | at least 45 degrees | 81.6 (stage 1 loop), 85.1 (stage 2 loop) | loop |
-| Settling after EN | at most 5 us | 0.64 us | startup |
-| IREF pin with EN low | under 1 V | 0.41 V | startup |
-| Input P1dB (stretch) | at least -22 dBm | -22.8 dBm (not met) | p1db |
-
-K is below 1 because the input and the output both return through the fixture's single 50 pH ground strap. The reasons and the three attempts against it are in *Stability with the shared ground strap*, in the doc folder.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input from the pad, DC-blocked inside |
-| RFOUT | output | RF output to the 50 ohm on-chip line, DC-blocked inside |
-| VDD, VSS | supply | 1.08 to 1.32 V, shared with the digital baseband |
+| RFOUT | output | RF output to the 50 ohm on-chip line, DC-blocked inside; the line returns to VSS |
+| VDD, VSS | supply | 1.08 to 1.32 V, shared with the digital baseband; VSS is the macro's one ground |
 | IREF | input | 20 uA reference, sunk by a diode that conducts whether EN is high or low (about 0.42 V) |
 | TRIM4..TRIM0 | input | Trim code, binary, 1.2 V CMOS; code 16 is nominal and each step is 1 % of nominal |
 | EN | input | Enable, active high, 1.2 V CMOS; low leaves only the reference's 20 uA flowing |
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Python 3.10 or newer with numpy, scipy, scikit-rf and pytest, and the `signoff` command, which is the project's sign-off tool. Two commands do all the set-up and the main work:
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, KLayout with a Python that has its `klayout` module (`$PYTHON_EXE`), netgen, Python 3.10 or newer with numpy, scipy, scikit-rf and pytest, and the `signoff` command, which is the project's sign-off tool. Two commands do all the set-up and the main work:
 
 ```
 make sim     # the macro at typical: gain, S11, noise figure and supply current, and build/radka28_tt.s2p
 make test    # netlists the cells and runs the tests
 ```
 
-`.ci/run` installs the Python packages into a virtual environment, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core into `build/gds/radka28_core.gds`, and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the core, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+
+## Results
+
+The figures below are from `signoff run signoff/radka28.toml` on commit 0de8588. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
+|---|---|---|---|---|---|---|
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 17.5 to 18.7 | 18.0 to 19.3 | 14.7 to 16.0 | 20.7 to 21.8 | 21.7 to 23.0 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.13 to 2.21 | 1.90 to 1.99 | 2.96 to 3.12 | 1.39 to 1.43 | 1.31 to 1.36 |
+| S11 worst, dB (sp) | at most -8 | -12.5 | -12.9 | -12.4 | -13.5 | -12.3 |
+| K least, 1 to 90 GHz, Q of 15 and 30 (sp) | above 1 | 2.30 | 1.53 | 2.12 | 1.45 | 1.27 |
+| Delta greatest (sp) | below 1 | 0.75 | 0.78 | 0.77 | 0.71 | 0.79 |
+| Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 18.1 | 18.6 | 15.4 | 21.2 | 22.3 |
+| Stage 1 current shift over supply, % (supply) | at most 3 | 0.52 | 0.50 | 0.56 | 0.83 | 0.75 |
+| Stage 2 current shift over supply, % (supply) | at most 3 | 0.52 | 0.49 | 0.49 | 0.91 | 0.80 |
+| Current error after trim, % (trim) | at most 4 | 0.33 | 0.24 | 0.24 | 0.42 | 0.36 |
+| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.58 | 0.50 | | 0.43 | |
+| Supply current at code 16, mA (trim) | reported | 9.24 | 9.25 | 9.25 | 9.22 | 9.31 |
+| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 3.3 % | 2.4 % | | 4.4 % | |
+| Supply power after trim, mW (trim) | at most 22 | 10.76 | | | | |
+| Settling after EN, us (startup) | at most 5 | 0.60 | 1.19 | 0.62 | 0.60 | 0.81 |
+| Supply current once started, mA (startup) | 7.5 to 10.5 | 9.24 | 9.16 | 9.25 | 9.17 | 9.25 |
+| IREF pin with EN low, V (startup, own row) | at most 1 | 0.41 | 0.46 | 0.45 | 0.38 | 0.38 |
+| Bias loop phase margin, degrees (loop, schematic) | at least 45 | 82.4 | 70.8 | 90.9 | 59.7 | 56.7 |
+| Input P1dB, dBm (p1db, stretch) | at least -22 | -20.9 | | | | |
+
+The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows (model_gain, am_sideband and trim_yield) are not built yet.
+
+The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS (64 devices, 17 ports) and draws 9.46 mA at tt, 9.50 mA at ss_hot and 9.35 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). Its last line is SIGNOFF PASS.
 
 ## Sign-off
 
-`signoff run signoff/radka28.toml` runs every bench at every corner and judges each figure against the specification's limits in `signoff/radka28.limits.toml`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, each with its figure and reason.
+`signoff run signoff/radka28.toml` runs every bench at every corner and judges each figure against the specification's limits in `signoff/radka28.limits.toml`. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, each with its reason. `signoff sim signoff/radka28.toml BENCH --corner tt` repeats one bench at one corner.
 
 ## Trim procedure
 
 `radka28/trim.py` is the trim that ships with the macro. It reads the rail current with EN low first (the baseband's share) and subtracts it from every later read, reads the supply current at codes 8 and 24, computes the code from the slope that reaches 9 mA, verifies it with a third read and takes one step more if a neighbouring code would be closer. It then reads code 16 as the untrimmed current and writes a trim record (`trim_record.json`). In the testbench each read is a transient of the whole macro from rest, with a 1 mA baseband load on the same rail.
+
+## Drawn core
+
+`layout/radka28_core.tcl` is a Magic script that places the kit's devices and draws the wiring. The replicas are the kit's npn13G2 cell, and the Nx = 8 devices come from IHP's KLayout PCell through `layout/npn13g2.py`. The decoupling fills the left half. The two bias cells sit beside the stages, with each replica on its stage's axis and RZ and RC interdigitated. Le's foot, stage 2's emitter and the output's return meet at one TopMetal2 block, and every inductor node is a labelled pin on TopMetal2. The core is 502.7 x 256.8 um.
+
+![radka28_core](doc/radka28_core_layout.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: radka28_dac, radka28_bias, radka28_stage1, radka28_stage2, radka28_decap |
-| `spice/` | Top level, the inductor model and the test fixture |
-| `benches/` | ngspice decks: sp, noise, tran, startup, p1db |
+| `spice/` | The core and top levels, the inductors, and the test fixture |
+| `layout/` | The core's Magic script, its device and picture helpers, and make rules |
+| `benches/` | ngspice decks: sp, noise, tran, startup, p1db, and the core's own bench |
 | `radka28/` | Measurement code, post scripts, command benches and the trim procedure |
-| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the specification's limits and the open items |
-| `doc/` | Design review, stability attempts, design failures and CI notes |
+| `crossings/` | The configuration and make rules of the corner crossings |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the specification's limits and the open items |
+| `doc/` | Design review, stability, corners, design failures and CI notes |
