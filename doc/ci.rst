@@ -2,23 +2,33 @@ Continuous integration
 ======================
 
 ``.ci/run`` is the whole of CI. It installs ``make`` and ``patch`` from the
-Debian archive where they are missing, checks that ngspice, xschem, the
-``signoff`` command and the IHP SG13G2 PDK are present (a missing one fails the
-run), installs numpy, scipy, scikit-rf and pytest into a virtual environment
-under ``build/``, and runs ``make test``, which netlists the five leaf cells
-with xschem and runs the pytest suite. It then prints ``signoff/pending`` and
-runs ``signoff run`` on each configuration in ``signoff/``. It passes with an
-empty HOME.
+Debian archive where they are missing, checks that ngspice, xschem, Magic,
+KLayout, netgen, the ``signoff`` command and the IHP SG13G2 PDK are present,
+and that the EDA Python (``$PYTHON_EXE``, by default ``/opt/eda/bin/python3``)
+has the ``klayout`` module (a missing one fails the run). It installs numpy,
+scipy, scikit-rf and pytest into a virtual environment under ``build/``, draws
+the core with ``make layout``, and runs ``make test``, which netlists the leaf
+cells with xschem and runs the pytest suite. It then prints ``signoff/pending``
+and runs ``signoff run`` on each configuration in ``signoff/``. It passes with
+an empty HOME.
 
-The sign-off run simulates every bench at the four corners, the trim bench
-also over 20 mismatch draws at three of them, and the planted fault. CI aims at
-30 minutes on 8 cores.
+The models configuration simulates every bench at five corners (the four
+locked ones and the crossing ff_cold_rc_wcs) on the extracted core, the trim
+bench also over 20 mismatch draws at three of them, and the planted DAC fault
+at every corner. The analog configuration checks the drawn core's DRC, LVS and
+extraction, its own supply-current row at three corners and the planted layout
+fault. CI aims at 30 minutes on 8 cores.
 
 Run time
 --------
 
-The last run of ``.ci/run`` on a clean clone with an empty HOME took 6 minutes
-37 seconds of wall time on 8 cores (29 CPU minutes). The specification rows
-took 363 s of it, the planted fault 8 s, and the netlists with the 152 tests a
-few seconds. The verdict was SIGNOFF OPEN, with every failure in
-``signoff/pending``, and the run exited 0.
+The last check of CI was made on commit 437ab58 in a clean clone with the
+locked files beside it and an empty HOME. By mistake a second clean clone of
+the same commit ran ``.ci/run`` at the same time on the same 8 cores. Both
+ended green: 164 tests passed, ``signoff/radka28.toml`` ended SIGNOFF OPEN with
+only the pending model row failing, and ``signoff/radka28_core.toml`` ended
+SIGNOFF PASS. Each took 23 minutes 40 seconds of wall time while sharing the
+machine, of which the models configuration's spec rows took 1,313 s. A lone
+run was not timed. A lone ``signoff run signoff/radka28.toml`` by hand on the
+same design took 12 minutes 41 seconds (59 CPU minutes), and the analog
+configuration 28 s.
