@@ -24,8 +24,9 @@ Run time
 
 The last check of CI was made on commit 437ab58 in a clean clone with the
 locked files beside it and an empty HOME. By mistake a second clean clone of
-the same commit ran ``.ci/run`` at the same time on the same 8 cores. Both
-ended green: 164 tests passed, ``signoff/radka28.toml`` ended SIGNOFF OPEN with
+the same commit, without the locked files beside it (so its lock check was not
+applicable), ran ``.ci/run`` at the same time on the same 8 cores. Both ended
+green: 164 tests passed, ``signoff/radka28.toml`` ended SIGNOFF OPEN with
 only the pending model row failing, and ``signoff/radka28_core.toml`` ended
 SIGNOFF PASS. Each took 23 minutes 40 seconds of wall time while sharing the
 machine, of which the models configuration's spec rows took 1,313 s. A lone

@@ -232,7 +232,7 @@ def test_read_of_a_broken_netlist_raises(tmp_path):
     header.write_text(f".lib {PDK}/models/cornerHBT.lib hbt_typ\n.temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     # Leave out every cell but a stage, so that ngspice finds no DAC
-    netlist.write_text(".subckt radka28_stage1 VDD VSS rfin vbias lbin base emitter collector\n"
+    netlist.write_text(".subckt radka28_stage1 VDD VSS rfin vbias lbin base emitter collector supply\n"
                        "XQ1A collector base emitter VSS npn13G2 Nx=8\n.ends\n")
     setup = deck.Setup(header=header, netlist=netlist, folder=tmp_path / "run", corner="tt",
                        vdd=1.2, temperature=27.0, seed="")

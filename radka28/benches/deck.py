@@ -276,28 +276,13 @@ def top_level(text=None):
 
 
 def drawn_parameters(netlist_text, top_text=None):
-    """Device parameters that carry the mismatch draw, as ngspice names them in the fixture.
-
-    The cells of netlist_text, as signoff passes them, win over the project's
-    levels of the same name, so an extracted core is walked as it is drawn.
-    """
-    cells = subcircuits(netlist_text)
-    for name, cell in subcircuits(levels_text()).items():
-        cells.setdefault(name, cell)
+    """Device parameters that carry the mismatch draw, as ngspice names them in the fixture."""
     names = []
-
-    # Walk the hierarchy below the top level
-    def walk(cell, path):
-        for device in cell.instances():
-            kind = DRAWN.get(device.model.lower())
-            if kind:
-                prefix, inner, parameter = kind
-                names.append(f"@{prefix}.{'.'.join(path)}.{device.name}.{inner}[{parameter}]"
-                             .lower())
-            elif device.model.lower() in cells:
-                walk(cells[device.model.lower()], [*path, device.name])
-
-    walk(top_level(top_text), [DUT])
+    for path, device, _ in kit_devices(netlist_text, top_text):
+        kind = DRAWN.get(device.model.lower())
+        if kind:
+            prefix, inner, parameter = kind
+            names.append(f"@{prefix}.{'.'.join(path)}.{inner}[{parameter}]".lower())
     if not names:
         raise NetlistError("no device of the macro carries a mismatch draw")
     return names
