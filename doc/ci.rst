@@ -22,14 +22,11 @@ fault. CI aims at 30 minutes on 8 cores.
 Run time
 --------
 
-The last check of CI was made on commit 437ab58 in a clean clone with the
-locked files beside it and an empty HOME. By mistake a second clean clone of
-the same commit, without the locked files beside it (so its lock check was not
-applicable), ran ``.ci/run`` at the same time on the same 8 cores. Both ended
-green: 164 tests passed, ``signoff/radka28.toml`` ended SIGNOFF OPEN with
-only the pending model row failing, and ``signoff/radka28_core.toml`` ended
-SIGNOFF PASS. Each took 23 minutes 40 seconds of wall time while sharing the
-machine, of which the models configuration's spec rows took 1,313 s. A lone
-run was not timed. A lone ``signoff run signoff/radka28.toml`` by hand on the
-same design took 12 minutes 41 seconds (59 CPU minutes), and the analog
-configuration 28 s.
+The last run of ``.ci/run`` was on commit e020414, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 12 minutes
+37 seconds of wall time and exited 0. The 164 tests passed.
+``signoff/radka28.toml`` ended SIGNOFF OPEN, with the model row, which is on
+the pending list, as its only failure. Its spec rows took 652 s and the DAC
+fault 24 s. ``signoff/radka28_core.toml`` ended SIGNOFF PASS. The figures of
+the models configuration were the same as those of the run on commit 0de8588
+that the README quotes.
