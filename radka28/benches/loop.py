@@ -58,10 +58,7 @@ def probed_top(netlist_text, top_text=None, core_text=None):
     cores_used = [instance for instance in top.instances() if instance.model.lower() == CORE_CELL]
     if [instance.name.lower() for instance in cores_used] != [CORE]:
         raise deck.NetlistError(f"{top.name} must hold {CORE_CELL} once, as {CORE}")
-    body = [deck.Instance(instance.name, instance.nodes, copy.name, instance.parameters).card()
-            if card[0] in "xX" and (instance := deck.Instance.parse(card)).name.lower() == CORE
-            else card for card in top.body]
-    top = deck.Subcircuit(top.name, top.ports, top.parameters, tuple(body))
+    top = deck.replace_instances(top, {CORE: (copy.name, ())})
     return probed.text() + "\n" + copy.text() + "\n" + top.text()
 
 
@@ -153,8 +150,8 @@ def main():
 
         # Show node B's headroom at the end of the start-up and the output device's region
         headroom = []
+        supply_v = supply.mean_voltage(plot["time"].real, plot["v(vdd)"].real, *WINDOW)
         for name, device in zip(LOOPS, output_devices()):
-            supply_v = supply.mean_voltage(plot["time"].real, plot["v(vdd)"].real, *WINDOW)
             node_b = supply.mean_voltage(plot["time"].real, plot[f"v(xdut.xcore.{name}.b)"].real,
                                          *WINDOW)
             margin = point[f"{device}[vds]"] - point[f"{device}[vdss]"]
