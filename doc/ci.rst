@@ -22,11 +22,11 @@ fault. CI aims at 30 minutes on 8 cores.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit e020414, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 12 minutes
-37 seconds of wall time and exited 0. The 164 tests passed.
+The last run of ``.ci/run`` was on commit d5a73dd, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 13 minutes
+18 seconds of wall time and exited 0. The 164 tests passed.
 ``signoff/radka28.toml`` ended SIGNOFF OPEN, with the model row, which is on
-the pending list, as its only failure. Its spec rows took 652 s and the DAC
-fault 24 s. ``signoff/radka28_core.toml`` ended SIGNOFF PASS. The figures of
+the pending list, as its only failure. Its spec rows took 694 s and the DAC
+fault 18 s. ``signoff/radka28_core.toml`` ended SIGNOFF PASS. The figures of
 the models configuration were the same as those of the run on commit 0de8588
 that the README quotes.
