@@ -1,19 +1,22 @@
 """Supply current trim"""
 
 import argparse
+import functools
 import hashlib
 import json
 import math
 import sys
+import textwrap
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from radka28 import ngspice, supply
-from radka28.benches import deck
+from radka28 import netlist, ngspice, spice, supply
 
 TARGET_MA = 9.0
+TRIM_VDD = 1.2
+TRIM_TEMPERATURE = 27.0
 LAST_CODE = 31
 LOW_CODE = 8
 HIGH_CODE = 24
@@ -21,6 +24,16 @@ UNTRIMMED_CODE = 16
 BASEBAND_MA = 1.0
 RECORD = "trim_record.json"
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+READ_SECONDS = 600.0
+
+# The DAC steps 1 % of the code-16 current per code. The band refuses a DAC at half or
+# twice that, and it holds every process corner and mismatch draw, which step 0.95 to
+# 1.00 % per code at 27 C and 1.2 V.
+DESIGN_SLOPE_PCT = 1.0
+SLOPE_BAND_PCT = (0.75, 1.25)
+
+TRIMMED, REFUSED, FAILED = "trimmed", "refused", "failed"
+EXIT_STATUS = {TRIMMED: 0, REFUSED: 1, FAILED: 2}
 
 # A read counts only if the two halves of its window agree this closely.
 SETTLED = 5e-4
@@ -28,6 +41,10 @@ SETTLED = 5e-4
 
 class TrimError(RuntimeError):
     """A read that failed or gave no current, or reads that no code can trim."""
+
+
+class Refusal(TrimError):
+    """Reads of a macro or DAC that no code may trim, such as a slope outside its band."""
 
 
 @dataclass(frozen=True)
@@ -49,20 +66,55 @@ def clamp(code):
     return min(max(int(code), 0), LAST_CODE)
 
 
-def slope_code(first, second, target=TARGET_MA):
-    """Code whose current the line through two (code, mA) reads puts nearest the target.
-
-    Returns the code, clamped to the trim range, and the slope in mA per code.
-    """
+def line_slope(first, second):
+    """Slope in mA per code of the line through two (code, mA) reads, refused unless rising."""
     (first_code, first_ma), (second_code, second_ma) = first, second
     if first_code == second_code:
         raise TrimError("the two reads are at the same code")
     slope = (second_ma - first_ma) / (second_code - first_code)
     if not slope > 0:
-        raise TrimError(f"current does not rise with the code ({first_ma:.4f} mA at code "
-                        f"{first_code}, {second_ma:.4f} mA at code {second_code})")
+        raise Refusal(f"current does not rise with the code ({first_ma:.4f} mA at code "
+                      f"{first_code}, {second_ma:.4f} mA at code {second_code})")
+    return slope
+
+
+def slope_pct(first, second):
+    """Slope of the line through two rising reads in percent of its code-16 current per code."""
+    slope = line_slope(first, second)
+    first_code, first_ma = first
+    middle = first_ma + slope * (UNTRIMMED_CODE - first_code)
+    if not middle > 0:
+        raise Refusal(f"the line through the slope reads gives {middle:.4f} mA at code "
+                      f"{UNTRIMMED_CODE}")
+    return 100 * slope / middle
+
+
+def check_slope(first, second, band=SLOPE_BAND_PCT):
+    """Refuse two reads whose slope lies outside the DAC's band; return it in % per code."""
+    slope = line_slope(first, second)
+    pct = slope_pct(first, second)
+    low, high = band
+    if not low <= pct <= high:
+        raise Refusal(f"the slope of {slope:.4f} mA per code is {pct:.3f} % of the code-"
+                      f"{UNTRIMMED_CODE} current per code, outside the DAC's design band of "
+                      f"{low:g} to {high:g} %")
+    return pct
+
+
+def slope_code(first, second, target=TARGET_MA):
+    """Code whose current the line through two (code, mA) reads puts nearest the target.
+
+    Returns the code and the slope in mA per code. A code outside the trim
+    range is refused, never clamped.
+    """
+    slope = line_slope(first, second)
+    first_code, first_ma = first
     exact = first_code + (target - first_ma) / slope
-    return clamp(math.floor(exact + 0.5)), slope
+    code = math.floor(exact + 0.5)
+    if code != clamp(code):
+        raise Refusal(f"the slope reads put {target:g} mA at code {exact:.2f}, which rounds to "
+                      f"code {code}, outside 0 to {LAST_CODE}")
+    return code, slope
 
 
 def misses(current, slope, target=TARGET_MA):
@@ -97,19 +149,21 @@ class Result:
     baseline_ma: float
     slope_ma: float
     reads: list
+    slope_pct: float = None
 
     @property
     def error_pct(self):
         return error_pct(self.idd_ma)
 
 
-def trim(read, target=TARGET_MA, report=None):
+def trim(read, target=TARGET_MA, report=None, reads=None):
     """Trim with read(code, enable), which returns the rail current in mA.
 
     The rail also feeds the baseband, so the current with EN low is read first
-    and taken from every later read.
+    and taken from every later read. Each read is appended to reads, where
+    given, so that a trim that stops still leaves the reads it made.
     """
-    reads = []
+    reads = [] if reads is None else reads
     report = report or (lambda text: print(text, flush=True))
 
     def take(purpose, code, enable):
@@ -134,9 +188,12 @@ def trim(read, target=TARGET_MA, report=None):
     low = macro("slope", LOW_CODE)
     high = macro("slope", HIGH_CODE)
     if not (low > 0 and high > 0):
-        raise TrimError(f"the macro draws no current with EN high ({low:.4f} mA at code "
-                        f"{LOW_CODE}, {high:.4f} mA at code {HIGH_CODE})")
+        raise Refusal(f"the macro draws no current with EN high ({low:.4f} mA at code "
+                      f"{LOW_CODE}, {high:.4f} mA at code {HIGH_CODE})")
+    pct = check_slope((LOW_CODE, low), (HIGH_CODE, high))
     code, slope = slope_code((LOW_CODE, low), (HIGH_CODE, high), target)
+    report(f"slope {slope:.4f} mA per code, {pct:.3f} % of the code-{UNTRIMMED_CODE} current, "
+           f"code {code}")
 
     # Verify, and try one neighbour on a miss
     current = macro("verify", code)
@@ -150,7 +207,7 @@ def trim(read, target=TARGET_MA, report=None):
     # Read the untrimmed current
     untrimmed = macro("untrimmed", UNTRIMMED_CODE)
     return Result(code=code, idd_ma=current, untrimmed_ma=untrimmed, baseline_ma=baseline,
-                  slope_ma=slope, reads=reads)
+                  slope_ma=slope, reads=reads, slope_pct=pct)
 
 
 # Reads in ngspice
@@ -192,11 +249,12 @@ class Tester:
 
     Every run is the same netlist with the same seed, so each repeats the first
     run's mismatch draw. The drawn device parameters are printed and compared
-    to show it. temperature and vdd, where given, override the header's.
+    to show it. temperature and vdd, where given, override the header's. Every
+    run of the simulator is stopped after timeout seconds.
     """
 
     def __init__(self, setup, temperature=None, vdd=None, timing=TRIM_TIMING, probes=(),
-                 draw=None, name="read"):
+                 draw=None, name="read", simulator=spice.SIMULATOR, timeout=READ_SECONDS):
         self.setup = setup
         self.temperature = setup.temperature if temperature is None else float(temperature)
         self.vdd = setup.vdd if vdd is None else float(vdd)
@@ -206,8 +264,13 @@ class Tester:
         self.probes = tuple(probes)
         self.draw = Draw() if draw is None else draw
         self.name = name
+        self.simulator = simulator
+        self.timeout = float(timeout)
         self.count = 0
-        self.drawn = deck.drawn_parameters(Path(setup.netlist).read_text())
+
+    @functools.cached_property
+    def drawn(self):
+        return netlist.drawn_parameters(Path(self.setup.netlist).read_text())
 
     def rail_ma(self, code, enable):
         return self.read(code, enable).rail_ma
@@ -219,7 +282,7 @@ class Tester:
                    *(f"v({pin})" for pin in TRIM_PINS), *self.probes]
         return "\n".join([
             f"radka28 supply current read {run}, code {code}, EN {'high' if enable else 'low'}",
-            deck.includes(self.setup, self.overrides),
+            spice.includes(self.setup, self.overrides),
             "",
             "* Start from rest with EN low, then raise it with the fixture's 1 ns edge",
             f".param code={code} en0=0 ten={enable_at:g}",
@@ -234,7 +297,7 @@ class Tester:
             ".control",
             "save " + " ".join(vectors),
             f"tran {step:g} {timing.stop:g}",
-            deck.print_block("draw", self.drawn),
+            spice.print_block("draw", self.drawn),
             "set filetype=ascii",
             f"write {run}.raw " + " ".join(vectors),
             ".endc",
@@ -249,10 +312,10 @@ class Tester:
         self.count += 1
         run = f"{self.name}{self.count:02d}"
         folder = Path(self.setup.folder)
-        log = deck.run_stepped(folder, run, lambda step: self.deck_text(run, code, enable, step),
-                               self.timing.steps)
-        deck.analysis_temperature(log, self.temperature)
-        self.draw.check(deck.printed(log, "draw", self.drawn), run)
+        log = spice.run_stepped(folder, run, lambda step: self.deck_text(run, code, enable, step),
+                                self.timing.steps, self.timeout / 60, self.simulator)
+        spice.analysis_temperature(log, self.temperature)
+        self.draw.check(spice.printed(log, "draw", self.drawn), run)
 
         plot = ngspice.read_raw(folder / f"{run}.raw")
         time = plot["time"].real
@@ -298,29 +361,173 @@ class Tester:
         return mean
 
 
-def record(setup, tester, result):
-    """The trim record as a dictionary for JSON."""
+# Trim record
+
+def simulator_path(simulator):
+    try:
+        return spice.executable(simulator)
+    except spice.SimulationError:
+        return str(simulator)
+
+
+def seed_number(seed):
+    return None if seed in (None, "") else int(seed)
+
+
+def read_slope(reads):
+    """Slope of the two slope reads in mA and in percent per code, or None where not read."""
+    points = [(entry.code, entry.macro_ma) for entry in reads
+              if entry.purpose == "slope" and entry.macro_ma is not None]
+    if len(points) != 2:
+        return None, None
+    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    try:
+        return slope, slope_pct(*points)
+    except TrimError:
+        return slope, None
+
+
+def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
+    """The trim record as a dictionary for JSON.
+
+    Without a result, the record holds the reads made before the trim stopped,
+    and no code.
+    """
+    reads = result.reads if result is not None else list(reads or [])
+    slope, pct = read_slope(reads)
+    trimmed = result is not None and status == TRIMMED
     return {
+        "status": status,
+        "reason": reason,
         "corner": setup.corner,
-        "seed": int(setup.seed) if setup.seed else None,
+        "seed": seed_number(setup.seed),
         "vdd": tester.vdd,
         "temperature": tester.temperature,
+        "simulator": simulator_path(tester.simulator),
+        "header": str(Path(setup.header).resolve()),
+        "netlist": str(Path(setup.netlist).resolve()),
+        "read_timeout_s": tester.timeout,
         "target_ma": TARGET_MA,
-        "enable_low_ma": result.baseline_ma,
-        "reads": [asdict(entry) for entry in result.reads],
-        "slope_ma_per_code": result.slope_ma,
-        "code": result.code,
-        "idd_ma": result.idd_ma,
-        "idd_error_pct": result.error_pct,
-        "idd_untrimmed_ma": result.untrimmed_ma,
-        "draw_sha256": tester.draw.digest(),
+        "slope_band_pct_per_code": list(SLOPE_BAND_PCT),
+        "enable_low_ma": reads[0].rail_ma if reads and not reads[0].enable else None,
+        "reads": [asdict(entry) for entry in reads],
+        "slope_ma_per_code": slope,
+        "slope_pct_per_code": pct,
+        "code": result.code if trimmed else None,
+        "idd_ma": result.idd_ma if trimmed else None,
+        "idd_error_pct": result.error_pct if trimmed else None,
+        "idd_untrimmed_ma": result.untrimmed_ma if trimmed else None,
+        "draw_sha256": tester.draw.digest() if tester.draw.values is not None else None,
     }
 
 
-def write_record(path, setup, tester, result):
+def write_record(path, setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
     path = Path(path)
-    path.write_text(json.dumps(record(setup, tester, result), indent=2) + "\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(record(setup, tester, result, reads, status, reason), indent=2)
+    path.write_text(text + "\n")
     return path
+
+
+# Command line
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def positive(text):
+    value = finite(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not above zero")
+    return value
+
+
+def epilog():
+    low, high = SLOPE_BAND_PCT
+    return textwrap.dedent(f"""\
+        Each read is one run of the simulator in FOLDER (readNN.sp, .log and .raw),
+        with the macro in its fixture, a {BASEBAND_MA:g} mA baseband load on the same rail
+        and the rail current averaged over {TRIM_TIMING.window[0] * 1e6:g} to \
+{TRIM_TIMING.window[1] * 1e6:g} us. The reads are made in
+        this order:
+
+          EN low at code {UNTRIMMED_CODE}, the baseband alone, taken from every later read
+          codes {LOW_CODE} and {HIGH_CODE}, whose slope must lie within {low:g} to {high:g} % of the
+            code-{UNTRIMMED_CODE} current per code (design {DESIGN_SLOPE_PCT:g} %)
+          the code that the slope puts nearest {TARGET_MA:g} mA, which must lie within 0 to \
+{LAST_CODE}
+          the neighbouring code, only when that read is more than half a step off
+          code {UNTRIMMED_CODE}, the untrimmed current
+
+        The trim record, a JSON file, holds these fields:
+
+          status, reason        trimmed, refused or failed, and why when not trimmed
+          corner, seed          as given, for the record only
+          vdd, temperature      the conditions of every read (V, C)
+          simulator, header, netlist, read_timeout_s
+                                what was run
+          target_ma             the target current (mA)
+          slope_band_pct_per_code
+                                the slopes accepted, in % of the code-{UNTRIMMED_CODE} current
+                                per code
+          enable_low_ma         the rail current with EN low (mA)
+          reads                 purpose, code, enable, rail_ma and macro_ma of each read
+          slope_ma_per_code, slope_pct_per_code
+                                the slope of the two slope reads
+          code, idd_ma, idd_error_pct, idd_untrimmed_ma
+                                the result, null unless trimmed
+          draw_sha256           digest of the mismatch draw that every read repeated
+
+        Exit status: {EXIT_STATUS[TRIMMED]} trimmed, {EXIT_STATUS[REFUSED]} refused, \
+{EXIT_STATUS[FAILED]} failed (a read failed or timed out,
+        or the arguments are wrong).""")
+
+
+def parse(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m radka28.trim", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=textwrap.dedent(f"""\
+            Trim the radka28 supply current to {TARGET_MA:g} mA as a production tester does.
+            The rail is read at two codes, the code is computed from the slope and
+            verified, and the trim record is written."""),
+        epilog=epilog())
+    parser.add_argument("--netlist", type=Path, metavar="FILE",
+                        help="the macro's cells, the extracted core and the DAC (required)")
+    parser.add_argument("--header", type=Path, metavar="FILE",
+                        help="the models and process corner, included ahead of the netlist "
+                             "(required)")
+    parser.add_argument("--folder", type=Path, metavar="FOLDER",
+                        help="where the reads run (required)")
+    parser.add_argument("--record", type=Path, metavar="RECORD",
+                        help=f"the trim record to write (default FOLDER/{RECORD})")
+    parser.add_argument("--simulator", default=spice.SIMULATOR, metavar="PROGRAM",
+                        help="the ngspice executable (default %(default)s)")
+    parser.add_argument("--vdd", type=positive, default=TRIM_VDD, metavar="VOLTS",
+                        help="supply for every read (default %(default)g V)")
+    parser.add_argument("--temp", type=finite, default=TRIM_TEMPERATURE, metavar="CELSIUS",
+                        help="temperature of every read (default %(default)g C)")
+    parser.add_argument("--corner", default=None, metavar="NAME",
+                        help="process corner, written into the record")
+    parser.add_argument("--seed", type=seed_number, default=None, metavar="NUMBER",
+                        help="mismatch seed, written into the record; the header's "
+                             ".option seed sets the draw")
+    parser.add_argument("--read-timeout", type=positive, default=READ_SECONDS,
+                        metavar="SECONDS",
+                        help="stop each run of the simulator after this long "
+                             "(default %(default)g s)")
+    arguments = parser.parse_args(argv)
+
+    # Name the signoff variables as well, since the command once read them itself
+    missing = [f"--{name}" for name in ("netlist", "header", "folder")
+               if getattr(arguments, name) is None]
+    if missing:
+        parser.error(f"the following arguments are required: {', '.join(missing)} (the "
+                     f"trim bench gives them $SIGNOFF_NETLIST, $SIGNOFF_HEADER and "
+                     f"$SIGNOFF_DIR)")
+    return arguments
 
 
 def figure(name, value, digits=4):
@@ -328,21 +535,37 @@ def figure(name, value, digits=4):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Trim the radka28 supply current to 9 mA and write the trim record. "
-                    "The corner's files and folder come from the SIGNOFF_* environment.")
-    parser.parse_args(argv)
-    setup = deck.Setup.from_environment()
+    arguments = parse(argv)
+    setup = spice.Setup(header=arguments.header, netlist=arguments.netlist,
+                        folder=arguments.folder, corner=arguments.corner, vdd=arguments.vdd,
+                        temperature=arguments.temp, seed=arguments.seed)
+    tester = Tester(setup, temperature=arguments.temp, vdd=arguments.vdd,
+                    simulator=arguments.simulator, timeout=arguments.read_timeout)
+    path = arguments.record or arguments.folder / RECORD
+
+    # Trim, keeping the reads of a trim that stops
+    reads, result, status, reason = [], None, TRIMMED, None
+    try:
+        for given in (setup.header, setup.netlist):
+            if not given.is_file():
+                raise spice.SimulationError(f"{given} is missing")
+        spice.executable(arguments.simulator)
+        result = trim(tester.rail_ma, reads=reads)
+    except Refusal as error:
+        status, reason = REFUSED, str(error)
+    except (TrimError, spice.SimulationError, netlist.NetlistError, ngspice.OutputError,
+            supply.WaveformError, OSError) as error:
+        status, reason = FAILED, str(error)
 
     try:
-        tester = Tester(setup)
-        result = trim(tester.rail_ma)
-        path = write_record(Path(setup.folder) / RECORD, setup, tester, result)
-    except (TrimError, deck.SimulationError, deck.NetlistError, ngspice.OutputError,
-            supply.WaveformError) as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+        write_record(path, setup, tester, result, reads, status, reason)
+    except OSError as error:
+        print(f"trim record not written to {path}: {error}", file=sys.stderr)
+        return EXIT_STATUS[FAILED]
     print(f"trim record written to {path}", flush=True)
+    if status != TRIMMED:
+        print(f"trim {status}: {reason}", file=sys.stderr)
+        return EXIT_STATUS[status]
 
     print(f"code = {result.code}")
     figure("idd_ma", result.idd_ma)

@@ -1,15 +1,20 @@
 """Trim procedure tests"""
 
+import ast
+import json
 import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from radka28 import ngspice, trim
+from radka28 import ngspice, spice, trim
 from radka28.benches import deck
-from radka28.trim import TrimError, error_pct, misses, slope_code, step_toward
+from radka28.trim import Refusal, TrimError, error_pct, misses, slope_code, step_toward
+
+ROOT = Path(__file__).resolve().parents[1]
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -50,9 +55,24 @@ def test_code_rounds_to_the_nearest():
     assert slope_code((8, 8.0), (24, 9.6), target=9.04)[0] == 18
 
 
-def test_code_clamps_at_both_ends():
-    assert slope_code((8, 5.0), (24, 6.0)) == (31, pytest.approx(1 / 16))
-    assert slope_code((8, 12.0), (24, 13.0)) == (0, pytest.approx(1 / 16))
+def test_code_outside_the_range_is_refused_at_both_ends():
+    with pytest.raises(Refusal, match=r"code 72\.00, which rounds to code 72, outside 0 to 31"):
+        slope_code((8, 5.0), (24, 6.0))
+    with pytest.raises(Refusal, match=r"code -40\.00, which rounds to code -40, outside"):
+        slope_code((8, 12.0), (24, 13.0))
+
+
+@pytest.mark.parametrize("exact, code", [(31.49, 31), (-0.49, 0)])
+def test_code_that_rounds_into_the_range_is_kept(exact, code):
+    first = (8, 9.0 - 0.1 * (exact - 8))
+    assert slope_code(first, (24, first[1] + 1.6)) == (code, pytest.approx(0.1))
+
+
+@pytest.mark.parametrize("exact, code", [(31.51, 32), (-0.51, -1)])
+def test_code_that_rounds_out_of_the_range_is_refused(exact, code):
+    first = (8, 9.0 - 0.1 * (exact - 8))
+    with pytest.raises(Refusal, match=f"code {exact:.2f}, which rounds to code {code},"):
+        slope_code(first, (24, first[1] + 1.6))
 
 
 def test_current_that_does_not_rise_fails():
@@ -72,14 +92,25 @@ def test_whole_trim_on_a_straight_line():
     print(f"code {result.code}, {result.idd_ma:.4f} mA, {result.error_pct:.3f} %")
 
 
-def test_clamped_code_takes_no_step_past_the_range():
-    low = Macro(nominal=7.0)
+def test_code_at_the_end_takes_no_step_past_the_range():
+    # 9 mA sits at code 31.2 and at code 0.2, and both verify reads miss outward
+    low = Macro(nominal=9 / 1.152, bends={31: -0.05})
     result = run(low)
     assert result.code == 31 and low.codes == [None, 8, 24, 31, 16]
     assert misses(result.idd_ma, result.slope_ma)
-    high = Macro(nominal=11.5)
+    high = Macro(nominal=9 / 0.842, bends={0: 0.1})
     result = run(high)
     assert result.code == 0 and high.codes == [None, 8, 24, 0, 16]
+    assert misses(result.idd_ma, result.slope_ma)
+
+
+@pytest.mark.parametrize("nominal, exact, code", [(7.0, "44.57", 45), (11.5, "-5.74", -6)],
+                         ids=["above", "below"])
+def test_trim_refuses_a_code_outside_the_range(nominal, exact, code):
+    macro = Macro(nominal=nominal)
+    with pytest.raises(Refusal, match=f"code {exact}, which rounds to code {code},"):
+        run(macro)
+    assert macro.codes == [None, 8, 24]
 
 
 # Verify step
@@ -278,20 +309,27 @@ class FakeSimulator:
     """Stands in for ngspice: writes the raw file of a read and returns its log."""
 
     def __init__(self, rail_ma=9.5, pins=None, enable=None, supply=1.2, temperature=27.0,
-                 ramp_ma=0.0, draw=1.0, raw=True):
+                 ramp_ma=0.0, draw=1.0, raw=True, macro=None, fail_at=None):
         self.rail_ma, self.pins, self.enable = rail_ma, pins, enable
         self.supply, self.temperature, self.ramp_ma = supply, temperature, ramp_ma
         self.draw, self.raw = draw, raw
+        self.macro, self.fail_at = macro, fail_at
 
-    def __call__(self, folder, name, text, steps, minutes=deck.RUN_MINUTES):
+    def __call__(self, folder, name, text, steps, minutes=deck.RUN_MINUTES,
+                 simulator=spice.SIMULATOR):
         deck_text = text(steps[0])
         code = int(deck_text.split("code=")[1].split()[0])
         enabled = "EN high" in deck_text.splitlines()[0]
+        if code == self.fail_at and enabled:
+            raise spice.SimulationError(f"ngspice failed on {name}.sp: simulation(s) aborted")
+        rail_ma = self.rail_ma
+        if self.macro is not None:
+            rail_ma = 1.0 + (self.macro(code) if enabled else 0.0)
         pins = code if self.pins is None else self.pins
         enable = enabled if self.enable is None else self.enable
         time = [1.8e-6 * index / 400 for index in range(401)]
         vectors = {"time": time,
-                   "i(vsup)": [-1e-3 * (self.rail_ma + self.ramp_ma * t / 1.8e-6) for t in time],
+                   "i(vsup)": [-1e-3 * (rail_ma + self.ramp_ma * t / 1.8e-6) for t in time],
                    "v(vs)": [self.supply] * len(time), "v(vr)": [0.0] * len(time),
                    "v(en)": [1.2 * enable] * len(time)}
         for bit, pin in enumerate(trim.TRIM_PINS):
@@ -314,7 +352,7 @@ def tester(tmp_path):
 
 
 def test_read_returns_the_rail_current(tester, monkeypatch):
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(rail_ma=9.5))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(rail_ma=9.5))
     assert tester.rail_ma(20, True) == pytest.approx(9.5, rel=1e-12)
 
 
@@ -325,19 +363,19 @@ def test_read_returns_the_rail_current(tester, monkeypatch):
     ({"ramp_ma": 0.1}, "still moving"),
 ], ids=["code", "enable", "supply", "unsettled"])
 def test_read_refuses_a_wrong_run(tester, monkeypatch, fault, match):
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(**fault))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(**fault))
     with pytest.raises(TrimError, match=match):
         tester.rail_ma(20, True)
 
 
 def test_read_at_another_temperature_fails(tester, monkeypatch):
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(temperature=-40.0))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(temperature=-40.0))
     with pytest.raises(deck.SimulationError, match="-40"):
         tester.rail_ma(20, True)
 
 
 def test_read_without_a_raw_file_fails(tester, monkeypatch):
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(raw=False))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(raw=False))
     with pytest.raises(ngspice.OutputError, match="missing"):
         tester.rail_ma(20, True)
 
@@ -345,20 +383,294 @@ def test_read_without_a_raw_file_fails(tester, monkeypatch):
 def test_read_of_a_truncated_raw_file_fails(tester, monkeypatch):
     simulator = FakeSimulator()
 
-    def truncated(folder, name, text, steps, minutes=deck.RUN_MINUTES):
+    def truncated(folder, name, text, steps, minutes=deck.RUN_MINUTES,
+                  simulator_name=spice.SIMULATOR):
         log = simulator(folder, name, text, steps, minutes)
         raw = Path(folder) / f"{name}.raw"
         raw.write_text("\n".join(raw.read_text().splitlines()[:-40]) + "\n")
         return log
 
-    monkeypatch.setattr(deck, "run_stepped", truncated)
+    monkeypatch.setattr(spice, "run_stepped", truncated)
     with pytest.raises(ngspice.OutputError, match="truncated"):
         tester.rail_ma(20, True)
 
 
 def test_second_read_with_another_draw_fails(tester, monkeypatch):
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(draw=1.0))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(draw=1.0))
     tester.rail_ma(8, True)
-    monkeypatch.setattr(deck, "run_stepped", FakeSimulator(draw=0.97))
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(draw=0.97))
     with pytest.raises(TrimError, match="other devices"):
         tester.rail_ma(24, True)
+
+
+# Slope band of the DAC
+
+class Line(Macro):
+    """Synthetic macro with its own slope, in percent of the code-16 current per code."""
+
+    def __init__(self, nominal=9.24, per_code_pct=1.0, **options):
+        super().__init__(nominal=nominal, **options)
+        self.per_code_pct = per_code_pct
+
+    def current(self, code):
+        return self.nominal * (1 + self.per_code_pct / 100 * (code - 16))
+
+
+def slope_reads(per_code_pct, nominal=9.24):
+    line = Line(nominal, per_code_pct)
+    return (8, line.current(8)), (24, line.current(24))
+
+
+@pytest.mark.parametrize("per_code_pct", [0.948, 0.76, 1.0, 1.24, 1.002])
+def test_slope_inside_the_band_is_kept(per_code_pct):
+    assert trim.check_slope(*slope_reads(per_code_pct)) == pytest.approx(per_code_pct)
+
+
+@pytest.mark.parametrize("per_code_pct", [0.5, 0.74, 1.26, 2.0])
+def test_slope_outside_the_band_is_refused(per_code_pct):
+    with pytest.raises(Refusal, match=f"{per_code_pct:.3f} % of the code-16 current per code, "
+                                      f"outside the DAC's design band of 0.75 to 1.25 %"):
+        trim.check_slope(*slope_reads(per_code_pct))
+
+
+def test_slope_is_taken_against_the_code_16_current():
+    # 0.09 mA per code is 1 % of 9 mA but 0.5 % of 18 mA
+    assert trim.slope_pct((8, 8.28), (24, 9.72)) == pytest.approx(1.0)
+    assert trim.slope_pct((24, 9.72), (8, 8.28)) == pytest.approx(1.0)
+    assert trim.slope_pct((8, 17.28), (24, 18.72)) == pytest.approx(0.5)
+
+
+def test_trim_refuses_half_the_design_slope():
+    macro = Line(per_code_pct=0.5)
+    with pytest.raises(Refusal, match="0.500 % of the code-16 current"):
+        run(macro)
+    assert macro.codes == [None, 8, 24]
+
+
+def test_trim_refuses_a_current_that_falls_with_the_code():
+    macro = Line(per_code_pct=-1.0)
+    with pytest.raises(Refusal, match="does not rise"):
+        run(macro)
+    assert macro.codes == [None, 8, 24]
+
+
+def test_trim_keeps_the_reads_made_before_a_refusal():
+    reads = []
+    with pytest.raises(Refusal):
+        trim.trim(Line(per_code_pct=0.5, baseband=1.0).read, report=lambda text: None,
+                  reads=reads)
+    assert [(entry.purpose, entry.code, entry.enable) for entry in reads] == \
+        [("enable low", 16, False), ("slope", 8, True), ("slope", 24, True)]
+    assert reads[2].macro_ma == pytest.approx(9.24 * 1.04)
+
+
+# Command line, with the reads simulated in place of ngspice
+
+@pytest.fixture
+def command(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return ["--header", str(header), "--netlist", str(CELL), "--folder", str(folder),
+            "--corner", "tt", "--seed", ""], folder
+
+
+def trim_by_main(command, monkeypatch, capsys, simulator):
+    arguments, folder = command
+    monkeypatch.setattr(spice, "run_stepped", simulator)
+    status = trim.main(arguments)
+    out = capsys.readouterr()
+    print(out.err)
+    assert " = " not in out.out
+    return status, json.loads((folder / trim.RECORD).read_text())
+
+
+def test_command_refuses_a_falling_current(command, monkeypatch, capsys):
+    status, record = trim_by_main(command, monkeypatch, capsys,
+                                     FakeSimulator(macro=Line(per_code_pct=-1.0).current))
+    assert status == 1
+    assert record["status"] == "refused" and "does not rise" in record["reason"]
+    assert record["code"] is None and record["idd_ma"] is None
+    assert record["slope_ma_per_code"] == pytest.approx(-0.0924)
+    assert len(record["reads"]) == 3
+
+
+def test_command_refuses_half_the_design_slope(command, monkeypatch, capsys):
+    status, record = trim_by_main(command, monkeypatch, capsys,
+                                     FakeSimulator(macro=Line(per_code_pct=0.5).current))
+    assert status == 1
+    assert record["status"] == "refused"
+    assert "0.500 %" in record["reason"] and "0.75 to 1.25 %" in record["reason"]
+    assert record["slope_pct_per_code"] == pytest.approx(0.5)
+    assert record["slope_band_pct_per_code"] == [0.75, 1.25]
+    assert record["code"] is None
+
+
+def test_command_refuses_a_code_outside_the_range(command, monkeypatch, capsys):
+    status, record = trim_by_main(command, monkeypatch, capsys,
+                                     FakeSimulator(macro=Macro(nominal=7.0).current))
+    assert status == 1
+    assert record["status"] == "refused"
+    assert "code 44.57, which rounds to code 45, outside 0 to 31" in record["reason"]
+    assert record["code"] is None
+
+
+def test_command_reports_a_failed_read_as_a_failure(command, monkeypatch, capsys):
+    status, record = trim_by_main(command, monkeypatch, capsys,
+                                     FakeSimulator(macro=Macro().current, fail_at=23))
+    assert status == 2
+    assert record["status"] == "failed" and "ngspice failed" in record["reason"]
+    assert record["code"] is None and record["idd_ma"] is None
+    assert [entry["code"] for entry in record["reads"]] == [16, 8, 24]
+
+
+def test_command_fails_without_its_files(command, capsys):
+    arguments, folder = command
+    arguments = [*arguments, "--netlist", str(folder / "absent.spice")]
+    assert trim.main(arguments) == 2
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "failed" and "absent.spice is missing" in record["reason"]
+    assert record["reads"] == [] and record["draw_sha256"] is None
+
+
+# Command line, run as a tester runs it, with a stand-in simulator
+
+FAKE_NGSPICE = r'''
+import re
+import sys
+import time
+from pathlib import Path
+
+time.sleep(SLEEP)
+deck = Path(sys.argv[-1]).read_text().splitlines()
+code, enable = re.search(r"code (\d+), EN (high|low)", deck[0]).groups()
+code, enabled = int(code), enable == "high"
+text = "\n".join(deck)
+vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
+temperature = float(re.search(r"^\.temp (\S+)", text, re.M).group(1))
+draw = deck[deck.index("echo begin draw") + 1:deck.index("echo end draw")]
+written = next(line.split() for line in deck if line.startswith("write "))
+
+# Write the raw file as ngspice does
+rail_ma = 1.0 + (NOMINAL * (0.84 + 0.01 * code) if enabled else 0.0)
+points = 401
+times = [1.8e-6 * index / (points - 1) for index in range(points)]
+values = {"i(vsup)": -1e-3 * rail_ma, "v(vs)": vdd, "v(vr)": 0.0, "v(en)": vdd * enabled}
+for bit, pin in enumerate(("trim4", "trim3", "trim2", "trim1", "trim0")):
+    values[f"v({pin})"] = vdd * ((code >> (4 - bit)) & 1)
+names = written[2:]
+lines = ["Title: stand-in read", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+         f"No. Variables: {len(names) + 1}", f"No. Points: {points}", "Variables:",
+         "\t0\ttime\ttime"]
+lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names, 1)]
+lines.append("Values:")
+for point, instant in enumerate(times):
+    lines.append(f" {point}\t{instant:.15e}")
+    lines += [f"\t{values[name]:.15e}" for name in names]
+Path(written[1]).write_text("\n".join(lines) + "\n")
+
+print(f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000")
+print("begin draw")
+for line in draw:
+    print(f"{line.split()[1]} = 1.0")
+print("end draw")
+'''
+
+
+def fake_ngspice(folder, sleep=0.0, nominal=8.4):
+    path = folder / "fake_ngspice"
+    path.write_text(f"#!{sys.executable}\nSLEEP = {sleep!r}\nNOMINAL = {nominal!r}\n"
+                    + FAKE_NGSPICE)
+    path.chmod(0o755)
+    return path
+
+
+def run_command(arguments, timeout=120):
+    result = subprocess.run([sys.executable, "-m", "radka28.trim", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=timeout)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_command_trims_and_writes_the_record(command, tmp_path):
+    arguments, folder = command
+    record_path = tmp_path / "records" / "part.json"
+    result = run_command([*arguments, "--simulator", str(fake_ngspice(tmp_path)),
+                          "--record", str(record_path)])
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures == {"code": "23", "idd_ma": "8.9880", "idd_error_pct": "0.1333",
+                       "idd_untrimmed_ma": "8.4000", "pdd_mw": "10.7856"}
+
+    record = json.loads(record_path.read_text())
+    assert record["status"] == "trimmed" and record["reason"] is None
+    assert record["code"] == 23 and record["idd_ma"] == pytest.approx(8.988)
+    assert record["idd_untrimmed_ma"] == pytest.approx(8.4)
+    assert record["enable_low_ma"] == pytest.approx(1.0)
+    assert record["slope_pct_per_code"] == pytest.approx(1.0)
+    assert record["corner"] == "tt" and record["seed"] is None
+    assert record["vdd"] == 1.2 and record["temperature"] == 27.0
+    assert record["simulator"] == str(tmp_path / "fake_ngspice")
+    assert record["netlist"] == str(CELL) and record["header"].endswith("header.spice")
+    assert [entry["code"] for entry in record["reads"]] == [16, 8, 24, 23, 16]
+    assert len(record["draw_sha256"]) == 64
+    assert len(list(folder.glob("read*.sp"))) == 5
+
+
+def test_read_that_times_out_is_a_failure(command, tmp_path):
+    arguments, folder = command
+    result = run_command([*arguments, "--simulator", str(fake_ngspice(tmp_path, sleep=30.0)),
+                          "--read-timeout", "1"])
+    assert result.returncode == 2
+    assert " = " not in result.stdout
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "failed"
+    assert "read01.sp ran longer than 1 s" in record["reason"]
+    assert record["code"] is None and record["reads"] == []
+    assert record["read_timeout_s"] == 1.0
+
+
+def test_missing_simulator_is_a_failure(command, tmp_path):
+    arguments, folder = command
+    result = run_command([*arguments, "--simulator", str(tmp_path / "nosimulator")])
+    assert result.returncode == 2
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "failed" and "nosimulator" in record["reason"]
+
+
+def test_help_names_the_reads_and_the_record():
+    result = run_command(["--help"], timeout=60)
+    assert result.returncode == 0
+    for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
+                 "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
+                 "0.75 to 1.25 %"]:
+        assert text in result.stdout
+
+
+# Independence from the benches
+
+def test_trim_imports_nothing_from_the_benches():
+    result = subprocess.run(
+        [sys.executable, "-c", "import sys, radka28.trim; "
+         "print(' '.join(name for name in sys.modules if name.startswith('radka28.benches')))"],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == ""
+
+
+def test_no_module_outside_the_benches_imports_them():
+    importers = []
+    for path in sorted((ROOT / "radka28").rglob("*.py")):
+        if "benches" in path.relative_to(ROOT / "radka28").parts:
+            continue
+        for node in ast.walk(ast.parse(path.read_text())):
+            names = []
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.module:
+                names = [node.module, *(f"{node.module}.{alias.name}" for alias in node.names)]
+            if any(name.startswith("radka28.benches") for name in names):
+                importers.append(path.name)
+    print(f"checked {len(list((ROOT / 'radka28').rglob('*.py')))} modules")
+    assert importers == []

@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from radka28 import ngspice, noise
-from radka28.benches import deck
+from radka28 import netlist, ngspice, noise
 from radka28.post import corner_kelvin, figure, run_folder
 
 SOURCE_OHMS = 50.0
@@ -47,12 +46,12 @@ def budget_groups(netlist_text):
     groups = {name: list(patterns) for name, patterns in NAMED.items()}
     groups.setdefault("q1", [])
     groups.setdefault(FEEDS, [])
-    for path, device, nets in deck.kit_devices(netlist_text):
+    for path, device, nets in netlist.kit_devices(netlist_text):
         model = device.model.lower()
-        if path[:2] != CORE or model not in deck.DRAWN:
+        if path[:2] != CORE or model not in netlist.DRAWN:
             continue
         name = element(model, nets)
-        prefix, inner, _ = deck.DRAWN[model]
+        prefix, inner, _ = netlist.DRAWN[model]
         groups[name].append(f"{prefix}.{'.'.join(path)}.{inner}")
     return groups
 
