@@ -9,7 +9,7 @@ CONFIG := signoff/radka28.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test signoff datasheet clean
 
 include layout/layout.mk
 include crossings/crossings.mk
@@ -46,6 +46,10 @@ test: netlist
 
 signoff: netlist layout
 	signoff run $(CONFIG)
+
+# Tables and plots of the datasheet, from the last sign-off runs of the macro and the core
+datasheet:
+	$(PYTHON) -m radka28.datasheet --run build/signoff/radka28 --core-run build/signoff/radka28_core
 
 clean:
 	rm -rf build

@@ -1,0 +1,431 @@
+radka28 datasheet
+=================
+
+radka28 is a low-noise amplifier hard macro for the 26 to 30 GHz receive path
+of a point-to-point radio, on the IHP SG13G2 PDK. It runs from a 1.2 V rail
+that it shares with the chip's digital baseband. Two common-emitter npn13G2
+stages amplify the signal. Stage 1 is inductively degenerated and sized for
+noise and input match at once, and stage 2 follows an L-C interstage match.
+
+Each stage has its own replica-tracked bias cell. An npn13G2 replica sits in
+an sg13_lv mirror loop, and the loop's base drive reaches the stage through an
+rppd and cap_cmim filter, so the collector current follows the 20 uA reference
+and not the rail. A 5-bit binary current DAC scales the reference from 0.84 to
+1.15 of nominal in steps of 1 %. The supply current is trimmed once in
+production to 9 mA by a procedure that ships with the macro.
+
+You receive the drawn core radka28_core (both stages, both bias cells and the
+decoupling), the DAC radka28_dac and six inductors, which you place outside the
+core. Every figure in this datasheet was simulated with the inductors as lumped
+models with a Q of 15 at 28 GHz.
+
+Block diagram
+-------------
+
+::
+
+                 VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
+    IREF 20 uA ---+
+    TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
+    EN -----------+               --itrim2--> radka28_bias --vbias2--Rb2-----------------------------+
+                                  --nbias---> (both bias cells)                 |                    |
+    RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc--+--Lb2--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
+    (pad 50 fF)                                                 |                                       |        |
+                                          Lc1 || 86 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 145 ohm, 74 ohm feed  298 ohm to VSS
+    radka28_decap: 21.7 pF from VDD to VSS, and 65 pF behind 4.9 ohm
+    radka28_core: both stages, both bias cells and the decoupling, drawn as one cell; Lb, Le, Lc1, Lb2, Lc2 and Lo lie outside it
+
+Pins and supplies
+-----------------
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - RFIN
+     - input
+     - RF input from the pad, DC-blocked inside the macro
+   * - RFOUT
+     - output
+     - RF output to the 50 ohm on-chip line toward the mixer, DC-blocked
+       inside the macro. The line returns in VSS.
+   * - VDD, VSS
+     - supply
+     - Supply, shared with the digital baseband. VSS is the macro's one
+       ground.
+   * - IREF
+     - input
+     - 20 uA reference current, sunk by a diode-connected sg13_lv device that
+       conducts whether EN is high or low
+   * - TRIM4..TRIM0
+     - input
+     - Trim code, binary, 1.2 V CMOS. Code 16 is nominal.
+   * - EN
+     - input
+     - Enable, active high, 1.2 V CMOS
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply voltage VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Supply grid inductance, in VDD and again in VSS
+     -
+     - 0.3
+     -
+     - nH
+   * - Ground strap from the input pad's ground to VSS
+     -
+     - 50
+     -
+     - pH
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into IREF
+     -
+     - 20
+     -
+     - uA
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - RF pad capacitance
+     -
+     - 50
+     -
+     - fF
+   * - Trim code
+     - 0
+     - 16
+     - 31
+     -
+   * - Supply current after trim, at 27 C and 1.2 V
+     - 8.64
+     - 9.0
+     - 9.36
+     - mA
+
+The testbench feeds the macro through exactly the inductances in this table.
+The input's return runs through the ground strap, and the output line returns
+in VSS, so the strap lies in the input loop alone. Stability was judged with
+these values, and a larger inductance common to the input and the output was
+not simulated. Keep the output line's return in VSS and the strap short.
+
+Operation
+---------
+
+Drive EN high to turn the macro on. With EN low, every current stops except
+the 20 uA of IREF. The IREF diode conducts either way, so the reference source
+always has a path. The project's own row holds the IREF pin at 1 V or less
+with EN low, and its table below gives the voltage at each corner. The TRIM
+pins are static and must be held at the code of the trim record whenever EN is
+high.
+
+The bias loops need no start-up circuit, because the reference current turns
+each loop's output device on as soon as it flows. In the start-up bench the
+supply ramps up in 1 us with the reference already flowing, and EN rises 3 us
+after the ramp ends. Other orders were not simulated. After EN rises the
+supply current settles within 2 % of its final value in the time that the
+start-up table gives at each corner, and the limit is 5 us.
+
+RF input and output are DC-blocked inside the macro. The input expects a 50 ohm
+source through the pad, and the output drives the 50 ohm on-chip line.
+
+Trimming
+--------
+
+You trim the supply current once, at 27 C and 1.2 V, with the procedure that
+ships with the macro, ``python3 -m radka28.trim`` (``--help`` lists its
+arguments). It drives ngspice as a tester would, and a tester follows the same
+steps:
+
+#. With EN low, read the rail current. This is the baseband's share, and it is
+   subtracted from every later read.
+#. With EN high, read the supply current at code 8 and at code 24.
+#. Take the code at which the line through the two reads reaches 9 mA.
+#. Read the current at that code to verify it. If a neighbouring code would be
+   closer to 9 mA, take one step to it.
+#. Read the current at code 16 as the untrimmed current, and write the trim
+   record.
+
+Each read waits until the supply current has settled after EN. In the
+testbench every read is a transient of the whole macro from rest, with a 1 mA
+baseband load on the same rail. After trim the supply current must lie within
+4 % of 9 mA at every corner and mismatch draw. The trim tables below give the
+code, the trimmed current and the untrimmed current at each corner.
+
+The procedure refuses a macro that it must not trim. When the two slope reads
+give a slope outside 0.75 to 1.25 % of the code-16 current per code (the DAC's
+design step is 1 %, so a DAC at half or twice its slope, or one whose current
+falls with the code, is refused), or when the computed code lies outside 0 to
+31, it writes the reason into the record and exits with status 1. A read that
+fails or times out is a failure, never a code: the record says so, and the
+exit status is 2. Exit status 0 means trimmed. Every sign-off corner and
+mismatch draw so far stepped 0.95 to 1.00 % per code.
+
+Run it with the macro's netlist (the extracted core and the DAC), the models
+and corner file, the folder for its reads and the conditions, for example::
+
+    python3 -m radka28.trim --netlist cells.spice --header corner.spice \
+        --folder reads --vdd 1.2 --temp 27 --record trim_record.json
+
+Trim record
+~~~~~~~~~~~
+
+The record is a JSON file. Its fields are listed below.
+
+.. list-table:: Trim record fields
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Field
+     - Unit
+     - Meaning
+   * - status
+     -
+     - ``trimmed``, ``refused`` (the macro or DAC is outside what the trim may
+       set) or ``failed`` (a read failed or timed out)
+   * - reason
+     -
+     - Why the trim was refused or failed, null when trimmed
+   * - corner
+     -
+     - Process corner as given, for the record only
+   * - seed
+     -
+     - Mismatch seed as given, for the record only, null when none
+   * - vdd
+     - V
+     - Supply of every read
+   * - temperature
+     - C
+     - Temperature of every read
+   * - simulator, header, netlist
+     -
+     - Paths of the simulator, the models and corner file, and the macro's
+       cells
+   * - read_timeout_s
+     - s
+     - Time after which each simulator run is stopped
+   * - target_ma
+     - mA
+     - Trim target
+   * - slope_band_pct_per_code
+     - %
+     - Lowest and highest slope accepted, in percent of the code-16 current
+       per code
+   * - enable_low_ma
+     - mA
+     - Rail current with EN low (the baseband), taken from every later read
+   * - reads
+     -
+     - Each read made, with its purpose, code, enable, rail_ma and macro_ma
+       (mA)
+   * - slope_ma_per_code
+     - mA
+     - Slope between the reads at codes 8 and 24
+   * - slope_pct_per_code
+     - %
+     - The same slope in percent of the code-16 current
+   * - code
+     -
+     - Trim code, null unless trimmed
+   * - idd_ma
+     - mA
+     - Supply current at the trim code, null unless trimmed
+   * - idd_error_pct
+     - %
+     - Size of the error from the target, null unless trimmed
+   * - idd_untrimmed_ma
+     - mA
+     - Supply current at code 16, null unless trimmed
+   * - draw_sha256
+     -
+     - Digest of the mismatch draw that every read repeated, null when no
+       read was made
+
+Performance
+-----------
+
+The tables and curves below are generated from one sign-off run of
+``signoff/radka28.toml`` and one of ``signoff/radka28_core.toml``, and the
+first lines of the tables name the commit, the command and the verdicts.
+``make datasheet`` remakes them from ``build/signoff/radka28`` and
+``build/signoff/radka28_core``. The generator stops with an error when a file
+it needs is missing or garbled, when values.csv disagrees with the curves
+beside it, or when an input that the run recorded has changed since.
+
+The source column says what each figure was simulated on:
+
+* *extracted core, schematic DAC*. The whole-macro benches (sp, noise, tran,
+  startup, trim, supply and p1db) simulate radka28_core as extracted by Magic,
+  with capacitance only, together with radka28_dac as its schematic. The
+  netlist column of signoff's values.csv says "schematic" for these rows,
+  because the DAC stays a schematic while the core is the extracted layout.
+* *schematic*. The loop bench alone builds the core from the schematics of its
+  leaves, because Tian's probe sits inside the bias cell, where no bench can
+  reach the extracted core.
+* *extracted layout*. The drawn core alone, in its own configuration.
+* *model*. The Python model (see below).
+
+For a figure judged at every point of 26 to 30 GHz, the minimum and maximum
+are over the band and the typical value is the one at 28 GHz. Where a bench
+prints one value at a corner, it is given as typical. Where it prints several
+that are not a sweep, such as K and delta once for each inductor Q, the phase
+margin once for each bias loop and the trim error once for each mismatch draw,
+the minimum and maximum span them. Limits are the specification's. A stretch
+row is reported and gates nothing. The trim rows are judged at 27 C and 1.2 V
+at every process corner, so ss_cold and ss_hot trim alike.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - HBT
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typ
+     - typ
+     - 1.2
+     - 27
+   * - ss_cold
+     - ss
+     - wcs
+     - wcs
+     - 1.08
+     - -40
+   * - ss_hot
+     - ss
+     - wcs
+     - wcs
+     - 1.08
+     - 85
+   * - ff_cold
+     - ff
+     - bcs
+     - bcs
+     - 1.32
+     - -40
+   * - ff_cold_rc_wcs
+     - ff
+     - wcs
+     - bcs
+     - 1.32
+     - -40
+
+.. include:: datasheet_tables.rst
+
+The model
+---------
+
+The Python model, written with numpy and scipy, predicts gain, noise figure
+and stage currents against supply, temperature, trim code and mismatch. Its
+parameters come from block simulations that CI runs at the same corner, and
+its gain at 28 GHz must agree with the transistors within 0.7 dB at every
+corner (the agreement tables above). The model also gives the trim yield over
+200 mismatch draws and the AM sidebands that a 20 mV, 10 MHz supply ripple
+causes, which are records too long to simulate on transistors in CI. Both are
+stretch rows, reported and not gating. *Model* in the doc folder gives its
+blocks and equations.
+
+Layout
+------
+
+The drawn core is 502.7 by 256.8 um, as ``make layout`` prints it, and its
+area, DRC and LVS results are in the drawn core table above. The decoupling
+fills the left half. The two bias cells sit beside the stages, each replica on
+its stage's axis, with RZ and RC interdigitated. Le's foot, stage 2's emitter
+and the output's return meet at one TopMetal2 block, and every inductor node
+is a labelled pin on TopMetal2.
+
+.. list-table:: Inductors, placed outside the core
+   :header-rows: 1
+
+   * - Inductor
+     - Between
+     - Value (pH)
+   * - Lb
+     - lbin1 and base1
+     - 188.8
+   * - Le
+     - emitter1 and VSS
+     - 42.4
+   * - Lc1
+     - supply1 and collector1
+     - 264.8
+   * - Lb2
+     - lbin2 and base2
+     - 62.3
+   * - Lc2
+     - supply2 and collector2
+     - 260.4
+   * - Lo
+     - output2 and RFOUT
+     - 29.2
+
+Each inductor was simulated as its inductance in series with the resistance
+that gives a Q of 15 at 28 GHz. The sp bench also judges K and delta at a Q of
+30.
+
+.. figure:: radka28_core_layout.png
+   :alt: radka28_core layout
+
+   The drawn core radka28_core, rendered from its GDS by ``make layout-png``.
+   It is a picture of the layout, not a simulated figure.
+
+Limitations
+-----------
+
+Note the following when you use these figures:
+
+* The inductors are lumped models with a fixed series resistance, and no
+  electromagnetic model of them was simulated. The resistance is that of
+  28 GHz at every frequency, DC included. Stage 1 runs a few percent below 16
+  times its replica's current because of the emitter inductor's resistance, so
+  its current depends a little on the real inductor, which the trim corrects.
+* Magic extracts capacitance only. Neither the wire resistance nor the
+  inductance of the core's VSS wiring is in any figure. The common path of
+  Le's foot, stage 2's emitter and the output's return is estimated at about
+  1 pH, and the path from the load inductors' decoupling to that point at 10
+  to 20 pH, which no bench sees.
+* The DAC is simulated as its schematic in every whole-macro figure, and the
+  bias loops' phase margin is from the schematics of the core's leaves.
+* The noise figure is from ngspice's small-signal .noise analysis, referred to
+  a 290 K source.
+* Mismatch was drawn 20 times at tt, ss_cold and ff_cold in the trim bench,
+  and 200 times at tt in the yield bench. The yield bench reads each draw on
+  transistors at DC and trims it with the model, so its pass rate is a model
+  figure. Input P1dB was simulated at tt alone.
+* Supply ripple near 10 MHz reaches stage 2. Stage 1's collector follows the
+  supply through its feed resistor, and the interstage capacitor carries that
+  ripple onto stage 2's base, so a 20 mV, 10 MHz ripple gives AM sidebands of
+  about -21 dBc at tt and -17 dBc at ff_cold (model) against the
+  specification's stretch aim of -40 dBc. Sidebands scale with the ripple, so
+  -40 dBc needs a ripple below about 1.5 mV at 10 MHz. *Model* describes the
+  path and a fix.
+* Of the crossings of the specification's ranges, only ff_cold_rc_wcs is a
+  sign-off corner. The others (ff_hot_low, ss_cold_rc_bcs and ss_hot_rc_bcs)
+  were run on the schematic before the core was drawn, and not again on the
+  extraction (see *Corner crossings*).
+* At ss_hot the output PMOS of both bias loops runs in triode, and both loops
+  still meet their rows.

@@ -2,7 +2,7 @@
 
 radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the drawn core.
 
-Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. The Python model and the datasheet are not built yet; `signoff/pending` lists what is open.
+Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. A Python model, built from block simulations at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
 
 ## Block diagram
 
@@ -43,6 +43,8 @@ make test    # netlists the cells and runs the tests
 
 ## Results
 
+The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
+
 The figures below are from `signoff run signoff/radka28.toml` on commit 0de8588. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
@@ -76,7 +78,11 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 
 ## Trim procedure
 
-`radka28/trim.py` is the trim that ships with the macro. It reads the rail current with EN low first (the baseband's share) and subtracts it from every later read, reads the supply current at codes 8 and 24, computes the code from the slope that reaches 9 mA, verifies it with a third read and takes one step more if a neighbouring code would be closer. It then reads code 16 as the untrimmed current and writes a trim record (`trim_record.json`). In the testbench each read is a transient of the whole macro from rest, with a 1 mA baseband load on the same rail.
+`python3 -m radka28.trim` is the trim that ships with the macro; `--help` says what it reads and writes. It takes the macro's netlist, the models and corner file, the simulator and the conditions as arguments, and imports nothing from the bench code. It reads the rail current with EN low first (the baseband's share) and subtracts it from every later read, reads the supply current at codes 8 and 24, computes the code from the slope that reaches 9 mA, verifies it with a third read and takes one step more if a neighbouring code would be closer. It then reads code 16 as the untrimmed current and writes a trim record. A slope outside 0.75 to 1.25 % of the code-16 current per code, or a code outside 0 to 31, is refused with the reason in the record and exit status 1; a read that fails or times out gives exit status 2 and no code. In the testbench each read is a transient of the whole macro from rest, with a 1 mA baseband load on the same rail. The trim, supply and yield benches import it.
+
+## Model
+
+`radka28/model.py` predicts gain, S11 and noise figure over the band, the stage currents and the supply current against code, supply, temperature and mismatch, from block simulations that the model bench runs at each corner: the DAC at every code, the bias cells with their stages, and the extracted core driven at its inductor pins. The yield bench trims 200 mismatch draws with the model. *Model* in the doc folder gives the equations and the agreement with the transistors.
 
 ## Drawn core
 
@@ -92,7 +98,7 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 | `spice/` | The core and top levels, the inductors, and the test fixture |
 | `layout/` | The core's Magic script, its device and picture helpers, and make rules |
 | `benches/` | ngspice decks: sp, noise, tran, startup, p1db, and the core's own bench |
-| `radka28/` | Measurement code, post scripts, command benches and the trim procedure |
+| `radka28/` | Measurement code, post scripts, command benches, the model, the datasheet generator and the trim procedure |
 | `crossings/` | The configuration and make rules of the corner crossings |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the specification's limits and the open items |
