@@ -57,7 +57,9 @@ First review
        ``idd_untrimmed_spread``); yield
      - Worst trimmed error over 20 draws at tt, ss_cold and ff_cold:
        0.58 % (met). Untrimmed spread 2.4 to 4.4 % (sigma/mean,
-       reported). The yield bench is not built yet.
+       reported). The yield bench draws every device, the stage HBTs
+       included, 200 times at tt and trims each draw with the model
+       (``trim_yield``, see the datasheet for its share).
    * - R4
      - Eight emitters in stage 1 put the noise optimum near 130 ohm, so noise
        and input match cannot both be met.
@@ -89,7 +91,9 @@ First review
      - medium
      - Rf and Cf corner at 2.7 MHz (6 kohm, 10 pF).
      - model (``am_sideband``)
-     - Not built yet: the model comes later. Listed.
+     - The filter holds vbias2 to 0.07 V/V at 10 MHz, but the sidebands
+       miss through another path (M1): -21.5 dBc at tt, -17.1 dBc at
+       ff_cold (model bench). Listed in ``signoff/pending``.
    * - R8
      - The supply fixture was loosely defined, so the loop's resonance and
        damping could not be judged.
@@ -126,8 +130,9 @@ First review
        bound.
      - medium
      - The model bench prints the absolute error.
-     - model (``model_gain``)
-     - Not built yet: the model comes later. Listed.
+     - model (``model_gain``); ``tests/test_model.py``
+     - 0.041 dB at tt and 0.039 dB at ff_cold (model bench, extracted
+       core); met. The row's figure is an absolute value by construction.
    * - R13
      - With EN low a design that also turns off the IREF diode leaves the
        reference with no path, and the pin flies to tens of volts.
@@ -148,8 +153,7 @@ Second review
      - Severity
      - Fix, or the reason for none
      - Covered by
-     - 0.38 to 0.46 V at every corner (met). The planted DAC fault
-       drives it to 1.7 V and is caught.
+     - Last result
    * - S1
      - Gain, noise figure, S11, K and supply rows are judged on schematics, so
        layout capacitance that detunes the match would go unseen.
@@ -171,7 +175,9 @@ Second review
        from every later read; the trim bench carries a 1 mA baseband load.
      - trim bench; ``tests/test_trim.py``
      - The trimmed error is at most 0.42 % at every corner and 0.58 % over
-       the mismatch draws. The trim tests pass.
+       the mismatch draws. The trim tests pass. The shipped trim now also
+       refuses a slope outside 0.75 to 1.25 % per code or a code outside 0
+       to 31, and fails on a read that times out.
    * - S3
      - Input and output both return through the one 50 pH strap, which adds
        Z12 of j8.8 ohm at 28 GHz. With 17.5 dB of gain the feedback is strong
@@ -269,16 +275,53 @@ every corner. V4 to V8 came from a review of the revised plan.
      - medium
      - The loop bench keeps Tian's probe and builds the core from the
        schematics of its leaves, which the configuration lists for that
-       bench alone. Its figure is labelled schematic.
-     - loop (``loop_stability``)
-     - 56.7 degrees at ff_cold_rc_wcs (met).
+       bench alone. Its figure is labelled schematic. The model's block
+       benches drive the extracted core at its eleven inductor-node pins.
+     - loop (``loop_stability``); model
+     - 56.7 degrees at ff_cold_rc_wcs (met). The model's stage block runs
+       on the extracted core at every corner.
    * - V8
      - A fault patched into a leaf's schematic no longer reaches the
        extracted core.
      - medium
-     - The circuit fault is a slip in the DAC, which stays a schematic (its
-       reference diode gated by EN). The layout fault leaves out the Via1 of
-       the replica's base feed in the layout script.
+     - The first circuit fault is a slip in the DAC, which stays a schematic
+       (its reference diode gated by EN). The second, which moves a figure of
+       the model, is a matched patch to stage 2's schematic and the layout
+       script: the interstage capacitor drawn 11.53 um square instead of
+       36.46 um (0.2 pF for 2 pF), built with ``make netlist layout``. The
+       layout fault leaves out the Via1 of the replica's base feed in the
+       layout script.
      - faults of both configurations
-     - Both caught: the DAC fault by ``iref_disabled`` (1.7 V), the layout
-       fault by LVS of radka28_core.
+     - The DAC fault is caught by ``iref_disabled`` (1.7 V), the layout
+       fault by LVS of radka28_core. With the capacitor slip in a patched
+       copy, LVS still matched and ``signoff sim`` of sp at ss_hot gave
+       12.72 to 13.60 dB against 14.73 to 16.00 dB without it, so ``gain``
+       fails there; tt still meets the row with 15.20 dB.
+
+Found by the model
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Last result
+   * - M1
+     - Stage 1's collector follows the supply at 10 MHz through RD1, and the
+       interstage capacitor CC (8 kohm at 10 MHz) carries that ripple onto
+       stage 2's base, whose feed is 14 kohm from a filter node. Stage 2's
+       base moves by about 0.58 V/V and its current by about 37 mA/V, so a
+       20 mV ripple gives sidebands far above -40 dBc.
+     - medium (stretch row)
+     - None built. A low impedance at 10 MHz at stage 2's base that stays
+       high at 28 GHz would close it: a choke of a few nH to a decoupled
+       bias node, or about 300 ohm and 40 pF from lbin2 to VSS at about
+       1 dB of gain.
+     - model (``am_sideband``), bias block's 10 MHz transfer
+     - -21.5 dBc at tt, -17.1 dBc at ff_cold (model bench); listed in
+       ``signoff/pending``.

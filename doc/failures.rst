@@ -132,3 +132,25 @@ Unreadable noise plot
    parts in the raw file. The reader can now drop every repeated name, and
    since each device's total has a name of its own, the noise bench writes
    the whole plot and reads each element's share.
+
+Model and yield benches
+-----------------------
+
+Eleven-port S-parameters never finish
+   An ngspice ``sp`` analysis with a port at each of the core's eleven pins
+   ran for more than five minutes at its first frequency, with and without
+   the DC feeds, and never wrote a result. The stage block now drives one pin
+   at a time with ``ac``, every other pin held at AC ground by its source, and
+   takes the admittance matrix from the source currents. All eight bias states
+   take about a minute.
+
+One draw took 65 seconds in the yield bench
+   The yield deck left the RF input without a DC path, so every operating
+   point failed gmin and source stepping on a singular matrix at rfin and fell
+   back to a transient. The deck now terminates both RF ports in 50 ohm, as
+   the trim reads do, and a draw takes about 15 seconds.
+
+AM sidebands of -21 dBc
+   The model found stage 2's bias moving with the supply at 10 MHz through
+   the interstage capacitor, not through the bias loops. Not fixed; *Model*
+   gives the path and the fix, and the stretch row stays listed.
