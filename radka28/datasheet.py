@@ -140,17 +140,7 @@ def load_config(path, root):
 # Run folder and its commit
 
 def read_report(run):
-    path = run / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing; is {run} a sign-off run folder?") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: not JSON ({error})") from None
-    for key in ("name", "verdict", "checks", "figures"):
-        if key not in report:
-            raise DatasheetError(f"{path} has no {key!r}")
-    return report
+    return read_json(run / "report.json", ("name", "verdict", "checks", "figures"))
 
 
 def check_inputs(report, run, root):

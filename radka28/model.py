@@ -5,9 +5,9 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import Boltzmann as BOLTZMANN
+from scipy.constants import elementary_charge as CHARGE
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 KELVIN = 273.15
 T0 = 290.0
 Z0 = 50.0
