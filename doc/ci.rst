@@ -6,7 +6,8 @@ Debian archive where they are missing, checks that ngspice, xschem, Magic,
 KLayout, netgen, the ``signoff`` command and the IHP SG13G2 PDK are present,
 and that the EDA Python (``$PYTHON_EXE``, by default ``/opt/eda/bin/python3``)
 has the ``klayout`` module (a missing one fails the run). It installs numpy,
-scipy, scikit-rf and pytest into a virtual environment under ``build/``, draws
+scipy, scikit-rf, matplotlib and pytest into a virtual environment under
+``build/``, draws
 the core with ``make layout``, and runs ``make test``, which netlists the leaf
 cells with xschem and runs the pytest suite. It then prints ``signoff/pending``
 and runs ``signoff run`` on each configuration in ``signoff/``. It passes with
@@ -14,19 +15,24 @@ an empty HOME.
 
 The models configuration simulates every bench at five corners (the four
 locked ones and the crossing ff_cold_rc_wcs) on the extracted core, the trim
-bench also over 20 mismatch draws at three of them, and the planted DAC fault
-at every corner. The analog configuration checks the drawn core's DRC, LVS and
+bench also over 20 mismatch draws at three of them, the yield bench over 200
+draws at tt, and both planted circuit faults: the DAC fault with the start-up
+bench, and the interstage capacitor slip, rebuilt with ``make netlist layout``,
+with the S-parameter bench. The analog configuration checks the drawn core's DRC, LVS and
 extraction, its own supply-current row at three corners and the planted layout
 fault. CI aims at 30 minutes on 8 cores.
 
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit d5a73dd, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 13 minutes
-18 seconds of wall time and exited 0. The 164 tests passed.
-``signoff/radka28.toml`` ended SIGNOFF OPEN, with the model row, which is on
-the pending list, as its only failure. Its spec rows took 694 s and the DAC
-fault 18 s. ``signoff/radka28_core.toml`` ended SIGNOFF PASS. The figures of
-the models configuration were the same as those of the run on commit 0de8588
-that the README quotes.
+The last run of ``.ci/run`` was on commit 8cd3235, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 20 minutes
+50 seconds of wall time and exited 0. The 244 tests passed.
+``signoff/radka28.toml`` ended SIGNOFF PASS: its spec rows took 1089 s and the
+two faults 35 s, and the stretch row am_sideband is printed as missed, as
+``signoff/pending`` lists it. ``signoff/radka28_core.toml`` ended SIGNOFF PASS.
+The figures of every row that was judged before are the same as those of the
+run on commit 0de8588.
+
+The run before it, on commit e097b2b, stopped after about a minute, when
+pytest could not import matplotlib, which ``.ci/run`` did not yet install.

@@ -7,7 +7,7 @@ then read against its own sign-off run, and the revised plan went through one
 more review. Each finding below keeps its failing case, its severity, the fix
 taken (or why there is none), the bench or test that covers it and the last
 result. Unless a row says otherwise, the last results come from ``signoff run
-signoff/radka28.toml`` on commit 0de8588, with the drawn core extracted and the
+signoff/radka28.toml`` in the CI run of commit 8cd3235, with the drawn core extracted and the
 DAC as its schematic, and the worst over the five corners of that
 configuration is given.
 
@@ -58,8 +58,8 @@ First review
      - Worst trimmed error over 20 draws at tt, ss_cold and ff_cold:
        0.58 % (met). Untrimmed spread 2.4 to 4.4 % (sigma/mean,
        reported). The yield bench draws every device, the stage HBTs
-       included, 200 times at tt and trims each draw with the model
-       (``trim_yield``, see the datasheet for its share).
+       included, 200 times at tt and trims each draw with the model: all
+       200 trimmed within 4 % (``trim_yield``, reported).
    * - R4
      - Eight emitters in stage 1 put the noise optimum near 130 ohm, so noise
        and input match cannot both be met.
@@ -92,8 +92,8 @@ First review
      - Rf and Cf corner at 2.7 MHz (6 kohm, 10 pF).
      - model (``am_sideband``)
      - The filter holds vbias2 to 0.07 V/V at 10 MHz, but the sidebands
-       miss through another path (M1): -21.5 dBc at tt, -17.1 dBc at
-       ff_cold (model bench). Listed in ``signoff/pending``.
+       miss through another path (M1): -21.5 dBc at tt, -17.0 dBc at
+       ff_cold_rc_wcs (model bench). Listed in ``signoff/pending``.
    * - R8
      - The supply fixture was loosely defined, so the loop's resonance and
        damping could not be judged.
@@ -131,8 +131,8 @@ First review
      - medium
      - The model bench prints the absolute error.
      - model (``model_gain``); ``tests/test_model.py``
-     - 0.041 dB at tt and 0.039 dB at ff_cold (model bench, extracted
-       core); met. The row's figure is an absolute value by construction.
+     - 0.035 to 0.041 dB at every corner (model bench, extracted core);
+       met. The row's figure is an absolute value by construction.
    * - R13
      - With EN low a design that also turns off the IREF diode leaves the
        reference with no path, and the pin flies to tens of volts.
@@ -296,7 +296,8 @@ every corner. V4 to V8 came from a review of the revised plan.
        fault by LVS of radka28_core. With the capacitor slip in a patched
        copy, LVS still matched and ``signoff sim`` of sp at ss_hot gave
        12.72 to 13.60 dB against 14.73 to 16.00 dB without it, so ``gain``
-       fails there; tt still meets the row with 15.20 dB.
+       fails there; tt still meets the row with 15.20 dB. In the CI run
+       of commit 8cd3235 the faults group caught both circuit faults.
 
 Found by the model
 ------------------
@@ -323,5 +324,5 @@ Found by the model
        bias node, or about 300 ohm and 40 pF from lbin2 to VSS at about
        1 dB of gain.
      - model (``am_sideband``), bias block's 10 MHz transfer
-     - -21.5 dBc at tt, -17.1 dBc at ff_cold (model bench); listed in
-       ``signoff/pending``.
+     - -21.5 dBc at tt, -17.0 dBc at ff_cold_rc_wcs (model bench); listed
+       in ``signoff/pending``.

@@ -109,23 +109,77 @@ the drawn device parameters, and the bench stops if two reads differ.
 Agreement and results
 ---------------------
 
-At typical, on the extracted core with the DAC's schematic (``signoff sim
-signoff/radka28.toml model --corner tt``, run while the model was built), the
-model gives 18.19 dB at 28 GHz against 18.15 dB from the macro on transistors,
-an error of 0.04 dB. Its noise figure at 28 GHz is 2.34 dB against 2.17 dB from
-``.noise`` (noise bench, same netlists); the model reads 0.18 dB high. Its
-supply current at code 16 is 9.28 mA against 9.24 mA on transistors. The yield
-bench at tt with no mismatch trims to code 13 with 8.971 mA, against 8.970 mA
-on transistors at that code, the same code as the trim bench. The figures of
-every corner and the trim yield over 200 draws are in the *radka28 datasheet*.
+The figures below come from the CI run of commit 8cd3235 (``signoff run
+signoff/radka28.toml``), on the extracted core with the DAC's schematic. The
+macro's gain at 28 GHz is from the model bench's own S-parameter run of the
+whole macro at code 16, and the noise figure from the noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, model (dB)
+     - Gain, transistors (dB)
+     - Error (dB)
+     - Noise figure, model (dB)
+     - Noise figure, .noise (dB)
+     - Supply current at code 16, model / transistors (mA)
+   * - tt
+     - 18.19
+     - 18.15
+     - 0.041
+     - 2.34
+     - 2.17
+     - 9.28 / 9.24
+   * - ss_cold
+     - 18.70
+     - 18.67
+     - 0.035
+     - 2.09
+     - 1.94
+     - 9.20 / 9.16
+   * - ss_hot
+     - 15.43
+     - 15.40
+     - 0.037
+     - 3.23
+     - 3.03
+     - 9.28 / 9.25
+   * - ff_cold
+     - 21.35
+     - 21.31
+     - 0.039
+     - 1.56
+     - 1.41
+     - 9.21 / 9.17
+   * - ff_cold_rc_wcs
+     - 22.44
+     - 22.40
+     - 0.040
+     - 1.49
+     - 1.33
+     - 9.30 / 9.25
+
+The gain agrees within 0.05 dB at every corner against the specification's
+0.7 dB. The model's noise figure reads 0.15 to 0.20 dB high. Its noise
+sources sit at the pins rather than at the transistors' inner nodes, and
+ngspice's own HBT noise is not taken apart; neither was checked further,
+because no row judges the model's noise figure.
+
+Over the 200 mismatch draws of the yield bench at tt, the model trimmed every
+draw within 4 % of 9 mA, at codes 5 to 23, and its current at the chosen code
+lay within 0.03 % of the transistors' at that code in every draw. The datasheet
+gives the tables and curves of every corner.
 
 AM sidebands
 ------------
 
-The model gives -21.5 dBc for a 20 mV, 10 MHz ripple at typical (the same
+The model gives -21.5 dBc for a 20 mV, 10 MHz ripple at typical and -17.0 dBc
+at ff_cold_rc_wcs, its worst (-26.2 to -17.0 dBc over the five corners, same
 run), against the stretch row's -40 dBc, so the row is missed and listed in
-``signoff/pending``. The bias loops are not the cause. The bias block shows
-stage 1's collector and supply node following VDD at 10 MHz (0.98 V/V), as
+``signoff/pending``. The bias loops are not the cause. A probe of the bias block's deck at tt (ngspice run by hand on the model
+bench's deck, with node voltages printed) shows stage 1's collector and supply
+node following VDD at 10 MHz (0.98 V/V), as
 they must through RD1. The interstage capacitor CC (2 pF, 8 kohm at 10 MHz)
 carries that ripple onto stage 2's base, whose DC feed is 14 kohm from a
 filter node that is not stiff at 10 MHz. Stage 2's base then moves by about

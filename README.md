@@ -45,7 +45,7 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` on commit 0de8588. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 8cd3235. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,12 @@ The figures below are from `signoff run signoff/radka28.toml` on commit 0de8588.
 | IREF pin with EN low, V (startup, own row) | at most 1 | 0.41 | 0.46 | 0.45 | 0.38 | 0.38 |
 | Bias loop phase margin, degrees (loop, schematic) | at least 45 | 82.4 | 70.8 | 90.9 | 59.7 | 56.7 |
 | Input P1dB, dBm (p1db, stretch) | at least -22 | -20.9 | | | | |
+| Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.041 | 0.035 | 0.037 | 0.039 | 0.040 |
+| Model noise figure at 28 GHz, dB (model, reported) | | 2.34 | 2.09 | 3.23 | 1.56 | 1.49 |
+| AM sidebands of a 20 mV, 10 MHz ripple, dBc (model, stretch) | at most -40 | -21.5 | -21.8 | -26.2 | -17.1 | -17.0 |
+| Draws trimmed within 4 %, of 200 (yield, model, stretch) | reported | 200 | | | | |
 
-The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows (model_gain, am_sideband and trim_yield) are not built yet.
+The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The AM sideband row, a stretch row, is missed at every corner and stays listed in `signoff/pending`; *Model* in the doc folder gives the cause.
 
 The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS (64 devices, 17 ports) and draws 9.46 mA at tt, 9.50 mA at ss_hot and 9.35 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). Its last line is SIGNOFF PASS.
 
