@@ -67,14 +67,18 @@ in each stage's collector current, through that stage's three states, plus a
 term in the supply. The supply term is the difference of the two supply states
 less the part that their stage currents explain.
 
-The core's matrix is then closed by nodal analysis with the fixture: the six
-inductors with a series resistance that gives a Q of 15 at 28 GHz, the 50 fF
-pad and the 50 ohm source between the input and the pad's ground, the 50 pH
-strap from there to VSS, and the 50 ohm load from the end of the output
-inductor to VSS. S21 and S11 follow from the port voltages.
+The core's matrix is then closed by its six inductors, each with a series
+resistance that gives a Q of 15 at 28 GHz, and reduced to a two-port from the
+input pin to the end of the output inductor. That two-port is cascaded behind
+the 50 fF pad across the input and the 50 pH strap. The strap carries the
+input's return alone, since the output line returns in VSS, so in the cascade
+it is a series element. S21 and S11 follow between 50 ohm ports.
 
-The noise figure is the ratio of the total output noise to the part from the
-source at 290 K. The noise sources are:
+Noise is carried as correlation matrices (Hillbrand and Russer): the noise
+currents of every source are reduced with the core to the two-port's
+short-circuit noise currents, turned into its input noise voltage and current,
+and passed through the lossless pad and strap. The noise figure follows for a
+50 ohm source at 290 K. The noise sources are:
 
 - the inductors' series resistance at the circuit temperature,
 - the core's resistors, from the admittance of the core with EN low, where it

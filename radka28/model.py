@@ -19,8 +19,7 @@ PINS = ("rfin", "lbin1", "base1", "emitter1", "supply1", "collector1", "lbin2", 
         "supply2", "collector2", "output2")
 STAGES = ("stage1", "stage2")
 
-# Nodes of the fixture around the core: the pad's ground and the line's end
-PAD_GROUND = "pad_ground"
+# The end of the output inductor, where the line starts
 OUTPUT = "rfout"
 REFERENCE = "VSS"
 
@@ -135,8 +134,24 @@ class Circuit:
         currents = np.asarray(currents, dtype=complex)
         self.noise += density * np.outer(currents, currents.conj())
 
-    def impedance(self):
-        return np.linalg.inv(self.admittance)
+    def reduce(self, ports):
+        """Admittance and short-circuit noise current correlation seen at ports.
+
+        Every other node is left free, so the circuit becomes a multi-port
+        referred to VSS.
+        """
+        outer = [self.index[port] for port in ports]
+        inner = [number for number in range(len(self.nodes)) if number not in outer]
+        admittance = self.admittance
+        coupling = admittance[np.ix_(outer, inner)] @ np.linalg.inv(
+            admittance[np.ix_(inner, inner)])
+        reduced = admittance[np.ix_(outer, outer)] - coupling @ admittance[np.ix_(inner, outer)]
+
+        # Noise injected at a free node reaches the shorted ports through the coupling
+        transfer = np.zeros((len(outer), len(self.nodes)), dtype=complex)
+        transfer[:, outer] = np.eye(len(outer))
+        transfer[:, inner] = -coupling
+        return reduced, transfer @ self.noise @ transfer.conj().T
 
 
 def bosma_noise(admittance, kelvin):
@@ -151,23 +166,23 @@ def inductor_admittance(henry, q, frequency):
     return 1 / (resistance + 2j * math.pi * frequency * henry)
 
 
-def port_figures(circuit, plus, minus, output):
-    """S21, S11 and noise factor between a 50 ohm source across plus and minus and output.
+def chain_noise(admittance, noise):
+    """Chain matrix of a noisy two-port and the correlation of its input noise (v, i).
 
-    The circuit must hold both 50 ohm terminations: the source's at 290 K
-    between plus and minus, and the load from output to VSS.
+    noise is the correlation of the short-circuit noise currents at both ports.
     """
-    impedance = circuit.impedance()
-    port = circuit.vector(plus, minus)
-    row = impedance[circuit.index[output]]
+    chain = y_to_abcd(admittance)
+    zero, one = np.zeros_like(chain[..., 0, 1]), np.ones_like(chain[..., 0, 1])
+    transform = np.stack([np.stack([zero, chain[..., 0, 1]], -1),
+                          np.stack([one, chain[..., 1, 1]], -1)], -2)
+    return chain, transform @ noise @ np.conj(np.swapaxes(transform, -1, -2))
 
-    # A source of 1 V behind 50 ohm drives the port
-    transfer = row @ port / Z0
-    forward = 2 * transfer
-    reflection = 2 * (port @ impedance @ port) / Z0 - 1
-    source = abs(transfer * Z0) ** 2 * 4 * BOLTZMANN * T0 / Z0
-    total = float(np.real(row @ circuit.noise @ row.conj()))
-    return complex(forward), complex(reflection), total / source
+
+def noise_factor(noise, source=Z0):
+    """Noise factor of a two-port with input noise correlation noise, from source at 290 K."""
+    weights = np.array([1, source], dtype=complex)
+    excess = np.real(weights @ noise @ weights.conj())
+    return 1 + excess / (4 * BOLTZMANN * T0 * np.real(source))
 
 
 # Model parameters, as the block benches write them
@@ -452,12 +467,11 @@ class Model:
 
     # The macro in its fixture
 
-    def circuit(self, index, y, ic1, ic2, kelvin, q=None):
-        """The core with its inductors, pad and strap, terminated by both 50 ohm ports."""
+    def amplifier(self, index, y, ic1, ic2, kelvin, q=None):
+        """The core closed by its inductors, as a noisy two-port from rfin to rfout."""
         p = self.parameters
         frequency = p.frequency[index]
-        omega = 2 * math.pi * frequency
-        circuit = Circuit([*PINS, PAD_GROUND, OUTPUT])
+        circuit = Circuit([*PINS, OUTPUT])
         q = p.q if q is None else q
 
         # Core: the stages' admittance; its resistors' noise from the enable-low core
@@ -465,14 +479,15 @@ class Model:
         for (stage, device), current in zip(p.devices.items(), (ic1, ic2)):
             self.transistor_noise(circuit, stage, device, current, y[index], kelvin)
 
-        # Inductors, pad, strap and ports
         for plus, minus, henry in p.inductors:
             circuit.thermal(plus, minus, inductor_admittance(henry, q, frequency), kelvin)
-        circuit.branch("rfin", PAD_GROUND, 1j * omega * p.pad_farad)
-        circuit.branch(PAD_GROUND, REFERENCE, 1 / (1j * omega * p.strap_henry))
-        circuit.thermal("rfin", PAD_GROUND, 1 / Z0, T0)
-        circuit.branch(OUTPUT, REFERENCE, 1 / Z0)
-        return circuit
+        return chain_noise(*circuit.reduce(("rfin", OUTPUT)))
+
+    def fixture(self, index):
+        """The pad across the input, then the strap, which carries the input's return alone."""
+        omega = 2 * math.pi * self.parameters.frequency[index]
+        return cascade(shunt(1j * omega * self.parameters.pad_farad),
+                       series(1j * omega * self.parameters.strap_henry))
 
     def transistor_noise(self, circuit, stage, device, current, y, kelvin):
         """Shot noise of base and collector currents and thermal noise of rb and re.
@@ -509,12 +524,16 @@ class Model:
         kelvin = temperature + KELVIN
         gain, s11, noise_figure, s21 = [], [], [], []
         for index in range(len(p.frequency)):
-            circuit = self.circuit(index, y, ic1, ic2, kelvin, q)
-            forward, reflection, factor = port_figures(circuit, "rfin", PAD_GROUND, OUTPUT)
-            s21.append(forward)
-            gain.append(20 * math.log10(abs(forward)))
-            s11.append(20 * math.log10(abs(reflection)))
-            noise_figure.append(10 * math.log10(factor))
+            chain, noise = self.amplifier(index, y, ic1, ic2, kelvin, q)
+
+            # The pad and strap are lossless, so they only carry the amplifier's noise
+            fixture = self.fixture(index)
+            s = abcd_to_s(cascade(fixture, chain))
+            noise = fixture @ noise @ fixture.conj().T
+            s21.append(s[1, 0])
+            gain.append(20 * math.log10(abs(s[1, 0])))
+            s11.append(20 * math.log10(abs(s[0, 0])))
+            noise_figure.append(10 * math.log10(noise_factor(noise)))
         return {"frequency": p.frequency, "gain_db": np.array(gain), "s11_db": np.array(s11),
                 "nf_db": np.array(noise_figure), "s21": np.array(s21), "ic1": ic1, "ic2": ic2}
 
@@ -524,12 +543,14 @@ class Model:
             raise ModelError(f"the band holds no point at {frequency / 1e9:g} GHz")
         return values[where[0]]
 
-    def am_sideband_dbc(self, ripple_volts, code=16, frequency=28e9, step=0.01):
+    def am_sideband_dbc(self, ripple_volts, code=16, frequency=28e9, step=0.01,
+                        supply_step=0.01):
         """Larger AM sideband (dBc) of a supply ripple of the given peak amplitude.
 
         The ripple moves each stage current by its transfer from the supply at the
-        ripple frequency, and the collectors directly. The stage currents are
-        perturbed by step of their value to find the gain's slope against each.
+        ripple frequency, and the collectors directly. The gain's slopes come from
+        the stage currents moved by step of their value and the supply by
+        supply_step volts.
         """
         base = self.response(code)
         index = int(np.flatnonzero(np.isclose(self.parameters.frequency, frequency))[0])
@@ -544,8 +565,8 @@ class Model:
             / (2 * step * base["ic1"])
         slope2 = (s21(ic2=base["ic2"] * (1 + step)) - s21(ic2=base["ic2"] * (1 - step))) \
             / (2 * step * base["ic2"])
-        direct = (s21(vdd=self.parameters.vdd + step) - s21(vdd=self.parameters.vdd - step)) \
-            / (2 * step)
+        direct = (s21(vdd=self.parameters.vdd + supply_step)
+                  - s21(vdd=self.parameters.vdd - supply_step)) / (2 * supply_step)
         ripple = self.parameters.ripple
 
         # Upper and lower sidebands of A(t) x, with A moved by a cos(wt)

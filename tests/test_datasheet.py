@@ -160,12 +160,12 @@ cell = ["radka28_dac", "radka28_bias"]
 
 [[bench]]
 name = "model"
-command = "python3 -m radka28.model"
+command = "python3 -m radka28.benches.model"
 cell = ["radka28_core", "radka28_dac"]
 
 [[bench]]
 name = "yield"
-command = "python3 -m radka28.model --yield"
+command = "python3 -m radka28.benches.trim_yield"
 cell = ["radka28_core", "radka28_dac"]
 """
 

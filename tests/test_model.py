@@ -112,29 +112,65 @@ def test_nothing_to_cascade_fails():
 
 # Nodal figures
 
-def test_matched_6db_pad_reads_its_gain_and_noise_figure():
-    # A pi pad of 150.5 and 37.35 ohm matches 50 ohm at 6 dB; at 290 K its noise figure is 6 dB
+def pad(kelvin):
+    """A pi pad of 150.48 and 37.35 ohm, matched to 50 ohm at 6 dB, as a noisy two-port."""
     circuit = model.Circuit(["in", "out"])
     for plus, minus, ohms in (("in", model.REFERENCE, 150.48), ("in", "out", 37.35),
                               ("out", model.REFERENCE, 150.48)):
-        circuit.thermal(plus, minus, 1 / ohms, model.T0)
-    circuit.thermal("in", model.REFERENCE, 1 / model.Z0, model.T0)
-    circuit.branch("out", model.REFERENCE, 1 / model.Z0)
-    forward, reflection, factor = model.port_figures(circuit, "in", model.REFERENCE, "out")
-    assert 20 * math.log10(abs(forward)) == pytest.approx(-6.0, abs=0.1)
-    assert 10 * math.log10(factor) == pytest.approx(6.0, abs=0.1)
-    assert abs(reflection) < 0.01
+        circuit.thermal(plus, minus, 1 / ohms, kelvin)
+    return model.chain_noise(*circuit.reduce(("in", "out")))
+
+
+def test_matched_6db_pad_reads_its_gain_and_noise_figure():
+    chain, noise = pad(model.T0)
+    s = model.abcd_to_s(chain)
+    assert 20 * math.log10(abs(s[1, 0])) == pytest.approx(-6.0, abs=0.1)
+    assert 10 * math.log10(model.noise_factor(noise)) == pytest.approx(6.0, abs=0.1)
+    assert abs(s[0, 0]) < 0.01
 
 
 def test_hot_pad_reads_a_higher_noise_figure():
-    circuit = model.Circuit(["in", "out"])
-    for plus, minus, ohms in (("in", model.REFERENCE, 150.48), ("in", "out", 37.35),
-                              ("out", model.REFERENCE, 150.48)):
-        circuit.thermal(plus, minus, 1 / ohms, 358.15)
-    circuit.thermal("in", model.REFERENCE, 1 / model.Z0, model.T0)
-    circuit.branch("out", model.REFERENCE, 1 / model.Z0)
-    _, _, factor = model.port_figures(circuit, "in", model.REFERENCE, "out")
-    assert 10 * math.log10(factor) == pytest.approx(6.72, abs=0.05)
+    _, noise = pad(358.15)
+    assert 10 * math.log10(model.noise_factor(noise)) == pytest.approx(6.72, abs=0.05)
+
+
+def test_two_pads_in_cascade_add_their_noise_as_friis_does():
+    # Two matched 6 dB pads: F = F1 + (F2 - 1) / G1 = 4 + 3 x 4 = 16, 12 dB
+    chain, noise = pad(model.T0)
+    total = noise + chain @ noise @ chain.conj().T
+    assert 10 * math.log10(model.noise_factor(total)) == pytest.approx(12.04, abs=0.1)
+    assert 20 * math.log10(abs(model.abcd_to_s(model.cascade(chain, chain))[1, 0])) \
+        == pytest.approx(-12.04, abs=0.1)
+
+
+def test_reduced_circuit_keeps_a_shunt_branch():
+    circuit = model.Circuit(["a", "b", "c"])
+    circuit.branch("a", "b", 0.1)
+    circuit.branch("b", "c", 0.1)
+    circuit.branch("c", model.REFERENCE, 0.05)
+    reduced, _ = circuit.reduce(("a", "c"))
+    # Two 10 ohm resistors in series between a and c, 20 ohm from c to VSS
+    assert reduced == pytest.approx(np.array([[0.05, -0.05], [-0.05, 0.1]]))
+
+
+def test_strap_in_the_return_acts_as_a_series_element():
+    # The same core with the pad and strap drawn node by node, against the cascade
+    data = parameters()
+    data["pad_farad"], data["strap_henry"] = 50e-15, 50e-12
+    predicted = model.Model(model.Parameters(data))
+    index = BAND.index(28e9)
+    frequency, omega = BAND[index], 2 * math.pi * BAND[index]
+    y = predicted.stage_y(IC1, IC2, 1.2)
+    circuit = model.Circuit([*model.PINS, "pad_ground", model.OUTPUT])
+    circuit.block(model.PINS, y[index])
+    circuit.branch("output2", model.OUTPUT, model.inductor_admittance(1e-16, 15, frequency))
+    circuit.branch("rfin", "pad_ground", 1j * omega * 50e-15 + 1 / model.Z0)
+    circuit.branch("pad_ground", model.REFERENCE, 1 / (1j * omega * 50e-12))
+    circuit.branch(model.OUTPUT, model.REFERENCE, 1 / model.Z0)
+    impedance = np.linalg.inv(circuit.admittance)
+    port = circuit.vector("rfin", "pad_ground")
+    forward = 2 * impedance[circuit.index[model.OUTPUT]] @ port / model.Z0
+    assert predicted.response(ic1=IC1, ic2=IC2)["s21"][index] == pytest.approx(forward)
 
 
 def test_model_reads_the_known_gain_of_its_core(tmp_path):

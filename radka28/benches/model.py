@@ -103,12 +103,19 @@ def spice_number(text):
 
 
 def stage_devices(netlist_text):
-    """Each stage's npn13G2 paths inside the block decks' core, found by their collectors."""
-    devices = {}
-    for stage, collector in STAGE_COLLECTORS.items():
-        probes = deck.collector_probes(netlist_text, f"{deck.DUT}.{collector}")
-        devices[stage] = [probe[len("@q."):-len(".qnpn13g2[ic]")].replace(
-            f"{deck.DUT}.", "", 1) for probe in probes]
+    """Each stage's npn13G2 paths inside the block decks' core, found by their collectors.
+
+    The walk names paths from the fixture's macro instance, which the block decks
+    leave out, so that first name is dropped.
+    """
+    devices = {stage: [] for stage in STAGE_COLLECTORS}
+    for path, device, nets in deck.kit_devices(netlist_text):
+        for stage, collector in STAGE_COLLECTORS.items():
+            if device.model.lower() == "npn13g2" and nets[0] == f"{deck.DUT}.{collector}":
+                devices[stage].append(".".join(path[1:]))
+    for stage, paths in devices.items():
+        if not paths:
+            raise deck.NetlistError(f"no npn13G2 has its collector on {STAGE_COLLECTORS[stage]}")
     return devices
 
 
@@ -429,10 +436,8 @@ def main():
         # DAC at every code, supply and temperature
         print("DAC block", flush=True)
         dac = read_dac(deck.run(folder, "dac", dac_deck(setup)))
-        corner = next(entry for entry in dac if entry["vdd"] == setup.vdd
-                      and entry["temperature"] == setup.temperature) \
-            if any(entry["vdd"] == setup.vdd and entry["temperature"] == setup.temperature
-                   for entry in dac) else None
+        corner = next((entry for entry in dac if entry["vdd"] == setup.vdd
+                       and entry["temperature"] == setup.temperature), None)
         if corner is None:
             raise BenchError(f"the DAC block has no run at {setup.vdd:g} V and "
                              f"{setup.temperature:g} C")
