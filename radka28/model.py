@@ -87,7 +87,7 @@ def cascade(*chains):
     return result
 
 
-# Nodal analysis of the macro in its fixture
+# Nodal analysis of the core with its inductors
 
 class Circuit:
     """Admittance matrix and noise current correlation of a linear circuit at one frequency.
