@@ -25,14 +25,16 @@ fault. CI aims at 30 minutes on 8 cores.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit 8cd3235, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 20 minutes
-50 seconds of wall time and exited 0. The 244 tests passed.
-``signoff/radka28.toml`` ended SIGNOFF PASS: its spec rows took 1089 s and the
-two faults 35 s, and the stretch row am_sideband is printed as missed, as
+The last run of ``.ci/run`` was on commit 3872503, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 22 minutes
+30 seconds of wall time and exited 0. The 247 tests passed.
+``signoff/radka28.toml`` ended SIGNOFF PASS: its spec rows took 1181 s and the
+two faults 44 s, and the stretch row am_sideband is printed as missed, as
 ``signoff/pending`` lists it. ``signoff/radka28_core.toml`` ended SIGNOFF PASS.
-The figures of every row that was judged before are the same as those of the
-run on commit 0de8588.
+Every figure was the same as in the run on commit 8cd3235 before it, which
+took 20 minutes 50 seconds; between the two, the model's gain and noise figure
+moved from a solve of the terminated circuit to a two-port cascade, with the
+same results.
 
-The run before it, on commit e097b2b, stopped after about a minute, when
+The run before those, on commit e097b2b, stopped after about a minute, when
 pytest could not import matplotlib, which ``.ci/run`` did not yet install.

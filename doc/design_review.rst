@@ -7,7 +7,7 @@ then read against its own sign-off run, and the revised plan went through one
 more review. Each finding below keeps its failing case, its severity, the fix
 taken (or why there is none), the bench or test that covers it and the last
 result. Unless a row says otherwise, the last results come from ``signoff run
-signoff/radka28.toml`` in the CI run of commit 8cd3235, with the drawn core extracted and the
+signoff/radka28.toml`` in the CI run of commit 3872503, with the drawn core extracted and the
 DAC as its schematic, and the worst over the five corners of that
 configuration is given.
 

@@ -113,7 +113,7 @@ the drawn device parameters, and the bench stops if two reads differ.
 Agreement and results
 ---------------------
 
-The figures below come from the CI run of commit 8cd3235 (``signoff run
+The figures below come from the CI run of commit 3872503 (``signoff run
 signoff/radka28.toml``), on the extracted core with the DAC's schematic. The
 macro's gain at 28 GHz is from the model bench's own S-parameter run of the
 whole macro at code 16, and the noise figure from the noise bench.

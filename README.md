@@ -45,7 +45,7 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 8cd3235. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 3872503. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
