@@ -297,7 +297,7 @@ every corner. V4 to V8 came from a review of the revised plan.
        copy, LVS still matched and ``signoff sim`` of sp at ss_hot gave
        12.72 to 13.60 dB against 14.73 to 16.00 dB without it, so ``gain``
        fails there; tt still meets the row with 15.20 dB. In the CI run
-       of commit 8cd3235 the faults group caught both circuit faults.
+       of commit 3872503 the faults group caught both circuit faults.
 
 Found by the model
 ------------------
