@@ -1,20 +1,37 @@
 # radka28 build
 
-CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
-CONFIG := signoff/radka28.toml
-
+# Defaults first, since the paths below expand them
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist sim test signoff datasheet clean
+CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/radka28.toml
+
+.PHONY: all netlist venv sim test signoff datasheet clean
 
 include layout/layout.mk
 include crossings/crossings.mk
 
 all: netlist
+
+# Build the virtual environment from pyproject.toml: the packages that the project imports,
+# and those of its tests. Every Python step of the build and of the benches runs in it.
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --upgrade pip
+	$(PYTHON) -m pip install -q --disable-pip-version-check \
+	  $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+	$(PYTHON) -m pip freeze > $(VENV)/packages.txt
+	touch $@
 
 netlist: $(NETLISTS) build/netlist/radka28_core.spice
 
@@ -34,21 +51,21 @@ build/netlist/radka28_core.spice: spice/radka28_core.spice $(CORE_LEAVES:%=build
 
 # Typical run of the whole macro on the extracted core: S-parameters, noise and the
 # transient tone. signoff sim exits non-zero when a bench fails or a row misses.
-sim: netlist layout
+sim: netlist layout venv
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) tran --corner tt
 	cp build/signoff/radka28.sim.sp/spec/sp/tt/sp_q15.s2p build/radka28_tt.s2p
 	@echo "Touchstone file of the macro at typical: build/radka28_tt.s2p"
 
-test: netlist
+test: netlist venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist layout
+signoff: netlist layout venv
 	signoff run $(CONFIG)
 
 # Tables and plots of the datasheet, from the last sign-off runs of the macro and the core
-datasheet:
+datasheet: venv
 	$(PYTHON) -m radka28.datasheet --run build/signoff/radka28 --core-run build/signoff/radka28_core
 
 clean:

@@ -11,7 +11,7 @@ CROSSINGS_LOGS := build/crossings
 # Trim runs with --samples 0, so it gives the nominal run without the mismatch draws.
 # signoff sim exits 1 on a missed row as well as on a failed run, so a failed run is
 # found by its rows being "not measured" and stops the target only at the end.
-crossings: netlist
+crossings: netlist venv
 	@mkdir -p $(CROSSINGS_LOGS)
 	@failed=""; \
 	for corner in $(CROSSINGS_CORNERS); do \

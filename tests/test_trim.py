@@ -273,7 +273,7 @@ def test_read_of_a_broken_netlist_raises(tmp_path):
 
 
 def test_missing_environment_stops_the_command():
-    result = subprocess.run(["python3", "-m", "radka28.trim"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "radka28.trim"], capture_output=True, text=True,
                             env={name: value for name, value in os.environ.items()
                                  if not name.startswith("SIGNOFF_")},
                             cwd=Path(__file__).resolve().parents[1], timeout=60)
