@@ -358,8 +358,8 @@ proc draw_bias {prefix x0 y0} {
 
     # Lay out the channel: top-plate nets lie below the capacitors' lower edge, bottom-plate nets under it
     set ychannel [expr {$row_top + 1.5}]
-    tracks $ychannel {nbias tail VSS x base EN tail mir itrim x b VDD vbias - VSS gate base}
-    set plate_edge [expr {$::track(vbias) + 1.45}]
+    tracks $ychannel {nbias tail x VSS base EN tail mir itrim x VSS b vbias VDD - gate VSS base}
+    set plate_edge [expr {$::track(VDD) + 1.45}]
     set yabove [expr {[lindex $::track(base) end] + 1.5}]
 
     # Place the upper row: comparator pair, mirror, output device and its switch

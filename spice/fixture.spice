@@ -1,15 +1,18 @@
 * radka28 test fixture
 
 * Bench defaults; a deck overrides them after this include
-.param code=16 qind=15 en0=1 ten=1p supply0=1 tramp=1n
+.param code=16 qind=15 en0=1 ten=1p supply0=1 tramp=1n ripple=0 lcommon=0
+.param k_lb_lc1=0 k_lb_lc2=0 k_lb_lo=0
 
-* Supply behind 0.3 nH in each rail
-Vsup vs vr dc {vdd} pwl(0 {vdd*supply0} {tramp} {vdd})
+* Supply behind 0.3 nH in each rail; ripple is its AC magnitude for the ripple bench
+Vsup vs vr dc {vdd} ac {ripple} pwl(0 {vdd*supply0} {tramp} {vdd})
 Lsup vs vdd 0.3n
 Lret vss vr 0.3n
 
-* Ground strap from VSS to the RF reference
-Lstrap vss 0 50p
+* Ground strap from VSS to the RF reference. The return that a receiver shares between
+* the pad and the output line is lcommon, between VSS and node ground.
+Lcommon vss ground {lcommon}
+Lstrap ground 0 50p
 
 * Input pad
 Cpad rfin 0 50f
@@ -32,3 +35,4 @@ Vtrim0 trim0 vr dc {vdd*(code-2*floor(code/2))}
 
 * Macro under test
 Xdut rfin rfout vdd vss iref trim4 trim3 trim2 trim1 trim0 en radka28 q={qind}
++ k_lb_lc1={k_lb_lc1} k_lb_lc2={k_lb_lc2} k_lb_lo={k_lb_lo}

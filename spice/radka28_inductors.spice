@@ -1,11 +1,31 @@
 * radka28 inductors
 
+* Each inductor is written out as L in series with the R that gives it its Q at 28 GHz,
+* so that a coupling can name it. The couplings are zero in the macro; the robustness
+* bench sets one at a time.
 .subckt radka28_inductors VSS lbin1 base1 emitter1 supply1 collector1 lbin2 base2 supply2
-+ collector2 output2 RFOUT q=15
-xlb lbin1 base1 ind_q15 l=188.8p q={q}
-xle emitter1 VSS ind_q15 l=42.4p q={q}
-xlc1 supply1 collector1 ind_q15 l=264.8p q={q}
-xlb2 lbin2 base2 ind_q15 l=62.3p q={q}
-xlc2 supply2 collector2 ind_q15 l=260.4p q={q}
-xlo output2 RFOUT ind_q15 l=29.2p q={q}
++ collector2 output2 RFOUT q=15 k_lb_lc1=0 k_lb_lc2=0 k_lb_lo=0
+.param lb=188.8p le=42.4p lc1=264.8p lb2=62.3p lc2=260.4p lo=29.2p
+.param w28={2*3.14159265358979*28e9}
+
+* Stage 1: base, emitter and load
+Lb lbin1 lb_loss {lb}
+Rb lb_loss base1 {w28*lb/q}
+Le emitter1 le_loss {le}
+Re le_loss VSS {w28*le/q}
+Lc1 supply1 lc1_loss {lc1}
+Rc1 lc1_loss collector1 {w28*lc1/q}
+
+* Stage 2: base, load and output
+Lb2 lbin2 lb2_loss {lb2}
+Rb2 lb2_loss base2 {w28*lb2/q}
+Lc2 supply2 lc2_loss {lc2}
+Rc2 lc2_loss collector2 {w28*lc2/q}
+Lo output2 lo_loss {lo}
+Ro lo_loss RFOUT {w28*lo/q}
+
+* Couplings of the input inductor to the others
+Klb_lc1 Lb Lc1 {k_lb_lc1}
+Klb_lc2 Lb Lc2 {k_lb_lc2}
+Klb_lo Lb Lo {k_lb_lo}
 .ends radka28_inductors
