@@ -32,6 +32,9 @@ READ_SECONDS = 600.0
 DESIGN_SLOPE_PCT = 1.0
 SLOPE_BAND_PCT = (0.75, 1.25)
 
+# A part whose kept read lies further than this from the target is refused, never shipped.
+TOLERANCE_PCT = 4.0
+
 TRIMMED, REFUSED, FAILED = "trimmed", "refused", "failed"
 EXIT_STATUS = {TRIMMED: 0, REFUSED: 1, FAILED: 2}
 
@@ -44,7 +47,8 @@ class TrimError(RuntimeError):
 
 
 class Refusal(TrimError):
-    """Reads of a macro or DAC that no code may trim, such as a slope outside its band."""
+    """Reads of a part that no code may ship, such as a slope outside its band or a
+    verified current outside the tolerance."""
 
 
 @dataclass(frozen=True)
@@ -132,6 +136,11 @@ def error_pct(current, target=TARGET_MA):
     return abs(current - target) / target * 100
 
 
+def outside(current, target=TARGET_MA, tolerance=TOLERANCE_PCT):
+    """True when a current lies further than tolerance percent from the target."""
+    return not error_pct(current, target) <= tolerance
+
+
 @dataclass
 class Read:
     purpose: str
@@ -156,12 +165,14 @@ class Result:
         return error_pct(self.idd_ma)
 
 
-def trim(read, target=TARGET_MA, report=None, reads=None):
+def trim(read, target=TARGET_MA, report=None, reads=None, tolerance=TOLERANCE_PCT):
     """Trim with read(code, enable), which returns the rail current in mA.
 
     The rail also feeds the baseband, so the current with EN low is read first
     and taken from every later read. Each read is appended to reads, where
-    given, so that a trim that stops still leaves the reads it made.
+    given, so that a trim that stops still leaves the reads it made. A part
+    whose kept read lies more than tolerance percent from the target is
+    refused.
     """
     reads = [] if reads is None else reads
     report = report or (lambda text: print(text, flush=True))
@@ -197,12 +208,22 @@ def trim(read, target=TARGET_MA, report=None, reads=None):
 
     # Verify, and try one neighbour on a miss
     current = macro("verify", code)
+    tried = f"verify read {current:.4f} mA at code {code}"
     if misses(current, slope, target):
         neighbour = step_toward(code, current, target)
-        if neighbour != code:
+        if neighbour == code:
+            tried += ", no neighbour past the end of the range"
+        else:
             other = macro("step", neighbour)
+            tried += f", step read {other:.4f} mA at code {neighbour}"
             if abs(other - target) < abs(current - target):
                 code, current = neighbour, other
+
+    # Refuse a part that no read brought within the tolerance
+    if outside(current, target, tolerance):
+        raise Refusal(f"the nearest read, {current:.4f} mA at code {code}, is "
+                      f"{error_pct(current, target):.3f} % from {target:g} mA, outside "
+                      f"{tolerance:g} % ({tried})")
 
     # Read the untrimmed current
     untrimmed = macro("untrimmed", UNTRIMMED_CODE)
@@ -374,17 +395,31 @@ def seed_number(seed):
     return None if seed in (None, "") else int(seed)
 
 
-def read_slope(reads):
-    """Slope of the two slope reads in mA and in percent per code, or None where not read."""
+def read_slope(reads, target=TARGET_MA):
+    """Slope of the two slope reads in mA and in percent per code, and the unrounded
+    code where their line meets the target; None where not read or not rising."""
     points = [(entry.code, entry.macro_ma) for entry in reads
               if entry.purpose == "slope" and entry.macro_ma is not None]
     if len(points) != 2:
-        return None, None
-    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        return None, None, None
+    (first_code, first_ma), (second_code, second_ma) = points
+    slope = (second_ma - first_ma) / (second_code - first_code)
+    if not slope > 0:
+        return slope, None, None
+    exact = first_code + (target - first_ma) / slope
     try:
-        return slope, slope_pct(*points)
+        return slope, slope_pct(*points), exact
     except TrimError:
-        return slope, None
+        return slope, None, exact
+
+
+def nearest_read(reads, target=TARGET_MA):
+    """The verify or step read nearest the target (the first on a tie), or None."""
+    candidates = [entry for entry in reads
+                  if entry.purpose in ("verify", "step") and entry.macro_ma is not None]
+    if not candidates:
+        return None
+    return min(candidates, key=lambda entry: abs(entry.macro_ma - target))
 
 
 def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
@@ -394,7 +429,8 @@ def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
     and no code.
     """
     reads = result.reads if result is not None else list(reads or [])
-    slope, pct = read_slope(reads)
+    slope, pct, exact = read_slope(reads)
+    nearest = nearest_read(reads)
     trimmed = result is not None and status == TRIMMED
     return {
         "status": status,
@@ -408,11 +444,16 @@ def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
         "netlist": str(Path(setup.netlist).resolve()),
         "read_timeout_s": tester.timeout,
         "target_ma": TARGET_MA,
+        "tolerance_pct": TOLERANCE_PCT,
         "slope_band_pct_per_code": list(SLOPE_BAND_PCT),
         "enable_low_ma": reads[0].rail_ma if reads and not reads[0].enable else None,
         "reads": [asdict(entry) for entry in reads],
         "slope_ma_per_code": slope,
         "slope_pct_per_code": pct,
+        "slope_code": exact,
+        "verified_code": nearest.code if nearest else None,
+        "verified_ma": nearest.macro_ma if nearest else None,
+        "verified_error_pct": error_pct(nearest.macro_ma) if nearest else None,
         "code": result.code if trimmed else None,
         "idd_ma": result.idd_ma if trimmed else None,
         "idd_error_pct": result.error_pct if trimmed else None,
@@ -460,7 +501,11 @@ def epilog():
           the code that the slope puts nearest {TARGET_MA:g} mA, which must lie within 0 to \
 {LAST_CODE}
           the neighbouring code, only when that read is more than half a step off
-          code {UNTRIMMED_CODE}, the untrimmed current
+          code {UNTRIMMED_CODE}, the untrimmed current, only when the part is trimmed
+
+        The nearer of the verify and step reads is kept. When it lies more than
+        {TOLERANCE_PCT:g} % from {TARGET_MA:g} mA the part is refused, whatever the cause (a stuck or
+        dead DAC bit, a wrong slope), and no code is written.
 
         The trim record, a JSON file, holds these fields:
 
@@ -469,7 +514,8 @@ def epilog():
           vdd, temperature      the conditions of every read (V, C)
           simulator, header, netlist, read_timeout_s
                                 what was run
-          target_ma             the target current (mA)
+          target_ma, tolerance_pct
+                                the target current (mA) and the largest error shipped (%)
           slope_band_pct_per_code
                                 the slopes accepted, in % of the code-{UNTRIMMED_CODE} current
                                 per code
@@ -477,13 +523,17 @@ def epilog():
           reads                 purpose, code, enable, rail_ma and macro_ma of each read
           slope_ma_per_code, slope_pct_per_code
                                 the slope of the two slope reads
+          slope_code            the unrounded code where their line meets the target
+          verified_code, verified_ma, verified_error_pct
+                                the nearer of the verify and step reads, trimmed or
+                                refused, null when no verify read was made
           code, idd_ma, idd_error_pct, idd_untrimmed_ma
                                 the result, null unless trimmed
           draw_sha256           digest of the mismatch draw that every read repeated
 
         Exit status: {EXIT_STATUS[TRIMMED]} trimmed, {EXIT_STATUS[REFUSED]} refused, \
 {EXIT_STATUS[FAILED]} failed (a read failed or timed out,
-        or the arguments are wrong).""")
+        or the arguments are wrong). Figures are printed only for a trimmed part.""")
 
 
 def parse(argv=None):

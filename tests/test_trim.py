@@ -309,15 +309,19 @@ class FakeSimulator:
     """Stands in for ngspice: writes the raw file of a read and returns its log."""
 
     def __init__(self, rail_ma=9.5, pins=None, enable=None, supply=1.2, temperature=27.0,
-                 ramp_ma=0.0, draw=1.0, raw=True, macro=None, fail_at=None):
+                 ramp_ma=0.0, draw=1.0, raw=True, macro=None, fail_at=None, settle_ma=0.0,
+                 settle_us=0.4):
         self.rail_ma, self.pins, self.enable = rail_ma, pins, enable
         self.supply, self.temperature, self.ramp_ma = supply, temperature, ramp_ma
         self.draw, self.raw = draw, raw
         self.macro, self.fail_at = macro, fail_at
+        self.settle_ma, self.settle_us = settle_ma, settle_us
+        self.decks = []
 
     def __call__(self, folder, name, text, steps, minutes=deck.RUN_MINUTES,
                  simulator=spice.SIMULATOR):
         deck_text = text(steps[0])
+        self.decks.append(deck_text)
         code = int(deck_text.split("code=")[1].split()[0])
         enabled = "EN high" in deck_text.splitlines()[0]
         if code == self.fail_at and enabled:
@@ -327,9 +331,17 @@ class FakeSimulator:
             rail_ma = 1.0 + (self.macro(code) if enabled else 0.0)
         pins = code if self.pins is None else self.pins
         enable = enabled if self.enable is None else self.enable
-        time = [1.8e-6 * index / 400 for index in range(401)]
+        stop = float(next(line.split()[2] for line in deck_text.splitlines()
+                          if line.startswith("tran ")))
+        time = [stop * index / 400 for index in range(401)]
+
+        # Let the current decay toward its final value after EN, as a slow bias node would
+        def settling(instant):
+            return self.settle_ma * math.exp(-instant / (self.settle_us * 1e-6)) if enabled else 0.0
+
         vectors = {"time": time,
-                   "i(vsup)": [-1e-3 * (rail_ma + self.ramp_ma * t / 1.8e-6) for t in time],
+                   "i(vsup)": [-1e-3 * (rail_ma + self.ramp_ma * t / stop + settling(t))
+                               for t in time],
                    "v(vs)": [self.supply] * len(time), "v(vr)": [0.0] * len(time),
                    "v(en)": [1.2 * enable] * len(time)}
         for bit, pin in enumerate(trim.TRIM_PINS):
@@ -464,6 +476,154 @@ def test_trim_keeps_the_reads_made_before_a_refusal():
     assert reads[2].macro_ma == pytest.approx(9.24 * 1.04)
 
 
+# Refusal outside the tolerance
+
+STRONG, WEAK = 9.0 * 1.08, 9.0 * 0.92
+STUCK = [(bit, level) for bit in range(5) for level in (0, 1)]
+
+
+class Dac(Line):
+    """DAC double: the pins ask for one code, and stuck bits give the legs another."""
+
+    def __init__(self, nominal=8.4, per_code_pct=1.0, stuck=None, **options):
+        super().__init__(nominal=nominal, per_code_pct=per_code_pct, **options)
+        self.stuck = stuck or {}
+
+    def legs(self, code):
+        for bit, level in self.stuck.items():
+            code = code | 1 << bit if level else code & ~(1 << bit)
+        return code
+
+    def current(self, code):
+        return super().current(self.legs(code))
+
+
+def bent(currents, nominal=8.4):
+    """Straight-line macro whose reads at the given codes are replaced by the given mA."""
+    macro = Macro(nominal=nominal)
+    macro.bends = {code: value - macro.current(code) for code, value in currents.items()}
+    return macro
+
+
+# The line through the slope reads of this macro meets 9 mA exactly at code 20
+AT_CODE_20 = 9.0 / 1.04
+
+
+def shipped_or_refused(part):
+    """Trim the part; return the code and its own current, or None when refused."""
+    reads = []
+    try:
+        result = trim.trim(part.read, report=lambda text: None, reads=reads)
+    except Refusal as refusal:
+        print(f"refused: {refusal}")
+        assert "untrimmed" not in [entry.purpose for entry in reads]
+        return None
+    current = part.current(result.code)
+    print(f"trimmed to code {result.code}, {current:.4f} mA, {error_pct(current):.3f} % off")
+    assert result.idd_ma == pytest.approx(current, abs=1e-12)
+    return result.code, current
+
+
+def test_dac_double_sticks_its_bits():
+    assert Dac(stuck={3: 1}).legs(23) == 31
+    assert Dac(stuck={3: 1}).legs(22) == 30
+    assert Dac(stuck={4: 0}).legs(24) == 8
+    assert Dac(stuck={0: 0, 1: 0, 2: 0, 3: 0}).legs(31) == 16
+    assert Dac(stuck={0: 1}).legs(16) == 17
+    assert Dac(WEAK).current(16) == pytest.approx(8.28)
+    assert Dac(STRONG).current(16) == pytest.approx(9.72)
+
+
+@pytest.mark.parametrize("per_code_pct", [0.8, 1.0, 1.2])
+@pytest.mark.parametrize("nominal", [STRONG, WEAK], ids=["strong", "weak"])
+@pytest.mark.parametrize("bit, level", STUCK, ids=[f"bit{bit}_at_{level}" for bit, level in STUCK])
+def test_stuck_bit_never_ships_outside_the_tolerance(nominal, bit, level, per_code_pct):
+    part = Dac(nominal, per_code_pct, stuck={bit: level})
+    healthy = Dac(nominal, per_code_pct)
+    slope = trim.check_slope((8, healthy.current(8)), (24, healthy.current(24)))
+    assert slope == pytest.approx(per_code_pct)
+    outcome = shipped_or_refused(part)
+    if outcome is not None:
+        assert error_pct(outcome[1]) <= 4.0
+
+
+@pytest.mark.parametrize("nominal", [STRONG, WEAK, 9 / 0.84, 9 / 1.15, 9 / 0.8442, 9 / 1.1538],
+                         ids=["strong", "weak", "code_0", "code_31", "near_code_0",
+                              "near_code_31"])
+def test_healthy_part_trims_within_the_tolerance(nominal):
+    part = Dac(nominal)
+    outcome = shipped_or_refused(part)
+    assert outcome is not None
+    code, current = outcome
+    assert error_pct(current) <= 4.0
+    assert abs(current - 9.0) <= 0.5 * 0.01 * nominal + 1e-12
+    assert code == round((9.0 / nominal - 0.84) * 100)
+
+
+def test_stuck_bit_3_at_1_is_refused_with_its_reads():
+    # The slope reads at codes 8 and 24 both have bit 3 set, so they see nothing wrong
+    part = Dac(8.4, stuck={3: 1})
+    reads = []
+    with pytest.raises(Refusal) as refusal:
+        trim.trim(part.read, report=lambda text: None, reads=reads)
+    print(refusal.value)
+    assert str(refusal.value) == (
+        "the nearest read, 9.5760 mA at code 22, is 6.400 % from 9 mA, outside 4 % "
+        "(verify read 9.6600 mA at code 23, step read 9.5760 mA at code 22)")
+    assert [(entry.purpose, entry.code) for entry in reads] == \
+        [("enable low", 16), ("slope", 8), ("slope", 24), ("verify", 23), ("step", 22)]
+
+
+def test_dead_low_bits_are_refused_at_the_end_of_the_range():
+    part = Dac(8.4, stuck={0: 0, 1: 0, 2: 0, 3: 0})
+    with pytest.raises(Refusal, match=r"8\.4000 mA at code 31, is 6\.667 % from 9 mA, outside "
+                                      r"4 % \(verify read 8\.4000 mA at code 31, no neighbour"):
+        run(part)
+    assert part.codes == [None, 8, 24, 31]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("error, ships", [(3.99, True), (4.0, True), (4.01, False)])
+def test_verify_read_at_the_tolerance(sign, error, ships):
+    # Code 20 is off by the error, and its neighbour on the target's side is further off
+    neighbour = 20 - sign
+    part = bent({20: 9.0 * (1 + sign * error / 100), neighbour: 9.0 * (1 + sign * 0.05)},
+                AT_CODE_20)
+    outcome = shipped_or_refused(part)
+    assert part.codes[3:5] == [20, neighbour]
+    if ships:
+        assert outcome[0] == 20
+        assert error_pct(outcome[1]) == pytest.approx(error)
+    else:
+        assert outcome is None
+
+
+@pytest.mark.parametrize("verify_pct, step_pct, kept, ships", [
+    (4.5, 3.9, 19, True), (3.9, 4.5, 20, True), (4.5, 4.1, 19, False), (4.1, 4.5, 20, False),
+], ids=["step_nearer", "verify_nearer", "step_nearer_refused", "verify_nearer_refused"])
+def test_nearer_of_verify_and_step_decides(verify_pct, step_pct, kept, ships):
+    part = bent({20: 9.0 * (1 + verify_pct / 100), 19: 9.0 * (1 + step_pct / 100)}, AT_CODE_20)
+    reads = []
+    try:
+        result = trim.trim(part.read, report=lambda text: None, reads=reads)
+    except Refusal as refusal:
+        print(refusal)
+        assert not ships
+        assert f"at code {kept}, is {min(verify_pct, step_pct):.3f} % from 9 mA" in str(refusal)
+    else:
+        assert ships and result.code == kept
+        assert result.error_pct == pytest.approx(min(verify_pct, step_pct))
+    assert trim.nearest_read(reads).code == kept
+
+
+def test_refusal_without_a_step_when_the_verify_read_is_near_enough():
+    # Half a step off is no miss, so a tolerance under half a step refuses at once
+    part = Macro()
+    with pytest.raises(Refusal, match=r"8\.9880 mA at code 23, is 0\.133 % .* outside 0\.1 %"):
+        trim.trim(part.read, report=lambda text: None, tolerance=0.1)
+    assert part.codes == [None, 8, 24, 23]
+
+
 # Command line, with the reads simulated in place of ngspice
 
 @pytest.fixture
@@ -516,6 +676,37 @@ def test_command_refuses_a_code_outside_the_range(command, monkeypatch, capsys):
     assert record["code"] is None
 
 
+def test_command_refuses_a_stuck_bit_with_every_read(command, monkeypatch, capsys):
+    status, record = trim_by_main(command, monkeypatch, capsys,
+                                  FakeSimulator(macro=Dac(8.4, stuck={3: 1}).current))
+    assert status == 1
+    assert record["status"] == "refused"
+    assert "9.5760 mA at code 22, is 6.400 % from 9 mA, outside 4 %" in record["reason"]
+    assert [(entry["purpose"], entry["code"]) for entry in record["reads"]] == \
+        [("enable low", 16), ("slope", 8), ("slope", 24), ("verify", 23), ("step", 22)]
+    assert [entry["macro_ma"] for entry in record["reads"][1:]] == \
+        pytest.approx([8.4 * 0.92, 8.4 * 1.08, 8.4 * 1.15, 8.4 * 1.14])
+    assert record["slope_code"] == pytest.approx(8 + (9.0 - 8.4 * 0.92) / 0.084)
+    assert record["verified_code"] == 22
+    assert record["verified_ma"] == pytest.approx(9.576)
+    assert record["verified_error_pct"] == pytest.approx(6.4)
+    assert record["tolerance_pct"] == 4.0
+    assert record["code"] is None and record["idd_ma"] is None
+    assert record["idd_error_pct"] is None and record["idd_untrimmed_ma"] is None
+
+
+def test_command_records_a_trimmed_part_as_verified(command, monkeypatch, capsys):
+    arguments, folder = command
+    monkeypatch.setattr(spice, "run_stepped", FakeSimulator(macro=bent({23: 9.5}).current))
+    assert trim.main(arguments) == 0
+    print(capsys.readouterr().out)
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "trimmed"
+    assert record["code"] == record["verified_code"] == 22
+    assert record["idd_ma"] == record["verified_ma"] == pytest.approx(8.4 * 1.06)
+    assert record["idd_error_pct"] == record["verified_error_pct"] == pytest.approx(1.066667)
+
+
 def test_command_reports_a_failed_read_as_a_failure(command, monkeypatch, capsys):
     status, record = trim_by_main(command, monkeypatch, capsys,
                                      FakeSimulator(macro=Macro().current, fail_at=23))
@@ -553,7 +744,8 @@ draw = deck[deck.index("echo begin draw") + 1:deck.index("echo end draw")]
 written = next(line.split() for line in deck if line.startswith("write "))
 
 # Write the raw file as ngspice does
-rail_ma = 1.0 + (NOMINAL * (0.84 + 0.01 * code) if enabled else 0.0)
+legs = code & MASK | FORCE
+rail_ma = 1.0 + (NOMINAL * (0.84 + 0.01 * legs) if enabled else 0.0)
 points = 401
 times = [1.8e-6 * index / (points - 1) for index in range(points)]
 values = {"i(vsup)": -1e-3 * rail_ma, "v(vs)": vdd, "v(vr)": 0.0, "v(en)": vdd * enabled}
@@ -578,10 +770,10 @@ print("end draw")
 '''
 
 
-def fake_ngspice(folder, sleep=0.0, nominal=8.4):
+def fake_ngspice(folder, sleep=0.0, nominal=8.4, mask=0b11111, force=0):
     path = folder / "fake_ngspice"
     path.write_text(f"#!{sys.executable}\nSLEEP = {sleep!r}\nNOMINAL = {nominal!r}\n"
-                    + FAKE_NGSPICE)
+                    f"MASK = {mask!r}\nFORCE = {force!r}\n" + FAKE_NGSPICE)
     path.chmod(0o755)
     return path
 
@@ -618,6 +810,17 @@ def test_command_trims_and_writes_the_record(command, tmp_path):
     assert len(list(folder.glob("read*.sp"))) == 5
 
 
+def test_command_exits_1_for_a_refused_part(command, tmp_path):
+    arguments, folder = command
+    result = run_command([*arguments, "--simulator", str(fake_ngspice(tmp_path, mask=0b10000))])
+    assert result.returncode == 1
+    assert " = " not in result.stdout
+    assert "trim refused: the nearest read, 8.4000 mA at code 31, is 6.667 %" in result.stderr
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "refused" and record["verified_code"] == 31
+    assert [entry["code"] for entry in record["reads"]] == [16, 8, 24, 31]
+
+
 def test_read_that_times_out_is_a_failure(command, tmp_path):
     arguments, folder = command
     result = run_command([*arguments, "--simulator", str(fake_ngspice(tmp_path, sleep=30.0)),
@@ -644,7 +847,8 @@ def test_help_names_the_reads_and_the_record():
     assert result.returncode == 0
     for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
                  "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
-                 "0.75 to 1.25 %"]:
+                 "0.75 to 1.25 %", "4 % from 9 mA the part is refused", "tolerance_pct",
+                 "slope_code", "verified_code, verified_ma, verified_error_pct"]:
         assert text in result.stdout
 
 
