@@ -59,9 +59,31 @@ class Timing:
     steps: tuple = (5e-9, 2e-9)
 
 
-# EN rises 100 ns into the read. Start-up settles to 0.02% within 1 us of the edge at
-# 27 C on every process corner, so the window opens 1.5 us after the edge.
-TRIM_TIMING = Timing(enable_at=100e-9, stop=1.8e-6, window=(1.6e-6, 1.8e-6))
+# EN rises 100 ns into each read
+ENABLE_AT = 100e-9
+
+# The read window is timed from EN's edge and must open after the slowest corner's
+# start-up has settled. The present core settles to 0.02% within 1 us of the edge at 27 C
+# on every process corner. A slower bias node moves that, and a read taken while the
+# current still moves fails.
+READ_WINDOW_US = (1.5, 1.7)
+
+
+def read_timing(window_us=READ_WINDOW_US):
+    """Timing of a read whose window lies window_us after EN rises; the run ends with it."""
+    start, stop = (float(value) for value in window_us)
+    if not 0 <= start < stop:
+        raise ValueError(f"read window {start:g} to {stop:g} us after EN is not a window")
+
+    # Round to the picosecond so that the window ends exactly on the run's last time point
+    def since_start(microseconds):
+        return round(ENABLE_AT + microseconds * 1e-6, 12)
+
+    return Timing(enable_at=ENABLE_AT, stop=since_start(stop),
+                  window=(since_start(start), since_start(stop)))
+
+
+TRIM_TIMING = read_timing()
 
 
 # Trim arithmetic
@@ -422,6 +444,10 @@ def nearest_read(reads, target=TARGET_MA):
     return min(candidates, key=lambda entry: abs(entry.macro_ma - target))
 
 
+def window_after_enable(timing):
+    return [round((edge - timing.enable_at) * 1e6, 9) for edge in timing.window]
+
+
 def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
     """The trim record as a dictionary for JSON.
 
@@ -443,6 +469,7 @@ def record(setup, tester, result=None, reads=None, status=TRIMMED, reason=None):
         "header": str(Path(setup.header).resolve()),
         "netlist": str(Path(setup.netlist).resolve()),
         "read_timeout_s": tester.timeout,
+        "read_window_us": window_after_enable(tester.timing),
         "target_ma": TARGET_MA,
         "tolerance_pct": TOLERANCE_PCT,
         "slope_band_pct_per_code": list(SLOPE_BAND_PCT),
@@ -486,14 +513,21 @@ def positive(text):
     return value
 
 
+def not_negative(text):
+    value = finite(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is below zero")
+    return value
+
+
 def epilog():
     low, high = SLOPE_BAND_PCT
+    start, stop = READ_WINDOW_US
     return textwrap.dedent(f"""\
         Each read is one run of the simulator in FOLDER (readNN.sp, .log and .raw),
         with the macro in its fixture, a {BASEBAND_MA:g} mA baseband load on the same rail
-        and the rail current averaged over {TRIM_TIMING.window[0] * 1e6:g} to \
-{TRIM_TIMING.window[1] * 1e6:g} us. The reads are made in
-        this order:
+        and the rail current averaged over the read window, {start:g} to {stop:g} us after EN
+        rises unless --read-window moves it. The reads are made in this order:
 
           EN low at code {UNTRIMMED_CODE}, the baseband alone, taken from every later read
           codes {LOW_CODE} and {HIGH_CODE}, whose slope must lie within {low:g} to {high:g} % of the
@@ -507,6 +541,10 @@ def epilog():
         {TOLERANCE_PCT:g} % from {TARGET_MA:g} mA the part is refused, whatever the cause (a stuck or
         dead DAC bit, a wrong slope), and no code is written.
 
+        The read window must open after the supply current has settled at the
+        slowest corner's start-up. A read whose two halves of the window differ
+        by more than {SETTLED * 100:g} % fails, and so does the trim.
+
         The trim record, a JSON file, holds these fields:
 
           status, reason        trimmed, refused or failed, and why when not trimmed
@@ -514,6 +552,7 @@ def epilog():
           vdd, temperature      the conditions of every read (V, C)
           simulator, header, netlist, read_timeout_s
                                 what was run
+          read_window_us        the read window, after EN rises (us)
           target_ma, tolerance_pct
                                 the target current (mA) and the largest error shipped (%)
           slope_band_pct_per_code
@@ -568,7 +607,16 @@ def parse(argv=None):
                         metavar="SECONDS",
                         help="stop each run of the simulator after this long "
                              "(default %(default)g s)")
+    parser.add_argument("--read-window", type=not_negative, nargs=2, default=READ_WINDOW_US,
+                        metavar=("START", "STOP"),
+                        help="average each read from START to STOP us after EN rises "
+                             f"(default {READ_WINDOW_US[0]:g} {READ_WINDOW_US[1]:g}); it must "
+                             "follow the slowest corner's start-up")
     arguments = parser.parse_args(argv)
+    start, stop = arguments.read_window
+    if not start < stop:
+        parser.error(f"--read-window {start:g} {stop:g} does not open before it closes")
+    arguments.read_window = (start, stop)
 
     # Name the signoff variables as well, since the command once read them itself
     missing = [f"--{name}" for name in ("netlist", "header", "folder")
@@ -590,7 +638,8 @@ def main(argv=None):
                         folder=arguments.folder, corner=arguments.corner, vdd=arguments.vdd,
                         temperature=arguments.temp, seed=arguments.seed)
     tester = Tester(setup, temperature=arguments.temp, vdd=arguments.vdd,
-                    simulator=arguments.simulator, timeout=arguments.read_timeout)
+                    timing=read_timing(arguments.read_window), simulator=arguments.simulator,
+                    timeout=arguments.read_timeout)
     path = arguments.record or arguments.folder / RECORD
 
     # Trim, keeping the reads of a trim that stops

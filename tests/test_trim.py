@@ -624,6 +624,46 @@ def test_refusal_without_a_step_when_the_verify_read_is_near_enough():
     assert part.codes == [None, 8, 24, 23]
 
 
+# Read window
+
+def test_default_read_window_is_unchanged():
+    assert trim.READ_WINDOW_US == (1.5, 1.7)
+    assert trim.TRIM_TIMING.enable_at == 100e-9
+    assert trim.TRIM_TIMING.window == (1.6e-6, 1.8e-6)
+    assert trim.TRIM_TIMING.stop == 1.8e-6
+
+
+def test_read_window_follows_enable():
+    timing = trim.read_timing((3.0, 3.25))
+    assert timing.window == (3.1e-6, 3.35e-6)
+    assert timing.stop == 3.35e-6
+    assert trim.window_after_enable(timing) == [3.0, 3.25]
+
+
+@pytest.mark.parametrize("window", [(1.7, 1.5), (1.5, 1.5), (-0.1, 1.5), (math.nan, 1.5)],
+                         ids=["reversed", "empty", "before_enable", "nan"])
+def test_read_window_that_is_no_window_is_refused(window):
+    with pytest.raises(ValueError, match="not a window"):
+        trim.read_timing(window)
+
+
+def test_read_runs_to_the_end_of_its_window(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    setup = deck.Setup(header=header, netlist=CELL, folder=tmp_path, corner="tt", vdd=1.2,
+                       temperature=27.0, seed="")
+    simulator = FakeSimulator(rail_ma=9.5, settle_ma=2.0)
+    monkeypatch.setattr(spice, "run_stepped", simulator)
+
+    # A current that settles 0.4 us after EN still moves 1.5 us after it
+    with pytest.raises(TrimError, match="still moving"):
+        trim.Tester(setup).rail_ma(20, True)
+    late = trim.Tester(setup, timing=trim.read_timing((3.0, 3.2)))
+    assert late.rail_ma(20, True) == pytest.approx(9.5, abs=1e-3)
+    assert "tran 5e-09 3.3e-06" in simulator.decks[-1].splitlines()
+    print(f"{len(simulator.decks)} reads")
+
+
 # Command line, with the reads simulated in place of ngspice
 
 @pytest.fixture
@@ -690,7 +730,7 @@ def test_command_refuses_a_stuck_bit_with_every_read(command, monkeypatch, capsy
     assert record["verified_code"] == 22
     assert record["verified_ma"] == pytest.approx(9.576)
     assert record["verified_error_pct"] == pytest.approx(6.4)
-    assert record["tolerance_pct"] == 4.0
+    assert record["tolerance_pct"] == 4.0 and record["read_window_us"] == [1.5, 1.7]
     assert record["code"] is None and record["idd_ma"] is None
     assert record["idd_error_pct"] is None and record["idd_untrimmed_ma"] is None
 
@@ -705,6 +745,23 @@ def test_command_records_a_trimmed_part_as_verified(command, monkeypatch, capsys
     assert record["code"] == record["verified_code"] == 22
     assert record["idd_ma"] == record["verified_ma"] == pytest.approx(8.4 * 1.06)
     assert record["idd_error_pct"] == record["verified_error_pct"] == pytest.approx(1.066667)
+
+
+def test_command_reads_in_the_window_it_is_given(command, monkeypatch, capsys):
+    arguments, folder = command
+    simulator = FakeSimulator(macro=Macro().current, settle_ma=2.0)
+    status, record = trim_by_main(command, monkeypatch, capsys, simulator)
+    assert status == 2 and "still moving" in record["reason"]
+
+    monkeypatch.setattr(spice, "run_stepped", simulator)
+    simulator.decks.clear()
+    assert trim.main([*arguments, "--read-window", "3", "3.2"]) == 0
+    print(capsys.readouterr().out)
+    record = json.loads((folder / trim.RECORD).read_text())
+    assert record["status"] == "trimmed" and record["code"] == 23
+    assert record["read_window_us"] == [3.0, 3.2]
+    assert len(simulator.decks) == 5
+    assert all("tran 5e-09 3.3e-06" in text.splitlines() for text in simulator.decks)
 
 
 def test_command_reports_a_failed_read_as_a_failure(command, monkeypatch, capsys):
@@ -847,7 +904,8 @@ def test_help_names_the_reads_and_the_record():
     assert result.returncode == 0
     for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
                  "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
-                 "0.75 to 1.25 %", "4 % from 9 mA the part is refused", "tolerance_pct",
+                 "0.75 to 1.25 %", "--read-window", "1.5 to 1.7 us after EN", "slowest corner",
+                 "4 % from 9 mA the part is refused", "tolerance_pct", "read_window_us",
                  "slope_code", "verified_code, verified_ma, verified_error_pct"]:
         assert text in result.stdout
 
