@@ -5,6 +5,10 @@ import skrf
 
 BAND_HZ = (26e9, 30e9)
 
+# K and delta are judged over the whole sweep of the sp bench, in steps of 0.5 GHz
+SWEEP_HZ = (1e9, 90e9)
+SWEEP_STEP_HZ = 0.5e9
+
 # Band edges match within this fraction, since swept frequencies are rounded in print.
 EDGE_TOLERANCE = 1e-9
 
@@ -64,6 +68,25 @@ def band_mask(frequency, low_hz=BAND_HZ[0], high_hz=BAND_HZ[1]):
     if not mask.any():
         raise BandError(f"no swept point lies from {low_hz:.6g} to {high_hz:.6g} Hz")
     return mask
+
+
+def check_sweep(frequency, low_hz=SWEEP_HZ[0], high_hz=SWEEP_HZ[1], step_hz=SWEEP_STEP_HZ):
+    """Refuse a sweep that starts above low_hz, stops below high_hz or leaves a gap
+    wider than step_hz, as a file cut short or a lost row would."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise BandError(f"a sweep needs two points or more, found {frequency.size}")
+    if (frequency[0] > low_hz * (1 + EDGE_TOLERANCE)
+            or frequency[-1] < high_hz * (1 - EDGE_TOLERANCE)):
+        raise BandError(f"the sweep runs from {frequency[0] / 1e9:g} to "
+                        f"{frequency[-1] / 1e9:g} GHz, short of {low_hz / 1e9:g} to "
+                        f"{high_hz / 1e9:g} GHz")
+    steps = np.diff(frequency)
+    widest = int(np.argmax(steps))
+    if steps[widest] > step_hz * (1 + EDGE_TOLERANCE):
+        raise BandError(f"the sweep skips from {frequency[widest] / 1e9:g} to "
+                        f"{frequency[widest + 1] / 1e9:g} GHz, wider than its "
+                        f"{step_hz / 1e9:g} GHz step")
 
 
 def in_band(network, low_hz=BAND_HZ[0], high_hz=BAND_HZ[1]):

@@ -1,6 +1,9 @@
 """Two-port figure tests"""
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +12,10 @@ import skrf
 
 from radka28 import rf
 from radka28.ngspice import read_touchstone
+from radka28.post import sp
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def network(s11, s21, s12, s22, frequency=(28e9,)):
@@ -147,3 +152,189 @@ def test_worst_refuses_bad_input(pick):
         pick([], [])
     with pytest.raises(rf.BandError, match="against"):
         pick([1.0, 2.0], FREQUENCY)
+
+
+# Sweep of the sp bench
+
+BENCH_SWEEP = np.linspace(1e9, 90e9, 179)
+
+
+def test_bench_sweep_is_accepted():
+    rf.check_sweep(BENCH_SWEEP)
+    rf.check_sweep(np.linspace(0.5e9, 95e9, 190))
+    assert BENCH_SWEEP[1] - BENCH_SWEEP[0] == rf.SWEEP_STEP_HZ
+
+
+@pytest.mark.parametrize("frequency, match", [
+    (BENCH_SWEEP[BENCH_SWEEP <= 28e9], r"from 1 to 28 GHz, short of 1 to 90 GHz"),
+    (BENCH_SWEEP[1:], r"from 1\.5 to 90 GHz, short of"),
+    (BENCH_SWEEP[:-1], r"from 1 to 89\.5 GHz, short of"),
+    (BENCH_SWEEP * (1 + 1e-6), r"from 1 to 90\.0001 GHz, short of"),
+    (BENCH_SWEEP * (1 - 1e-6), r"from 0\.999999 to 89\.9999 GHz, short of"),
+    (np.delete(BENCH_SWEEP, 100), r"skips from 50.5 to 51.5 GHz, wider than its 0\.5 GHz step"),
+    (np.linspace(1e9, 90e9, 2), r"skips from 1 to 90 GHz"),
+    (np.array([1e9]), "two points or more, found 1"),
+    (np.array([]), "two points or more, found 0"),
+], ids=["ends_at_28", "starts_late", "ends_early", "starts_a_hair_late", "ends_a_hair_early",
+        "lost_row", "two_points", "one_point", "empty"])
+def test_short_sweep_is_refused(frequency, match):
+    with pytest.raises(rf.BandError, match=match):
+        rf.check_sweep(frequency)
+
+
+# sp post script, on the two networks of the sp_post case
+
+SP_POST = CASES / "sp_post"
+
+
+def pi_network(rin, rmid, rout, frequency, cseries=50e-15):
+    """S of a pi with rin and rout to ground and rmid in parallel with cseries between."""
+    series = 1 / rmid + 2j * np.pi * np.asarray(frequency) * cseries
+    y = np.empty((len(series), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / rin + series
+    y[:, 1, 1] = 1 / rout + series
+    y[:, 0, 1] = y[:, 1, 0] = -series
+    unit = np.eye(2)
+    s = (unit - 50 * y) @ np.linalg.inv(unit + 50 * y)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
+
+
+def post_folder(tmp_path, edits=None):
+    """Copy both sweeps into a run folder, editing the named files' text."""
+    for name in ("sp_q15.s2p", "sp_q30.s2p"):
+        text = (SP_POST / name).read_text()
+        if edits and name in edits:
+            text = edits[name](text)
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+def run_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    sp.main()
+    out = capsys.readouterr().out
+    print(out)
+    figures = {}
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def refused_post(folder, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run_post(folder, monkeypatch, capsys)
+    message = str(stop.value)
+    print(message)
+    assert " = " not in capsys.readouterr().out
+    return message
+
+
+def test_post_script_reads_both_sweeps(tmp_path, monkeypatch, capsys):
+    figures = run_post(post_folder(tmp_path), monkeypatch, capsys)
+    first = pi_network(150, 37.5, 150, BENCH_SWEEP)
+    second = pi_network(-200, 50, 1000, BENCH_SWEEP)
+
+    # K falls with frequency in the first network and rises in the second
+    assert np.argmin(rf.stability_k(first)) == len(BENCH_SWEEP) - 1
+    assert np.argmin(rf.stability_k(second)) == 0
+    assert figures["k_min"] == pytest.approx([rf.stability_k(first).min(),
+                                              rf.stability_k(second).min()], abs=2e-4)
+    assert figures["k_min"][1] < 1 < figures["k_min"][0]
+    assert figures["delta_max"] == pytest.approx([rf.delta(first).max(),
+                                                  rf.delta(second).max()], abs=2e-4)
+
+    # Gain and match at the nominal Q only, at every point of 26 to 30 GHz
+    band = rf.in_band(first)
+    assert len(band.f) == 9
+    assert figures["gain_db"] == pytest.approx(list(rf.gain_db(band)), abs=2e-3)
+    assert figures["s11_db"] == pytest.approx(list(rf.s11_db(band)), abs=2e-3)
+    assert figures["gain_28g_db"] == pytest.approx([rf.gain_db(band)[4]], abs=2e-3)
+    assert set(figures) == {"k_min", "delta_max", "gain_db", "s11_db", "gain_28g_db"}
+
+
+def rows_between(text, first_hz, last_hz):
+    """Keep the header and every data row from first_hz to last_hz."""
+    lines = text.splitlines(keepends=True)
+    kept = [line for line in lines if line.lstrip().startswith(("!", "#"))
+            or first_hz <= float(line.split()[0]) <= last_hz]
+    return "".join(kept)
+
+
+def test_post_script_refuses_a_sweep_that_ends_after_28_ghz(tmp_path, monkeypatch, capsys):
+    folder = post_folder(tmp_path, {"sp_q15.s2p": lambda text: rows_between(text, 0, 28e9)})
+    message = refused_post(folder, monkeypatch, capsys)
+    assert str(folder / "sp_q15.s2p") in message
+    assert "the sweep runs from 1 to 28 GHz, short of 1 to 90 GHz" in message
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: rows_between(text, 0, 80e9), "from 1 to 80 GHz"),
+    (lambda text: rows_between(text, 1.5e9, 90e9), "from 1.5 to 90 GHz"),
+], ids=["ends_at_80", "starts_at_1.5"])
+def test_post_script_refuses_a_short_q30_sweep(tmp_path, monkeypatch, capsys, edit, match):
+    folder = post_folder(tmp_path, {"sp_q30.s2p": edit})
+    message = refused_post(folder, monkeypatch, capsys)
+    assert str(folder / "sp_q30.s2p") in message and match in message
+
+
+@pytest.mark.parametrize("name", ["sp_q15.s2p", "sp_q30.s2p"])
+@pytest.mark.parametrize("newline, match", [(False, "truncated"), (True, "9 numbers, found 4")],
+                         ids=["without_newline", "with_newline"])
+def test_post_script_refuses_a_last_row_cut_short(tmp_path, monkeypatch, capsys, name, newline,
+                                                  match):
+    def cut(text):
+        last = text.rstrip("\n").rsplit("\n", 1)[1]
+        kept = " ".join(last.split()[:4])
+        return text[:text.rindex(last)] + " " + kept + ("\n" if newline else "")
+
+    folder = post_folder(tmp_path, {name: cut})
+    message = refused_post(folder, monkeypatch, capsys)
+    assert str(folder / name) in message and match in message
+
+
+def test_post_script_refuses_a_lost_row(tmp_path, monkeypatch, capsys):
+    folder = post_folder(tmp_path, {"sp_q30.s2p": lambda text: "".join(
+        line for line in text.splitlines(keepends=True) if " 4.500000e+10 " not in line)})
+    message = refused_post(folder, monkeypatch, capsys)
+    assert "sp_q30.s2p" in message and "skips from 44.5 to 45.5 GHz" in message
+
+
+def write_touchstone(path, two_port):
+    """A Touchstone file of a two-port in Hz and real and imaginary parts, as wrs2p writes."""
+    lines = ["# Hz S RI R 50"]
+    for frequency, s in zip(two_port.f, two_port.s):
+        pairs = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
+        lines.append(f" {frequency:.6e} " + " ".join(f"{value.real:.6e} {value.imag:.6e}"
+                                                      for value in pairs))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_script_refuses_a_sweep_without_28_ghz(tmp_path, monkeypatch, capsys):
+    # Steps of 0.5 GHz from 0.75 GHz span the whole range and miss 28 GHz
+    folder = post_folder(tmp_path)
+    write_touchstone(folder / "sp_q15.s2p",
+                     pi_network(150, 37.5, 150, np.linspace(0.75e9, 90.25e9, 180)))
+    message = refused_post(folder, monkeypatch, capsys)
+    assert str(folder / "sp_q15.s2p") in message and "no point at 28 GHz" in message
+
+
+@pytest.mark.parametrize("name", ["sp_q15.s2p", "sp_q30.s2p"])
+def test_post_script_refuses_a_missing_sweep(tmp_path, monkeypatch, capsys, name):
+    folder = post_folder(tmp_path)
+    (folder / name).unlink()
+    message = refused_post(folder, monkeypatch, capsys)
+    assert str(folder / name) in message and "missing" in message
+
+
+def test_post_script_exits_non_zero_on_a_short_sweep(tmp_path):
+    folder = post_folder(tmp_path, {"sp_q15.s2p": lambda text: rows_between(text, 0, 28e9)})
+    result = subprocess.run([sys.executable, "-m", "radka28.post.sp"], capture_output=True,
+                            text=True, timeout=120, cwd=ROOT,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"sp post script: {folder / 'sp_q15.s2p'}: the sweep runs from 1 to 28 GHz" in \
+        result.stderr

@@ -17,6 +17,7 @@ RUNS = [
     ("pad6db", "noise_85c.cir", ["noise_85c.raw"]),
     ("pad6db", "noise_85c_source_290k.cir", ["noise_85c_source_290k.raw"]),
     ("negative_resistor", "sp.cir", ["negative_resistor.s2p"]),
+    ("sp_post", "sp.cir", ["sp_q15.s2p", "sp_q30.s2p"]),
     ("two_pole_loop", "loop.cir", ["two_pole_loop.raw"]),
 ]
 
