@@ -187,6 +187,20 @@ def test_short_sweep_is_refused(frequency, match):
 SP_POST = CASES / "sp_post"
 
 
+@pytest.mark.parametrize("name", ["sp_q15.s2p", "sp_q30.s2p"])
+def test_sp_post_case_matches_a_fresh_run(tmp_path, name):
+    result = subprocess.run([sys.executable, str(CASES / "generate.py"), "--out", str(tmp_path),
+                             "sp_post"], capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    committed, fresh = SP_POST / name, tmp_path / "sp_post" / name
+    assert committed.read_text().splitlines()[0] == fresh.read_text().splitlines()[0]
+    assert "generate.py" in committed.read_text().splitlines()[0]
+    old, new = read_touchstone(committed), read_touchstone(fresh)
+    assert np.array_equal(old.f, new.f)
+    assert np.allclose(old.s, new.s, rtol=1e-6, atol=1e-12)
+
+
 def pi_network(rin, rmid, rout, frequency, cseries=50e-15):
     """S of a pi with rin and rout to ground and rmid in parallel with cseries between."""
     series = 1 / rmid + 2j * np.pi * np.asarray(frequency) * cseries
