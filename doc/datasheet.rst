@@ -159,25 +159,35 @@ steps:
    subtracted from every later read.
 #. With EN high, read the supply current at code 8 and at code 24.
 #. Take the code at which the line through the two reads reaches 9 mA.
-#. Read the current at that code to verify it. If a neighbouring code would be
-   closer to 9 mA, take one step to it.
+#. Read the current at that code to verify it. If the read is more than half
+   a step from 9 mA, read the neighbouring code on the side of 9 mA, and keep
+   the nearer of the two.
+#. Refuse the part if the kept read lies more than 4 % from 9 mA.
 #. Read the current at code 16 as the untrimmed current, and write the trim
    record.
 
-Each read waits until the supply current has settled after EN. In the
-testbench every read is a transient of the whole macro from rest, with a 1 mA
-baseband load on the same rail. After trim the supply current must lie within
-4 % of 9 mA at every corner and mismatch draw. The trim tables below give the
-code, the trimmed current and the untrimmed current at each corner.
+Each read averages the rail current over a window that opens 1.5 us after EN
+rises and closes 0.2 us later, and fails if the current still moves by more
+than 0.05 % across it. The window must open after the supply current has
+settled at the slowest corner's start-up, and you move it with
+``--read-window START STOP`` (microseconds after EN rises). In the testbench
+every read is a transient of the whole macro from rest, with a 1 mA baseband
+load on the same rail. After trim the supply current must lie within 4 % of
+9 mA at every corner and mismatch draw. The trim tables below give the code,
+the trimmed current and the untrimmed current at each corner.
 
-The procedure refuses a macro that it must not trim. When the two slope reads
-give a slope outside 0.75 to 1.25 % of the code-16 current per code (the DAC's
-design step is 1 %, so a DAC at half or twice its slope, or one whose current
-falls with the code, is refused), or when the computed code lies outside 0 to
-31, it writes the reason into the record and exits with status 1. A read that
-fails or times out is a failure, never a code: the record says so, and the
-exit status is 2. Exit status 0 means trimmed. Every sign-off corner and
-mismatch draw so far stepped 0.95 to 1.00 % per code.
+The procedure refuses a part that it cannot bring within 4 % of 9 mA, and
+never writes a code for it. It refuses when the two slope reads give a slope
+outside 0.75 to 1.25 % of the code-16 current per code (the DAC's design step
+is 1 %, so a DAC at half or twice its slope, or one whose current falls with
+the code, is refused), when the computed code lies outside 0 to 31, and when
+the kept read of the verify step lies more than 4 % from 9 mA. The last catches
+what the slope reads cannot see, such as a DAC bit below bit 4 that is stuck
+or dead, because codes 8 and 24 differ only in bit 4. A refused part gets the
+reason and every read in its record, prints no figures and exits with status
+1. A read that fails or times out is a failure, never a code: the record says
+so, and the exit status is 2. Exit status 0 means trimmed. Every sign-off
+corner and mismatch draw so far stepped 0.95 to 1.00 % per code.
 
 Run it with the macro's netlist (the extracted core and the DAC), the models
 and corner file, the folder for its reads and the conditions, for example::
@@ -223,9 +233,15 @@ The record is a JSON file. Its fields are listed below.
    * - read_timeout_s
      - s
      - Time after which each simulator run is stopped
+   * - read_window_us
+     - us
+     - Start and end of the read window, after EN rises
    * - target_ma
      - mA
      - Trim target
+   * - tolerance_pct
+     - %
+     - Largest error from the target that is shipped
    * - slope_band_pct_per_code
      - %
      - Lowest and highest slope accepted, in percent of the code-16 current
@@ -243,6 +259,14 @@ The record is a JSON file. Its fields are listed below.
    * - slope_pct_per_code
      - %
      - The same slope in percent of the code-16 current
+   * - slope_code
+     -
+     - Code, before rounding, at which the line through the slope reads meets
+       the target
+   * - verified_code, verified_ma, verified_error_pct
+     - mA, %
+     - The nearer of the verify and step reads, its current and the size of
+       its error, trimmed or refused, null when no verify read was made
    * - code
      -
      - Trim code, null unless trimmed
