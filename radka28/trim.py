@@ -634,9 +634,11 @@ def figure(name, value, digits=4):
 
 def main(argv=None):
     arguments = parse(argv)
-    setup = spice.Setup(header=arguments.header, netlist=arguments.netlist,
-                        folder=arguments.folder, corner=arguments.corner, vdd=arguments.vdd,
-                        temperature=arguments.temp, seed=arguments.seed)
+
+    # Make the paths absolute, since ngspice runs in the folder and reads the includes from there
+    setup = spice.Setup(header=arguments.header.resolve(), netlist=arguments.netlist.resolve(),
+                        folder=arguments.folder.resolve(), corner=arguments.corner,
+                        vdd=arguments.vdd, temperature=arguments.temp, seed=arguments.seed)
     tester = Tester(setup, temperature=arguments.temp, vdd=arguments.vdd,
                     timing=read_timing(arguments.read_window), simulator=arguments.simulator,
                     timeout=arguments.read_timeout)

@@ -878,6 +878,25 @@ def test_command_exits_1_for_a_refused_part(command, tmp_path):
     assert [entry["code"] for entry in record["reads"]] == [16, 8, 24, 31]
 
 
+def test_command_includes_relative_paths_from_the_read_folder(tmp_path):
+    # The tester runs in the project's root, and ngspice runs in the read folder
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL.read_text())
+    folder = tmp_path / "reads"
+    folder.mkdir()
+    relative = [os.path.relpath(path, ROOT) for path in (header, netlist, folder)]
+    result = run_command(["--header", relative[0], "--netlist", relative[1], "--folder",
+                          relative[2], "--simulator", str(fake_ngspice(tmp_path))])
+    assert result.returncode == 0
+    includes = [line.split('"')[1] for line in (folder / "read01.sp").read_text().splitlines()
+                if line.startswith(".include")]
+    print(includes[:2])
+    assert includes[:2] == [str(header), str(netlist)]
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+
+
 def test_read_that_times_out_is_a_failure(command, tmp_path):
     arguments, folder = command
     result = run_command([*arguments, "--simulator", str(fake_ngspice(tmp_path, sleep=30.0)),
