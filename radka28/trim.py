@@ -538,8 +538,8 @@ def epilog():
           code {UNTRIMMED_CODE}, the untrimmed current, only when the part is trimmed
 
         The nearer of the verify and step reads is kept. When it lies more than
-        {TOLERANCE_PCT:g} % from {TARGET_MA:g} mA the part is refused, whatever the cause (a stuck or
-        dead DAC bit, a wrong slope), and no code is written.
+        {TOLERANCE_PCT:g} % from {TARGET_MA:g} mA the part is refused, whatever the
+        cause (a stuck or dead DAC bit, a wrong slope), and no code is written.
 
         The read window must open after the supply current has settled at the
         slowest corner's start-up. A read whose two halves of the window differ

@@ -924,7 +924,7 @@ def test_help_names_the_reads_and_the_record():
     for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
                  "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
                  "0.75 to 1.25 %", "--read-window", "1.5 to 1.7 us after EN", "slowest corner",
-                 "4 % from 9 mA the part is refused", "tolerance_pct", "read_window_us",
+                 "4 % from 9 mA the part is refused, whatever the", "tolerance_pct", "read_window_us",
                  "slope_code", "verified_code, verified_ma, verified_error_pct"]:
         assert text in result.stdout
 
