@@ -172,11 +172,12 @@ def test_bench_sweep_is_accepted():
     (BENCH_SWEEP * (1 + 1e-6), r"from 1 to 90\.0001 GHz, short of"),
     (BENCH_SWEEP * (1 - 1e-6), r"from 0\.999999 to 89\.9999 GHz, short of"),
     (np.delete(BENCH_SWEEP, 100), r"skips from 50.5 to 51.5 GHz, wider than its 0\.5 GHz step"),
+    (np.linspace(1e9, 90e9, 178), r"wider than its 0\.5 GHz step"),
     (np.linspace(1e9, 90e9, 2), r"skips from 1 to 90 GHz"),
     (np.array([1e9]), "two points or more, found 1"),
     (np.array([]), "two points or more, found 0"),
 ], ids=["ends_at_28", "starts_late", "ends_early", "starts_a_hair_late", "ends_a_hair_early",
-        "lost_row", "two_points", "one_point", "empty"])
+        "lost_row", "coarser_step", "two_points", "one_point", "empty"])
 def test_short_sweep_is_refused(frequency, match):
     with pytest.raises(rf.BandError, match=match):
         rf.check_sweep(frequency)

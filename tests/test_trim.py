@@ -337,7 +337,9 @@ class FakeSimulator:
 
         # Let the current decay toward its final value after EN, as a slow bias node would
         def settling(instant):
-            return self.settle_ma * math.exp(-instant / (self.settle_us * 1e-6)) if enabled else 0.0
+            if not enabled:
+                return 0.0
+            return self.settle_ma * math.exp(-instant / (self.settle_us * 1e-6))
 
         vectors = {"time": time,
                    "i(vsup)": [-1e-3 * (rail_ma + self.ramp_ma * t / stop + settling(t))
@@ -598,6 +600,15 @@ def test_verify_read_at_the_tolerance(sign, error, ships):
         assert outcome is None
 
 
+def test_tolerance_holds_its_own_edge():
+    # 4 % of 9 mA is no exact binary fraction, so the edge is taken against 100 mA
+    assert not trim.outside(104.0, target=100.0)
+    assert not trim.outside(96.0, target=100.0)
+    assert trim.outside(104.0 + 1e-9, target=100.0)
+    assert trim.outside(96.0 - 1e-9, target=100.0)
+    assert trim.outside(math.nan)
+
+
 @pytest.mark.parametrize("verify_pct, step_pct, kept, ships", [
     (4.5, 3.9, 19, True), (3.9, 4.5, 20, True), (4.5, 4.1, 19, False), (4.1, 4.5, 20, False),
 ], ids=["step_nearer", "verify_nearer", "step_nearer_refused", "verify_nearer_refused"])
@@ -713,6 +724,8 @@ def test_command_refuses_a_code_outside_the_range(command, monkeypatch, capsys):
     assert status == 1
     assert record["status"] == "refused"
     assert "code 44.57, which rounds to code 45, outside 0 to 31" in record["reason"]
+    assert record["slope_code"] == pytest.approx(8 + (9.0 - 7.0 * 0.92) / 0.07)
+    assert record["verified_code"] is None and record["verified_ma"] is None
     assert record["code"] is None
 
 
@@ -924,8 +937,8 @@ def test_help_names_the_reads_and_the_record():
     for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
                  "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
                  "0.75 to 1.25 %", "--read-window", "1.5 to 1.7 us after EN", "slowest corner",
-                 "4 % from 9 mA the part is refused, whatever the", "tolerance_pct", "read_window_us",
-                 "slope_code", "verified_code, verified_ma, verified_error_pct"]:
+                 "4 % from 9 mA the part is refused, whatever the", "tolerance_pct",
+                 "read_window_us", "slope_code", "verified_code, verified_ma, verified_error_pct"]:
         assert text in result.stdout
 
 
