@@ -18,7 +18,7 @@ $(LAYOUT_NPN): layout/npn13g2.py
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) klayout -zz -r layout/npn13g2.py -rd output=$(CURDIR)/$@
 
 # Magic starts in a scratch folder, and its long log is kept there; the blocks' sizes are echoed
-$(LAYOUT_GDS) &: layout/radka28_core.tcl layout/add_extblock.py $(LAYOUT_NPN)
+$(LAYOUT_GDS) &: layout/radka28_core.tcl layout/radka28_sizes.tcl layout/add_extblock.py $(LAYOUT_NPN)
 	@mkdir -p build/gds build/layout
 	@echo "magic: drawing radka28_bias, radka28_decap and radka28_core (log in build/layout/magic.log)"
 	@cd build/layout && RADKA28_GDS=$(CURDIR)/build/gds RADKA28_NPN=$(CURDIR)/$(LAYOUT_NPN) \

@@ -285,6 +285,20 @@ proc resistor {name x y width length} {
     device $name rppd $x $y w $width l $length bar 0 guard 0 vias 0 snake 0 lmin [expr {min(0.5, $length)}]
 }
 
+# A straight rsil segment, drawn as the rppd one is
+proc rsil_segment {name x y width length} {
+    device $name rsil $x $y w $width l $length bar 0 guard 0 vias 0 snake 0 lmin [expr {min(0.5, $length)}]
+}
+
+# Join a head of one resistor to a head of another at a different height with Metal1, first
+# across at the first head's height, then up or down beside the second
+proc rsil_joint {from from_head to to_head} {
+    lassign [pin $from $from_head] x1 y1
+    lassign [pin $to $to_head] x2 y2
+    rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y1 + 0.15}]
+    rect metal1 [expr {$x2 - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x2 + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
 # Join two resistor heads with Metal1
 proc jumper {from to head} {
     lassign [pin $from $head] x1 y1
@@ -342,6 +356,9 @@ proc hbt {name x y flip} {
     draw via1 {$x - 0.85} {$y - $side * 1.04} {$x + 13.8} {$y - $side * 1.24}
 }
 
+# Device sizes in um, as in the schematics
+source [file join [file dirname [info script]] radka28_sizes.tcl]
+
 # The replica bias cell
 proc draw_bias {prefix x0 y0} {
     set p $prefix
@@ -350,7 +367,7 @@ proc draw_bias {prefix x0 y0} {
     set margin 3.0
 
     # Capacitor plates are 1.2 um wider than their MIM, and 2 um apart
-    set plates_right [expr {$x0 + $margin + 2 * 42.0 + 41.2 + 9.2 + 3 * 2.0}]
+    set plates_right [expr {$x0 + $margin + 2 * ($::cf_width + 1.2) + 41.2 + 9.2 + 3 * 2.0}]
     device ${p}MT sg13_lv_nmos [expr {$x0 + $margin}] [expr {$y0 + 0.5}] \
         w 1 l 10 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
     kit_cell ${p}QREP npn13G2 [expr {$plates_right - 7.0}] [expr {$y0 + 0.5}]
@@ -378,20 +395,26 @@ proc draw_bias {prefix x0 y0} {
         w 0.5 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
     set x [expr {[right ${p}MOFF] + 3.0}]
 
-    # Place the resistor field: RZ in two halves about RC, then RF, RREP and RPD
-    set half [expr {115.8 / 2.0}]
+    # Place the resistor field: the rsil string of RZ, RZ's rppd part in two halves about RC,
+    # then RF, RREP and RPD
+    for {set segment 1} {$segment <= $::rzs_segments} {incr segment} {
+        rsil_segment ${p}RZS$segment $x $yabove 0.5 $::rzs_length
+        set x [expr {[right ${p}RZS$segment] + 0.8}]
+    }
+    set x [expr {$x + 0.4}]
+    set half [expr {$::rzp_length / 2.0}]
     resistor ${p}RZA $x $yabove 2 $half
     set rz_top [top ${p}RZA]
     set x [expr {[right ${p}RZA] + 1.0}]
-    set rc_length 6.146
+    set rc_length $::rc_length
     set rc_bottom [expr {($yabove + $rz_top) / 2.0 - $rc_length / 2.0 - 0.43}]
     resistor ${p}RC $x $rc_bottom 2 $rc_length
     set x [expr {[right ${p}RC] + 1.0}]
     resistor ${p}RZB $x $yabove 2 $half
     set x [expr {[right ${p}RZB] + 1.4}]
-    resistor ${p}RF $x $yabove 0.5 11.54
+    resistor ${p}RF $x $yabove 0.5 $::rf_length
     set x [expr {[right ${p}RF] + 1.2}]
-    foreach string {RREP RPD} length {314.8 354.2} {
+    foreach string {RREP RPD} length [list $::rrep_length 354.2] {
         for {set segment 1} {$segment <= 6} {incr segment} {
             resistor ${p}${string}$segment $x $yabove 0.5 [expr {$length / 6.0}]
             set x [expr {[right ${p}${string}$segment] + 0.8}]
@@ -400,8 +423,12 @@ proc draw_bias {prefix x0 y0} {
     }
     set field_right $x
 
-    # Join the resistor segments in series
+    # Join the resistor segments in series, the rsil string's last head to RZA
     jumper ${p}RZA ${p}RZB R1
+    for {set segment 1} {$segment < $::rzs_segments} {incr segment} {
+        jumper ${p}RZS$segment ${p}RZS[expr {$segment + 1}] [expr {$segment % 2 ? "R1" : "R2"}]
+    }
+    rsil_joint ${p}RZS$::rzs_segments [expr {$::rzs_segments % 2 ? "R1" : "R2"}] ${p}RZA R2
     foreach string {RREP RPD} {
         foreach {a b head} {1 2 R1 2 3 R2 3 4 R1 4 5 R2 5 6 R1} {
             jumper ${p}${string}$a ${p}${string}$b $head
@@ -437,7 +464,7 @@ proc draw_bias {prefix x0 y0} {
     stub base [expr {$qx - 1.3}] [expr {$qy - 1.14}]
 
     # Tie the resistors: RC's upper end runs down beside its lower one
-    stub VDD {*}[pin ${p}RZA R2]
+    stub VDD {*}[pin ${p}RZS1 R2]
     stub itrim {*}[pin ${p}RZB R2]
     lassign [pin ${p}RC R2] xr yr
     rect metal1 [expr {$xr - 0.66}] [expr {$yr - 0.16}] $xr [expr {$yr + 0.16}]
@@ -457,9 +484,9 @@ proc draw_bias {prefix x0 y0} {
     # Place the capacitors along the channel, their bottom plates overhanging the top tracks
     set x [expr {$x0 + $margin}]
     set yplate $plate_edge
-    capacitor ${p}CFA $x $yplate 40.8 81.6
+    capacitor ${p}CFA $x $yplate $::cf_width 81.6
     set x [expr {[right ${p}CFA] + 2.0}]
-    capacitor ${p}CFB $x $yplate 40.8 81.6
+    capacitor ${p}CFB $x $yplate $::cf_width 81.6
     set x [expr {[right ${p}CFB] + 2.0}]
     capacitor ${p}CC $x $yplate 40 40
     set x [expr {[right ${p}CC] + 2.0}]
@@ -603,7 +630,7 @@ proc draw_stage1 {prefix x0 a} {
     set ::collector1 [list [expr {$x0 + 52.0}] [expr {$a - 6.5}] [expr {$x0 + 56.0}]]
 
     # Place the input capacitor with its bottom plate tab beside the base pad
-    capacitor ${p}CIN [expr {$x0 + 66.0}] [expr {$a - 34.0}] 29.57 29.57
+    capacitor ${p}CIN [expr {$x0 + 66.0}] [expr {$a - 40.0}] $::cin_side $::cin_side
     set cin_top [top ${p}CIN]
     draw metal5 {$x0 + 68.0} {$cin_top - 0.5} {$x0 + 74.0} {$a + 5.5}
     via_stack 5 7 {$x0 + 68.0} {$a + 1.03} {$x0 + 74.0} {$a + 5.5}
@@ -614,7 +641,7 @@ proc draw_stage1 {prefix x0 a} {
     keep rfin {$x0 + 96.0} {$yc - 3.0} {$x0 + 100.0} {$yc + 3.0}
 
     # Feed the bias into the tab through RB1
-    resistor ${p}RB1 [expr {$x0 + 60.0}] [expr {$a - 14.4}] 0.5 7.6
+    resistor ${p}RB1 [expr {$x0 + 60.0}] [expr {$a - 6.8 - $::rb1_length}] 0.5 $::rb1_length
     set ::vbias1 [head_stack ${p}RB1 R2 0.5 0.9 1 4]
     lassign [head_stack ${p}RB1 R1 0.5 1.2 1 5] x1 y1 x2 y2
     draw metal5 {$x1} {$y1} {$x0 + 66.6} {$y2}
@@ -626,7 +653,7 @@ proc draw_stage1 {prefix x0 a} {
     set cd_bottom [bottom ${p}CD1]
     draw metal5 {$x0 + 1.0} {$a - 40.0} {$x0 + 10.5} {$a - 26.0}
     via_stack 5 7 {$x0 + 1.0} {$a - 40.0} {$x0 + 8.0} {$a - 26.0}
-    resistor ${p}RP1 [expr {$x0 + 38.0}] [expr {$a - 10.5}] 4 1.06
+    resistor ${p}RP1 [expr {$x0 + 38.0}] [expr {$a - 9.44 - $::rp1_length}] 4 $::rp1_length
     lassign [head_stack ${p}RP1 R1 4 0.3 1 2] x1 y1 x2 y2
     draw metal2 {$x1} {$y1} {$x2} {$a - 6.4}
     lassign [head_stack ${p}RP1 R2 4 1.8 1 6] x1 y1 x2 y2
@@ -654,29 +681,28 @@ proc draw_stage2 {prefix x0 a} {
     keep base2 {$x0 + 36.0} {$a - 5.0} {$x0 + 42.0} {$a - 1.03}
     via_stack 2 6 {$x0 + 32.0} {$a + 3.0} {$x0 + 36.0} {$a + 6.5}
 
-    # Place the interstage capacitor right of the bases, its bottom plate tab beside the pad
-    capacitor ${p}CC [expr {$x0 + 52.0}] [expr {$a - 4.0}] 36.46 36.46
-    draw metal5 {$x0 + 44.0} {$a - 5.0} {$x0 + 52.5} {$a - 1.03}
-    via_stack 5 7 {$x0 + 44.0} {$a - 5.0} {$x0 + 50.0} {$a - 1.03}
-    keep lbin2 {$x0 + 44.0} {$a - 5.0} {$x0 + 50.0} {$a - 1.03}
+    # Place the interstage capacitor right of the bases, its bottom plate joined to the base pad
+    capacitor ${p}CC [expr {$x0 + 52.0}] [expr {$a - 4.0}] $::cc_side $::cc_side
+    draw metal5 {$x0 + 36.0} {$a - 5.0} {$x0 + 52.5} {$a - 1.03}
     lassign [pin ${p}CC C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep collector1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
 
-    # Feed the bias into the tab through RB2, which stands between the tab and CC
-    resistor ${p}RB2 [expr {$x0 + 50.5}] [expr {$a - 7.0}] 0.5 27.29
-    lassign [head_stack ${p}RB2 R2 0.5 0.9 1 5] x1 y1 x2 y2
-    draw metal5 {$x0 + 47.0} {$y1} {$x2} {$a - 4.9}
-    set ::vbias2 [head_stack ${p}RB2 R1 0.5 0.9 1 4]
+    # Feed the bias to node N through RN, which stands above the base pad's tab; its upper head
+    # leaves on Metal5 for the decoupled row above the core
+    resistor ${p}RN [expr {$x0 + 49.0}] [expr {$a + 1.0}] 0.5 $::rn_length
+    set ::vbias2 [head_stack ${p}RN R2 0.5 0.9 1 4]
+    lassign [head_stack ${p}RN R1 0.5 0.9 1 5] x1 y1 x2 y2
+    set ::feed2 [list $x1 $y1 $x2 $y2]
 
     # Place the output capacitor over the collector, its bottom plate tab down to a pad just
     # above the ground block
-    capacitor ${p}COUT [expr {$x0 + 20.0}] [expr {$a + 12.0}] 15.14 15.14
+    capacitor ${p}COUT [expr {$x0 + 24.0}] [expr {$a + 12.0}] $::cout_side $::cout_side
     draw metal6 {$x0 + 32.0} {$a + 3.0} {$x0 + 36.0} {$a + 13.0}
     lassign [pin ${p}COUT C1] xc yc
     draw via6 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
     keep collector2 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
-    draw metal5 {$x0 + 20.0} {$a + 5.5} {$x0 + 24.0} {$a + 12.5}
+    draw metal5 {$x0 + 20.0} {$a + 5.5} {$x0 + 25.0} {$a + 12.5}
     via_stack 5 7 {$x0 + 18.0} {$a + 5.5} {$x0 + 24.0} {$a + 10.0}
     keep output2 {$x0 + 18.0} {$a + 5.5} {$x0 + 24.0} {$a + 10.0}
 
@@ -690,7 +716,7 @@ proc draw_stage2 {prefix x0 a} {
 
     # Place the supply network: RP2 beside the collector, CD2 and RD2 above, and return CD2's
     # bottom plate to the spine
-    resistor ${p}RP2 [expr {$x0 + 41.5}] [expr {$a + 1.5}] 4 1.98
+    resistor ${p}RP2 [expr {$x0 + 41.5}] [expr {$a + 1.5}] 4 $::rp2_length
     lassign [head_stack ${p}RP2 R2 4 0.3 1 2] x1 y1 x2 y2
     draw metal2 {$x0 + 38.0} {$y1} {$x2} {$y2}
     lassign [head_stack ${p}RP2 R1 4 1.8 1 6] x1 y1 x2 y2
@@ -877,9 +903,52 @@ proc write_core {} {
     draw metal7 {$x1} {$y1} {$x2} {$decap_top}
     keep VDD 4.0 {$decap_top - 8.8} 10.0 {$decap_top}
 
+    # Place node N's decoupling in a row above the core, ending over the stage column, and
+    # join the top plates with a TopMetal1 bar and the bottom plates with Metal5 bridges
+    set pitch [expr {$::cn_side + 3.2}]
+    set plate [expr {$::cn_side + 1.2}]
+    set ycn [expr {$decap_top + 3.0}]
+    set yc [expr {$ycn + $plate / 2.0}]
+    set xcn [expr {$column_right - $::cn_count * $pitch + 2.0}]
+    for {set column 0} {$column < $::cn_count} {incr column} {
+        capacitor S2_CN[expr {$column + 1}] [expr {$xcn + $column * $pitch}] $ycn $::cn_side $::cn_side
+    }
+    draw metal6 {$xcn + 4.0} {$yc - 3.0} {$xcn + ($::cn_count - 1) * $pitch + $plate - 4.0} {$yc + 3.0}
+    for {set column 1} {$column < $::cn_count} {incr column} {
+        set xg [expr {$xcn + $column * $pitch - 2.0}]
+        draw metal5 {$xg - 1.0} {$yc - 5.0} {$xg + 3.0} {$yc + 5.0}
+    }
+
+    # Return the bottom plates to VSS through the decoupling's bottom plates where a row plate
+    # overlaps one of the top row's
+    for {set column 0} {$column < $::cn_count} {incr column} {
+        set a1 [expr {$xcn + $column * $pitch}]
+        for {set below 0} {$below < 4} {incr below} {
+            set b1 [expr {$below * 63.2}]
+            set left [expr {max($a1, $b1) + 6.0}]
+            set right [expr {min($a1 + $plate, $b1 + 61.2) - 6.0}]
+            if {$right - $left >= 10.0} {
+                set xc [expr {($left + $right) / 2.0}]
+                draw metal5 {$xc - 5.0} {$decap_top - 1.0} {$xc + 5.0} {$ycn + 1.0}
+            }
+        }
+    }
+
+    # Run N up from RN on Metal5 beside the stage column, and into the top plate of the row's
+    # last capacitor on TopMetal1, where Lb2's far end is labelled
+    lassign $::feed2 x1 y1 x2 y2
+    set xf [expr {$x0 + 51.5}]
+    draw metal5 {$x1} {$y1} {$xf + 2.0} {$y2}
+    draw metal5 {$xf} {$y1} {$xf + 2.0} {$ycn - 2.0}
+    via_stack 5 6 {$xf} {$ycn - 4.0} {$xf + 2.0} {$ycn - 2.0}
+    draw metal6 {$xf} {$ycn - 4.0} {$xf + 2.0} {$yc}
+    set xn [expr {$xcn + ($::cn_count - 1) * $pitch + $plate / 2.0}]
+    draw via6 {$xn - 3.0} {$yc - 3.0} {$xn + 3.0} {$yc + 3.0}
+    keep feed2 {$xn - 3.0} {$yc - 3.0} {$xn + 3.0} {$yc + 3.0}
+
     # Label the ports: the supplies and RF nodes on TopMetal2, the bias inputs at the edge
     foreach port {VDD VSS_input VSS_output rfin lbin1 base1 emitter1 collector1 supply1
-            lbin2 base2 collector2 supply2 output2} {
+            feed2 base2 collector2 supply2 output2} {
         label_port [lindex [split $port _] 0] metal7 {*}$::pad($port)
     }
     foreach port {itrim1 itrim2 nbias EN} {

@@ -3,9 +3,9 @@
 * Each inductor is written out as L in series with the R that gives it its Q at 28 GHz,
 * so that a coupling can name it. The couplings are zero in the macro; the robustness
 * bench sets one at a time.
-.subckt radka28_inductors VSS lbin1 base1 emitter1 supply1 collector1 lbin2 base2 supply2
+.subckt radka28_inductors VSS lbin1 base1 emitter1 supply1 collector1 feed2 base2 supply2
 + collector2 output2 RFOUT q=15 k_lb_lc1=0 k_lb_lc2=0 k_lb_lo=0
-.param lb=188.8p le=42.4p lc1=264.8p lb2=62.3p lc2=260.4p lo=29.2p
+.param lb=355.6p le=56.0p lc1=338.3p lb2=136.9p lc2=329.1p lo=42.5p
 .param w28={2*3.14159265358979*28e9}
 
 * Stage 1: base, emitter and load
@@ -16,8 +16,8 @@ Re le_loss VSS {w28*le/q}
 Lc1 supply1 lc1_loss {lc1}
 Rc1 lc1_loss collector1 {w28*lc1/q}
 
-* Stage 2: base, load and output
-Lb2 lbin2 lb2_loss {lb2}
+* Stage 2: the shunt inductor from the base to the decoupled node N, the load and the output
+Lb2 feed2 lb2_loss {lb2}
 Rb2 lb2_loss base2 {w28*lb2/q}
 Lc2 supply2 lc2_loss {lc2}
 Rc2 lc2_loss collector2 {w28*lc2/q}

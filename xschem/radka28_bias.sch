@@ -16,14 +16,51 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=base}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
 T {replica, one emitter at the stages' current density, 0.355 mA at code 16} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC w=2e-6 l=6.146u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC w=2e-6 l=6.269u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 700 30 0 1 {name=l5 lab=x}
-T {834 ohm, 0.3 V at 0.36 mA. Set 6 % above 0.34 mA because stage 1 loses that much to the DC drop of its emitter inductor, so code 16 gives 9 mA} 640 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RZ w=2e-6 l=115.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 1400 30 0 1 {name=l7 lab=itrim}
-T {15 kohm, 0.3 V at 20 uA. Same width as RC, ratio set by length} 1340 60 0 0 0.2 0.2 {}
+T {850 ohm, 0.3 V at 0.35 mA. Code 16 then gives 9 mA at 27 C, and the untrimmed current stays inside 7.5 to 10.5 mA over the corners} 640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -2000 -720 0 0 {name=RZS1 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -2000 -750 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} -2000 -690 0 1 {name=l61 lab=zs1}
+C {sg13g2_pr/rsil.sym} -1800 -720 0 0 {name=RZS2 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1800 -750 0 1 {name=l62 lab=zs1}
+C {lab_pin.sym} -1800 -690 0 1 {name=l63 lab=zs2}
+C {sg13g2_pr/rsil.sym} -1600 -720 0 0 {name=RZS3 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1600 -750 0 1 {name=l64 lab=zs2}
+C {lab_pin.sym} -1600 -690 0 1 {name=l65 lab=zs3}
+C {sg13g2_pr/rsil.sym} -1400 -720 0 0 {name=RZS4 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1400 -750 0 1 {name=l66 lab=zs3}
+C {lab_pin.sym} -1400 -690 0 1 {name=l67 lab=zs4}
+C {sg13g2_pr/rsil.sym} -1200 -720 0 0 {name=RZS5 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1200 -750 0 1 {name=l68 lab=zs4}
+C {lab_pin.sym} -1200 -690 0 1 {name=l69 lab=zs5}
+C {sg13g2_pr/rsil.sym} -1000 -720 0 0 {name=RZS6 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1000 -750 0 1 {name=l70 lab=zs5}
+C {lab_pin.sym} -1000 -690 0 1 {name=l71 lab=zs6}
+C {sg13g2_pr/rsil.sym} -800 -720 0 0 {name=RZS7 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 -750 0 1 {name=l72 lab=zs6}
+C {lab_pin.sym} -800 -690 0 1 {name=l73 lab=zs7}
+C {sg13g2_pr/rsil.sym} -600 -720 0 0 {name=RZS8 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -600 -750 0 1 {name=l74 lab=zs7}
+C {lab_pin.sym} -600 -690 0 1 {name=l75 lab=zs8}
+C {sg13g2_pr/rsil.sym} -400 -720 0 0 {name=RZS9 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -750 0 1 {name=l76 lab=zs8}
+C {lab_pin.sym} -400 -690 0 1 {name=l77 lab=zs9}
+C {sg13g2_pr/rsil.sym} -200 -720 0 0 {name=RZS10 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -750 0 1 {name=l78 lab=zs9}
+C {lab_pin.sym} -200 -690 0 1 {name=l79 lab=zs10}
+C {sg13g2_pr/rsil.sym} 0 -720 0 0 {name=RZS11 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -750 0 1 {name=l80 lab=zs10}
+C {lab_pin.sym} 0 -690 0 1 {name=l81 lab=zs11}
+C {sg13g2_pr/rsil.sym} 200 -720 0 0 {name=RZS12 w=0.5e-6 l=52.985u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -750 0 1 {name=l82 lab=zs11}
+C {lab_pin.sym} 200 -690 0 1 {name=l83 lab=zmid}
+T {8.8 kohm of rsil in twelve repeated segments, drawn as they are. Its +3100 ppm/K against rppd's +170 makes RZ / RC, and the stage currents, rise by about 1500 ppm/K} -2000 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -360 0 0 {name=RZP w=2e-6 l=47.42u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -390 0 1 {name=l50 lab=zmid}
+C {lab_pin.sym} 1400 -330 0 1 {name=l51 lab=itrim}
+T {6.2 kohm of rppd, the same width as RC} 1340 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l8 lab=mir}
 C {lab_pin.sym} 2080 0 0 0 {name=l9 lab=itrim}
@@ -70,22 +107,25 @@ C {sg13g2_pr/rppd.sym} 2800 360 0 0 {name=RPD w=0.5e-6 l=354.2u model=rppd body=
 C {lab_pin.sym} 2800 330 0 1 {name=l36 lab=b}
 C {lab_pin.sym} 2800 390 0 1 {name=l37 lab=VSS}
 T {180 kohm, 5 uA. Discharges B and vbias when disabled} 2740 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 360 0 0 {name=RREP w=0.5e-6 l=314.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 360 0 0 {name=RREP w=0.5e-6 l=181.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 330 0 1 {name=l38 lab=b}
 C {lab_pin.sym} 3500 390 0 1 {name=l39 lab=base}
-T {160 kohm = 16 (Rf + Rb1) = 8 (Rf + Rb2)} 3440 420 0 0 0.2 0.2 {}
+T {94.4 kohm = 16 (Rf + Rb1) = 8 (Rf + Rn)} 3440 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CREP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 690 0 1 {name=l40 lab=b}
 C {lab_pin.sym} 0 750 0 1 {name=l41 lab=base}
 T {0.1 pF lead across RREP. The base pole falls near the crossover when beta is high} -60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 720 0 0 {name=RF w=0.5e-6 l=11.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 720 0 0 {name=RF w=0.5e-6 l=4.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 690 0 1 {name=l42 lab=b}
 C {lab_pin.sym} 700 750 0 1 {name=l43 lab=vbias}
-T {6 kohm, same width as RREP and Rb} 640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 720 0 0 {name=CF model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+T {2.5 kohm, same width as RREP and Rb1} 640 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 720 0 0 {name=CFA model=cap_cmim w=68.8u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 690 0 1 {name=l44 lab=vbias}
 C {lab_pin.sym} 1400 750 0 1 {name=l45 lab=VSS}
-T {10 pF, 2.7 MHz with Rf} 1340 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1080 0 0 {name=CFB model=cap_cmim w=68.8u l=81.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1050 0 1 {name=l52 lab=vbias}
+C {lab_pin.sym} 1400 1110 0 1 {name=l53 lab=VSS}
+T {two plates of 8.4 pF, 3.8 MHz with Rf. Less lets the supply ripple through B reach stage 1 at ss, 85 C} 1340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 720 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 690 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 2100 750 0 1 {name=l47 lab=gate}
