@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy.constants import Boltzmann as BOLTZMANN
-from scipy.constants import elementary_charge as CHARGE
+
+from radka28 import hbt
+from radka28.nodal import GROUND, Nodal, Nodes, z_to_s
 
 KELVIN = 273.15
 T0 = 290.0
@@ -14,175 +16,27 @@ Z0 = 50.0
 CODE_BITS = 5
 LAST_CODE = 31
 
-# Pins of the core where the inductors, the pad and the output line join it
-PINS = ("rfin", "lbin1", "base1", "emitter1", "supply1", "collector1", "lbin2", "base2",
-        "supply2", "collector2", "output2")
-STAGES = ("stage1", "stage2")
+# Ports as the sp and noise benches place them: the source at the pad's ground, the
+# line returning in VSS
+PORTS = (("rfin", GROUND), ("rfout", "vss"))
 
-# The end of the output inductor, where the line starts
-OUTPUT = "rfout"
-REFERENCE = "VSS"
+# Kit devices that the model places, by what they are at RF
+KIT_DEVICES = {"npn13g2": "transistor", "rppd": "resistor", "rsil": "resistor",
+               "rhigh": "resistor", "cap_cmim": "capacitor", "cparasitic": "plain",
+               "sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "sg13_hv_nmos": "mos",
+               "sg13_hv_pmos": "mos"}
+SIZE_PARAMETERS = ("w", "l", "b", "m", "ps")
 
 
 class ModelError(ValueError):
     """A parameter file that is missing, garbled or lacks a field."""
 
 
-# Two-ports
-
-def y_to_s(y, z0=Z0):
-    """S-parameters of two-port admittance matrices (..., 2, 2), both ports at z0."""
-    y = np.asarray(y, dtype=complex)
-    unit = np.eye(2)
-    normalised = y * z0
-    return (unit - normalised) @ np.linalg.inv(unit + normalised)
-
-
-def gain_db(y, z0=Z0):
-    """|S21| in dB of a two-port given by its admittance matrix."""
-    return 20 * np.log10(np.abs(y_to_s(y, z0)[..., 1, 0]))
-
-
-def y_to_abcd(y):
-    """Chain matrix of a two-port admittance matrix; y21 must not be zero."""
-    y = np.asarray(y, dtype=complex)
-    y11, y12, y21, y22 = y[..., 0, 0], y[..., 0, 1], y[..., 1, 0], y[..., 1, 1]
-    determinant = y11 * y22 - y12 * y21
-    return np.stack([np.stack([-y22 / y21, -1 / y21], -1),
-                     np.stack([-determinant / y21, -y11 / y21], -1)], -2)
-
-
-def abcd_to_s(abcd, z0=Z0):
-    """S-parameters of a chain matrix, both ports at z0."""
-    abcd = np.asarray(abcd, dtype=complex)
-    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
-    denominator = a + b / z0 + c * z0 + d
-    return np.stack([np.stack([(a + b / z0 - c * z0 - d) / denominator,
-                               2 * (a * d - b * c) / denominator], -1),
-                     np.stack([2 / denominator,
-                               (-a + b / z0 - c * z0 + d) / denominator], -1)], -2)
-
-
-def series(impedance):
-    """Chain matrix of a series impedance."""
-    impedance = np.asarray(impedance, dtype=complex)
-    one, zero = np.ones_like(impedance), np.zeros_like(impedance)
-    return np.stack([np.stack([one, impedance], -1), np.stack([zero, one], -1)], -2)
-
-
-def shunt(admittance):
-    """Chain matrix of a shunt admittance."""
-    admittance = np.asarray(admittance, dtype=complex)
-    one, zero = np.ones_like(admittance), np.zeros_like(admittance)
-    return np.stack([np.stack([one, zero], -1), np.stack([admittance, one], -1)], -2)
-
-
-def cascade(*chains):
-    """Chain matrix of two-ports in cascade, input first."""
-    if not chains:
-        raise ValueError("nothing to cascade")
-    result = np.asarray(chains[0], dtype=complex)
-    for chain in chains[1:]:
-        result = result @ np.asarray(chain, dtype=complex)
-    return result
-
-
-# Nodal analysis of the core with its inductors
-
-class Circuit:
-    """Admittance matrix and noise current correlation of a linear circuit at one frequency.
-
-    Nodes are named; the reference node is VSS. Noise is kept as the
-    correlation matrix of the currents injected into the nodes (A^2/Hz, one-sided).
-    """
-
-    def __init__(self, nodes):
-        self.nodes = list(nodes)
-        self.index = {node: number for number, node in enumerate(self.nodes)}
-        size = len(self.nodes)
-        self.admittance = np.zeros((size, size), dtype=complex)
-        self.noise = np.zeros((size, size), dtype=complex)
-
-    def vector(self, plus, minus=REFERENCE):
-        """Unit injection into plus, out of minus."""
-        vector = np.zeros(len(self.nodes))
-        if plus != REFERENCE:
-            vector[self.index[plus]] += 1
-        if minus != REFERENCE:
-            vector[self.index[minus]] -= 1
-        return vector
-
-    def branch(self, plus, minus, admittance):
-        vector = self.vector(plus, minus)
-        self.admittance += admittance * np.outer(vector, vector)
-
-    def thermal(self, plus, minus, admittance, kelvin):
-        """A branch and its thermal noise, 4kT Re(y)."""
-        self.branch(plus, minus, admittance)
-        vector = self.vector(plus, minus)
-        self.noise += 4 * BOLTZMANN * kelvin * admittance.real * np.outer(vector, vector)
-
-    def block(self, pins, admittance, noise=None):
-        """A multi-port referred to VSS, with the correlation of its noise currents."""
-        where = [self.index[pin] for pin in pins]
-        self.admittance[np.ix_(where, where)] += admittance
-        if noise is not None:
-            self.noise[np.ix_(where, where)] += noise
-
-    def source(self, currents, density):
-        """A noise source that injects the given currents into the nodes, all correlated."""
-        currents = np.asarray(currents, dtype=complex)
-        self.noise += density * np.outer(currents, currents.conj())
-
-    def reduce(self, ports):
-        """Admittance and short-circuit noise current correlation seen at ports.
-
-        Every other node is left free, so the circuit becomes a multi-port
-        referred to VSS.
-        """
-        outer = [self.index[port] for port in ports]
-        inner = [number for number in range(len(self.nodes)) if number not in outer]
-        admittance = self.admittance
-        coupling = admittance[np.ix_(outer, inner)] @ np.linalg.inv(
-            admittance[np.ix_(inner, inner)])
-        reduced = admittance[np.ix_(outer, outer)] - coupling @ admittance[np.ix_(inner, outer)]
-
-        # Noise injected at a free node reaches the shorted ports through the coupling
-        transfer = np.zeros((len(outer), len(self.nodes)), dtype=complex)
-        transfer[:, outer] = np.eye(len(outer))
-        transfer[:, inner] = -coupling
-        return reduced, transfer @ self.noise @ transfer.conj().T
-
-
-def bosma_noise(admittance, kelvin):
-    """Noise current correlation of a passive multi-port at one temperature."""
-    admittance = np.asarray(admittance, dtype=complex)
-    return 2 * BOLTZMANN * kelvin * (admittance + admittance.conj().T)
-
-
-def inductor_admittance(henry, q, frequency):
-    """The inductor model of the macro: a series resistance set for Q at 28 GHz."""
-    resistance = 2 * math.pi * 28e9 * henry / q
-    return 1 / (resistance + 2j * math.pi * frequency * henry)
-
-
-def chain_noise(admittance, noise):
-    """Chain matrix of a noisy two-port and the correlation of its input noise (v, i).
-
-    noise is the correlation of the short-circuit noise currents at both ports.
-    """
-    chain = y_to_abcd(admittance)
-    zero, one = np.zeros_like(chain[..., 0, 1]), np.ones_like(chain[..., 0, 1])
-    transform = np.stack([np.stack([zero, chain[..., 0, 1]], -1),
-                          np.stack([one, chain[..., 1, 1]], -1)], -2)
-    return chain, transform @ noise @ np.conj(np.swapaxes(transform, -1, -2))
-
-
-def noise_factor(noise, source=Z0):
-    """Noise factor of a two-port with input noise correlation noise, from source at 290 K."""
-    weights = np.array([1, source], dtype=complex)
-    excess = np.real(weights @ noise @ weights.conj())
-    return 1 + excess / (4 * BOLTZMANN * T0 * np.real(source))
+def passive_key(element):
+    """The kit passive's model and size, which the passive block measures once."""
+    sizes = " ".join(f"{name}={element.parameters[name]:.6g}" for name in SIZE_PARAMETERS
+                     if name in element.parameters)
+    return f"{element.kind} {sizes}".strip()
 
 
 # Model parameters, as the block benches write them
@@ -207,16 +61,6 @@ class Parameters:
         self.corner = self.text(data, "corner")
         self.vdd = self.number(data, "vdd")
         self.temperature = self.number(data, "temperature")
-        self.q = self.number(data, "q")
-        self.pad_farad = self.number(data, "pad_farad")
-        self.strap_henry = self.number(data, "strap_henry")
-        self.inductors = [(self.text(item, "plus"), self.text(item, "minus"),
-                           self.number(item, "henry"))
-                          for item in self.items(data, "inductors")]
-        for plus, minus, _ in self.inductors:
-            for node in (plus, minus):
-                if node not in (*PINS, OUTPUT, REFERENCE):
-                    raise ModelError(f"{source}: inductor node {node} is not a pin")
 
         # DAC: currents at every code, at each supply and temperature
         self.dac = []
@@ -229,23 +73,56 @@ class Parameters:
                 entry[name] = self.numbers(item, name, len(codes))
             self.dac.append(entry)
 
-        # Bias cells with their stages: currents against itrim, supply and temperature
+        # Bias cells with their stages: each device's operating point
         bias = self.field(data, "bias")
-        self.bias_points = [self.currents(item) for item in self.items(bias, "points")]
-        self.bias_conditions = [self.currents(item) for item in self.items(bias, "conditions")]
+        self.devices = [self.text({"device": name}, "device")
+                        for name in self.items(bias, "devices")]
+        count = len(self.devices)
+        self.bias_points = [self.point(item, count) for item in self.items(bias, "points")]
+        self.bias_conditions = [self.point(item, count)
+                                for item in self.items(bias, "conditions")]
         ripple = self.field(bias, "ripple")
         self.ripple_hz = self.number(ripple, "frequency")
-        self.ripple = {stage: self.complex_number(ripple, stage) for stage in ("ic1", "ic2")}
+        self.ripple = [complex(*self.numbers({"ic": pair}, "ic", 2))
+                       for pair in self.items(ripple, "ic")]
+        if len(self.ripple) != count:
+            raise ModelError(f"{source}: field ic of ripple has {len(self.ripple)} entries, "
+                             f"not {count}")
 
-        # Stages: admittance at the pins over the band, at several biases
-        stages = self.field(data, "stages")
-        self.frequency = np.array(self.numbers(stages, "frequency"))
-        pins = tuple(self.field(stages, "pins"))
-        if pins != PINS:
-            raise ModelError(f"{source}: stages.pins must be {', '.join(PINS)}")
-        self.y_points = [self.y_point(item) for item in self.items(stages, "points")]
-        self.y_off = self.matrices(stages, "enable_low")
-        self.devices = {stage: self.device(self.field(stages, stage)) for stage in STAGES}
+        # Transistor fits, one for each temperature
+        self.transistors = []
+        for item in self.items(data, "transistors"):
+            fixed = self.field(item, "fixed")
+            shared = self.field(item, "shared")
+            per_current = self.field(item, "per_current")
+            currents = self.numbers(item, "currents")
+            self.transistors.append(hbt.Fit(
+                self.number(item, "temperature"), self.number(item, "vce"), currents,
+                {name: self.number(shared, name) for name in hbt.SHARED},
+                {name: self.numbers(per_current, name, len(currents))
+                 for name in hbt.PER_CURRENT},
+                {name: self.number(fixed, name) for name in hbt.FIXED}))
+        self.transistors.sort(key=lambda fit: fit.temperature)
+        for fit in self.transistors:
+            if min(fit.currents) <= 0 or any(value <= 0 for value in fit.shared.values()):
+                raise ModelError(f"{source}: transistor fit at {fit.temperature:g} C holds a "
+                                 f"value that is not positive")
+
+        # Kit passives by size, at each temperature
+        passives = self.field(data, "passives")
+        self.passive_temperatures = self.numbers(passives, "temperatures")
+        sizes = self.field(passives, "sizes")
+        if not isinstance(sizes, dict):
+            raise ModelError(f"{source}: field sizes is not a table of passives")
+        self.passives = {}
+        for key, entries in sizes.items():
+            values = self.items(sizes, key)
+            if len(values) != len(self.passive_temperatures):
+                raise ModelError(f"{source}: passive {key} has {len(values)} entries, not one "
+                                 f"for each of {len(self.passive_temperatures)} temperatures")
+            self.passives[key] = [{name: self.number(value, name)
+                                   for name in ("ohm", "farad", "shunt_farad")}
+                                  for value in values]
 
     # Field readers that name what is wrong
 
@@ -283,36 +160,12 @@ class Parameters:
             raise ModelError(f"{self.source}: field {name} is not a list of entries")
         return values
 
-    def complex_number(self, data, name):
-        pair = self.numbers(data, name, 2)
-        return complex(*pair)
-
-    def matrices(self, data, name):
-        """Admittance matrices over the band, stored as real and imaginary parts."""
-        value = self.field(data, name)
-        try:
-            matrices = np.array(self.field(value, "re"), dtype=float) \
-                + 1j * np.array(self.field(value, "im"), dtype=float)
-        except (TypeError, ValueError):
-            raise ModelError(f"{self.source}: field {name} is not a set of matrices") from None
-        shape = (len(self.frequency), len(PINS), len(PINS))
-        if matrices.shape != shape or not np.all(np.isfinite(matrices)):
-            raise ModelError(f"{self.source}: field {name} has shape {matrices.shape}, "
-                             f"not {shape}, or holds a value that is not finite")
-        return matrices
-
-    def currents(self, data):
-        names = ("vdd", "temperature", "itrim1", "itrim2", "ic1", "ic2", "idd")
-        return {name: self.number(data, name) for name in names}
-
-    def y_point(self, data):
-        point = {name: self.number(data, name) for name in ("vdd", "ic1", "ic2")}
-        point["y"] = self.matrices(data, "y")
+    def point(self, data, count):
+        point = {name: self.number(data, name)
+                 for name in ("vdd", "temperature", "itrim1", "itrim2", "idd")}
+        for name in ("ic", "ib", "vce"):
+            point[name] = self.numbers(data, name, count)
         return point
-
-    def device(self, data):
-        names = ("ic", "ib", "base_ohm", "emitter_ohm")
-        return {name: self.number(data, name) for name in names}
 
 
 # DAC, bias cells and supply current
@@ -366,57 +219,178 @@ def interpolate(conditions, name, vdd, temperature):
                for degrees, weight_t in along(temperatures, temperature))
 
 
-class Model:
-    """The macro predicted from its block figures."""
+# The macro in its fixture, node by node
 
-    def __init__(self, parameters):
+class Amplifier:
+    """The flat circuit of the macro at RF, with each npn13G2 as a fitted hybrid-pi.
+
+    Supply and control sources are shorts, current sources and MOS devices are
+    open, and every other element keeps its value. Kit passives take the values
+    that the passive block measured for their size.
+    """
+
+    def __init__(self, elements, transistors, passive_temperatures, passives):
+        self.transistors = sorted(transistors, key=lambda fit: fit.temperature)
+        if not self.transistors:
+            raise ModelError("the model has no transistor fit")
+        self.passive_temperatures = list(passive_temperatures)
+        self.passives = passives
+        self.elements = list(elements)
+        self.devices = [element for element in self.elements
+                        if KIT_DEVICES.get(element.kind) == "transistor"]
+        self.open_devices = [element for element in self.elements
+                             if KIT_DEVICES.get(element.kind) == "mos"]
+        unknown = sorted({element.kind for element in self.elements
+                          if element.kind not in ("r", "c", "l", "k", "v", "i")
+                          and element.kind not in KIT_DEVICES})
+        if unknown:
+            raise ModelError(f"the model cannot place {', '.join(unknown)}")
+        missing = sorted({passive_key(element) for element in self.elements
+                          if KIT_DEVICES.get(element.kind) in ("resistor", "capacitor")
+                          and passive_key(element) not in passives})
+        if missing:
+            raise ModelError(f"the passive block has no figures of {missing[0]}")
+
+    def transistor_values(self, temperature, current):
+        """Hybrid-pi parameters at a temperature, linear between the fitted ones."""
+        fits = self.transistors
+        temperatures = [fit.temperature for fit in fits]
+        if len(fits) == 1 or temperature <= temperatures[0]:
+            return fits[0].values(current), fits[0]
+        if temperature >= temperatures[-1]:
+            return fits[-1].values(current), fits[-1]
+        upper = int(np.searchsorted(temperatures, temperature))
+        low, high = fits[upper - 1], fits[upper]
+        fraction = (temperature - low.temperature) / (high.temperature - low.temperature)
+        first, second = low.values(current), high.values(current)
+        return {name: first[name] + fraction * (second[name] - first[name])
+                for name in first}, low
+
+    def passive(self, key, temperature):
+        entries = self.passives[key]
+        temperatures = self.passive_temperatures
+        if len(temperatures) == 1:
+            return entries[0]
+        position = np.interp(temperature, temperatures, range(len(temperatures)))
+        lower = min(int(position), len(temperatures) - 2)
+        fraction = position - lower
+        return {name: (1 - fraction) * entries[lower][name] + fraction * entries[lower + 1][name]
+                for name in entries[0]}
+
+    def network(self, frequency, temperature, points, noisy=True, rbp_at_emitter=False):
+        """The nodal circuit at a temperature (C) with each device's (ic, ib, vce)."""
+        kelvin = temperature + KELVIN
+        nodes = Nodes()
+        net = Nodal(frequency, nodes)
+        ambient = kelvin if noisy else None
+
+        # Shorts first, so that every later node name lands on its merged node
+        for element in self.elements:
+            if element.kind == "v" or (element.kind in ("l", "r") and element.value == 0):
+                nodes.short(*element.nodes)
+        inductors = [element for element in self.elements
+                     if element.kind == "l" and element.value != 0]
+        where = {element.name: number for number, element in enumerate(inductors)}
+        coupling = np.zeros((len(inductors), len(inductors)))
+        for element in self.elements:
+            if element.kind != "k" or element.value == 0:
+                continue
+            if not all(name in where for name in element.nodes):
+                raise ModelError(f"{element.name} couples an inductor that the model lacks")
+            first, second = (where[name] for name in element.nodes)
+            coupling[first, second] = coupling[second, first] = element.value
+        net.inductors([(*element.nodes, element.value) for element in inductors], coupling)
+
+        for element in self.elements:
+            kind = KIT_DEVICES.get(element.kind, element.kind)
+            net.owner = element.name
+            if kind == "r" and element.value != 0:
+                net.conductance(*element.nodes, 1 / element.value, ambient)
+            elif kind == "c":
+                net.capacitance(*element.nodes, element.value)
+            elif kind == "plain":
+                net.capacitance(*element.nodes[:2], element.parameters["c"])
+            elif kind == "resistor":
+                values = self.passive(passive_key(element), temperature)
+                first, second, bulk = element.nodes
+                net.conductance(first, second, 1 / values["ohm"], ambient)
+                net.capacitance(first, bulk, values["shunt_farad"] / 2)
+                net.capacitance(second, bulk, values["shunt_farad"] / 2)
+            elif kind == "capacitor":
+                values = self.passive(passive_key(element), temperature)
+                first, second = element.nodes[:2]
+                series = values["ohm"] + 1 / (1j * net.omega * values["farad"])
+                if noisy:
+                    net.lossy(first, second, 1 / series, kelvin)
+                else:
+                    net.admittance(first, second, 1 / series)
+            elif kind == "transistor":
+                if element.name not in points:
+                    raise ModelError(f"no operating point of {element.name}")
+                ic, ib, vce = points[element.name]
+                nx = float(element.parameters.get("nx", 1))
+                values, _ = self.transistor_values(temperature, ic * hbt.REFERENCE_NX / nx)
+                hbt.stamp(net, element.name, element.nodes, values, nx, ic, ib, vce, kelvin,
+                          noisy, rbp_at_emitter)
+        net.owner = ""
+        return net
+
+    def response(self, frequency, temperature, points, rbp_at_emitter=False):
+        """Gain and S11 (dB), S21, and the noise figure (dB) from 50 ohm at 290 K."""
+        net = self.network(frequency, temperature, points, rbp_at_emitter=rbp_at_emitter)
+        s = z_to_s(net.ports(PORTS), Z0)
+
+        # The source's own noise at 290 K sets the reference; the load is silent
+        net.noise(*PORTS[0], 4 * BOLTZMANN * T0 / Z0)
+        noise = net.output_noise(PORTS[1], [(*PORTS[0], 1 / Z0), (*PORTS[1], 1 / Z0)])
+        factor = 1 + noise[:, :-1].sum(axis=1) / noise[:, -1]
+        shares = {}
+        for owner, values in zip(net.owners[:-1], noise[:, :-1].T):
+            shares[owner] = shares.get(owner, 0) + values / noise[:, :-1].sum(axis=1)
+        return {"noise_shares": shares, "frequency": net.frequency, "s21": s[:, 1, 0],
+                "gain_db": 20 * np.log10(np.abs(s[:, 1, 0])),
+                "s11_db": 20 * np.log10(np.abs(s[:, 0, 0])),
+                "nf_db": 10 * np.log10(factor)}
+
+
+class Model:
+    """The macro predicted from its block figures and its netlist."""
+
+    def __init__(self, parameters, elements):
         self.parameters = parameters
         p = parameters
+        self.amplifier = Amplifier(elements, p.transistors, p.passive_temperatures, p.passives)
+        names = [element.name for element in self.amplifier.devices]
+        if sorted(names) != sorted(p.devices):
+            raise ModelError("the bias block's devices are not the netlist's npn13G2 devices")
 
-        # Stage currents and core supply current are straight lines in itrim at the
-        # corner, scaled by what the supply and temperature do at nominal itrim
-        points = p.bias_points
-        self.stage_lines = {}
-        for stage, itrim in (("ic1", "itrim1"), ("ic2", "itrim2")):
-            slope, offset = np.polyfit([point[itrim] for point in points],
-                                       [point[stage] for point in points], 1)
-            self.stage_lines[stage] = (slope, offset)
-        design = np.array([[1.0, point["itrim1"], point["itrim2"]] for point in points])
-        self.idd_line, *_ = np.linalg.lstsq(design, [point["idd"] for point in points],
-                                            rcond=None)
-        self.nominal = {name: interpolate(p.bias_conditions, name, p.vdd, p.temperature)
-                        for name in ("ic1", "ic2", "idd")}
+        # Each device's collector and base current is a plane in both itrims at the corner
+        design = np.array([[1.0, point["itrim1"], point["itrim2"]] for point in p.bias_points])
+        if np.linalg.matrix_rank(design) < 3:
+            raise ModelError("the bias points do not move itrim1 and itrim2 apart")
+        self.planes = {}
+        for name in ("ic", "ib"):
+            values = np.array([point[name] for point in p.bias_points])
+            self.planes[name], *_ = np.linalg.lstsq(design, values, rcond=None)
+        self.idd_plane, *_ = np.linalg.lstsq(design, [point["idd"] for point in p.bias_points],
+                                             rcond=None)
+        self.nominal = self.condition(p.vdd, p.temperature)
 
         # DAC lines at every simulated condition
         self.dac_lines = [dict(entry, **{name: dac_line(entry["codes"], entry[name])
                                          for name in ("itrim1", "itrim2", "idd")})
                           for entry in p.dac]
 
-        # Stage admittance against each stage's current, about the first point
-        self.y_base = p.y_points[0]
-        self.y_slopes = {}
-        for number, stage in enumerate(("ic1", "ic2"), start=1):
-            other = "ic2" if stage == "ic1" else "ic1"
-            along = [point for point in p.y_points[1:]
-                     if math.isclose(point["vdd"], self.y_base["vdd"])
-                     and not math.isclose(point[stage], self.y_base[stage], rel_tol=1e-3)
-                     and math.isclose(point[other], self.y_base[other], rel_tol=2e-3)]
-            if len(along) != 2:
-                raise ModelError(f"stage {number} needs two admittance points off its "
-                                 f"nominal current, found {len(along)}")
-            self.y_slopes[stage] = along
-        supplies = [point for point in p.y_points[1:]
-                    if not math.isclose(point["vdd"], self.y_base["vdd"])]
-        if len(supplies) != 2:
-            raise ModelError(f"the supply path needs two admittance points at other "
-                             f"supplies, found {len(supplies)}")
-        low, high = sorted(supplies, key=lambda point: point["vdd"])
-        spread = high["vdd"] - low["vdd"]
-
-        # Take out of the supply points what their stage currents explain
-        explained = (self.stage_y_change(high["ic1"], high["ic2"])
-                     - self.stage_y_change(low["ic1"], low["ic2"]))
-        self.y_per_volt = (high["y"] - low["y"] - explained) / spread
+    def condition(self, vdd, temperature):
+        """Device figures and the supply current at nominal itrim, in the grid."""
+        p = self.parameters
+        result = {"idd": interpolate(p.bias_conditions, "idd", vdd, temperature)}
+        for name in ("ic", "ib", "vce"):
+            result[name] = np.array([
+                interpolate([dict(entry, value=entry[name][index])
+                             for entry in p.bias_conditions], "value", vdd, temperature)
+                for index in range(len(p.devices))])
+        return result
 
     # Currents
 
@@ -426,153 +400,68 @@ class Model:
                                   for entry in self.dac_lines], "value", vdd, temperature)
                      for name in ("itrim1", "itrim2", "idd"))
 
-    def stage_currents(self, itrim1, itrim2, vdd, temperature):
-        """Collector currents of stage 1 and stage 2 (A)."""
-        currents = []
-        for stage, itrim in (("ic1", itrim1), ("ic2", itrim2)):
-            slope, offset = self.stage_lines[stage]
-            scale = interpolate(self.parameters.bias_conditions, stage, vdd, temperature) \
-                / self.nominal[stage]
-            currents.append((slope * itrim + offset) * scale)
-        return tuple(currents)
+    def operating_points(self, itrim1, itrim2, vdd, temperature):
+        """(ic, ib, vce) of every device, by name."""
+        condition = self.condition(vdd, temperature)
+        vector = np.array([1.0, itrim1, itrim2])
+        currents = {name: (vector @ self.planes[name]) * condition[name] / self.nominal[name]
+                    for name in ("ic", "ib")}
+        return {device: (float(currents["ic"][index]), float(currents["ib"][index]),
+                         float(condition["vce"][index]))
+                for index, device in enumerate(self.parameters.devices)}
+
+    def code_points(self, code, vdd, temperature):
+        itrim1, itrim2, _ = self.dac_currents(code, vdd, temperature)
+        return self.operating_points(itrim1, itrim2, vdd, temperature)
 
     def supply_current(self, code, vdd, temperature):
         """Supply current of the macro (A) at a code."""
         itrim1, itrim2, dac = self.dac_currents(code, vdd, temperature)
-        scale = interpolate(self.parameters.bias_conditions, "idd", vdd, temperature) \
-            / self.nominal["idd"]
-        return float(self.idd_line @ [1.0, itrim1, itrim2]) * scale + dac
+        scale = self.condition(vdd, temperature)["idd"] / self.nominal["idd"]
+        return float(self.idd_plane @ [1.0, itrim1, itrim2]) * scale + dac
 
-    # Stage admittance
+    def collector_currents(self, points):
+        """Collector current summed over the devices on each collector net."""
+        sums = {}
+        for element in self.amplifier.devices:
+            sums[element.nodes[0]] = sums.get(element.nodes[0], 0.0) + points[element.name][0]
+        return sums
 
-    def stage_y_change(self, ic1, ic2):
-        """Change of the pins' admittance from the first point, each stage on its own."""
-        change = 0
-        for stage, current in (("ic1", ic1), ("ic2", ic2)):
-            nodes = [self.y_base, *self.y_slopes[stage]]
-            currents = [node[stage] for node in nodes]
+    # Gain and noise
 
-            # Quadratic through the three points of this stage
-            for number, node in enumerate(nodes[1:], start=1):
-                weight = 1.0
-                for other, reference in enumerate(currents):
-                    if other != number:
-                        weight *= (current - reference) / (currents[number] - reference)
-                change = change + weight * (node["y"] - self.y_base["y"])
-        return change
-
-    def stage_y(self, ic1, ic2, vdd):
-        return (self.y_base["y"] + self.stage_y_change(ic1, ic2)
-                + (vdd - self.y_base["vdd"]) * self.y_per_volt)
-
-    # The macro in its fixture
-
-    def amplifier(self, index, y, ic1, ic2, kelvin, q=None):
-        """The core closed by its inductors, as a noisy two-port from rfin to rfout."""
-        p = self.parameters
-        frequency = p.frequency[index]
-        circuit = Circuit([*PINS, OUTPUT])
-        q = p.q if q is None else q
-
-        # Core: the stages' admittance; its resistors' noise from the enable-low core
-        circuit.block(PINS, y[index], bosma_noise(p.y_off[index], kelvin))
-        for (stage, device), current in zip(p.devices.items(), (ic1, ic2)):
-            self.transistor_noise(circuit, stage, device, current, y[index], kelvin)
-
-        for plus, minus, henry in p.inductors:
-            circuit.thermal(plus, minus, inductor_admittance(henry, q, frequency), kelvin)
-        return chain_noise(*circuit.reduce(("rfin", OUTPUT)))
-
-    def fixture(self, index):
-        """The pad across the input, then the strap, which carries the input's return alone."""
-        omega = 2 * math.pi * self.parameters.frequency[index]
-        return cascade(shunt(1j * omega * self.parameters.pad_farad),
-                       series(1j * omega * self.parameters.strap_henry))
-
-    def transistor_noise(self, circuit, stage, device, current, y, kelvin):
-        """Shot noise of base and collector currents and thermal noise of rb and re.
-
-        The series resistances act through the pins' own admittance: a voltage e
-        in series with a pin drives the currents e times that pin's column into
-        every pin. Stage 2's emitter is VSS itself, so only its base is in series.
-        """
-        base, emitter, collector = {"stage1": ("base1", "emitter1", "collector1"),
-                                    "stage2": ("base2", REFERENCE, "collector2")}[stage]
-        scale = current / device["ic"]
-        circuit.source(circuit.vector(base, emitter), 2 * CHARGE * device["ib"] * scale)
-        circuit.source(circuit.vector(collector, emitter), 2 * CHARGE * current)
-        for pin, ohms in ((base, device["base_ohm"]), (emitter, device["emitter_ohm"])):
-            if pin == REFERENCE:
-                continue
-            column = np.zeros(len(circuit.nodes), dtype=complex)
-            column[:len(PINS)] = y[:, PINS.index(pin)]
-            circuit.source(column, 4 * BOLTZMANN * kelvin * ohms)
-
-    def response(self, code=16, vdd=None, temperature=None, ic1=None, ic2=None, q=None):
-        """Gain (dB), S11 (dB) and noise figure (dB) over the band, with stage currents.
-
-        The stage currents follow from the code through the DAC and bias lines
-        unless they are given.
-        """
+    def response(self, frequency, code=16, vdd=None, temperature=None, points=None,
+                 rbp_at_emitter=False):
         p = self.parameters
         vdd = p.vdd if vdd is None else vdd
         temperature = p.temperature if temperature is None else temperature
-        if ic1 is None or ic2 is None:
-            itrim1, itrim2, _ = self.dac_currents(code, vdd, temperature)
-            ic1, ic2 = self.stage_currents(itrim1, itrim2, vdd, temperature)
-        y = self.stage_y(ic1, ic2, vdd)
-        kelvin = temperature + KELVIN
-        gain, s11, noise_figure, s21 = [], [], [], []
-        for index in range(len(p.frequency)):
-            chain, noise = self.amplifier(index, y, ic1, ic2, kelvin, q)
+        if points is None:
+            points = self.code_points(code, vdd, temperature)
+        result = self.amplifier.response(frequency, temperature, points, rbp_at_emitter)
+        result["points"] = points
+        return result
 
-            # The pad and strap are lossless, so they only carry the amplifier's noise
-            fixture = self.fixture(index)
-            s = abcd_to_s(cascade(fixture, chain))
-            noise = fixture @ noise @ fixture.conj().T
-            s21.append(s[1, 0])
-            gain.append(20 * math.log10(abs(s[1, 0])))
-            s11.append(20 * math.log10(abs(s[0, 0])))
-            noise_figure.append(10 * math.log10(noise_factor(noise)))
-        return {"frequency": p.frequency, "gain_db": np.array(gain), "s11_db": np.array(s11),
-                "nf_db": np.array(noise_figure), "s21": np.array(s21), "ic1": ic1, "ic2": ic2}
-
-    def at(self, values, frequency=28e9):
-        where = np.flatnonzero(np.isclose(self.parameters.frequency, frequency))
-        if where.size != 1:
-            raise ModelError(f"the band holds no point at {frequency / 1e9:g} GHz")
-        return values[where[0]]
-
-    def am_sideband_dbc(self, ripple_volts, code=16, frequency=28e9, step=0.01,
-                        supply_step=0.01):
+    def am_sideband_dbc(self, ripple_volts, code=16, frequency=28e9, step=0.01):
         """Larger AM sideband (dBc) of a supply ripple of the given peak amplitude.
 
-        The ripple moves each stage current by its transfer from the supply at the
-        ripple frequency, and the collectors directly. The gain's slopes come from
-        the stage currents moved by step of their value and the supply by
-        supply_step volts.
+        The ripple moves each device's collector current by its transfer from
+        the supply at the ripple frequency; the gain's slope against each
+        current comes from moving that current alone by step of its value.
         """
-        base = self.response(code)
-        index = int(np.flatnonzero(np.isclose(self.parameters.frequency, frequency))[0])
-        carrier = base["s21"][index]
+        points = self.code_points(code, self.parameters.vdd, self.parameters.temperature)
+        carrier = self.response([frequency], points=points)["s21"][0]
+        upper = lower = 0j
+        for device, ripple in zip(self.parameters.devices, self.parameters.ripple):
+            ic, ib, vce = points[device]
+            moved = []
+            for sign in (1, -1):
+                changed = dict(points)
+                changed[device] = (ic * (1 + sign * step), ib * (1 + sign * step), vce)
+                moved.append(self.response([frequency], points=changed)["s21"][0])
+            slope = (moved[0] - moved[1]) / (2 * step * ic)
 
-        def s21(**changes):
-            arguments = {"ic1": base["ic1"], "ic2": base["ic2"], "vdd": self.parameters.vdd}
-            arguments.update(changes)
-            return self.response(code, **arguments)["s21"][index]
-
-        slope1 = (s21(ic1=base["ic1"] * (1 + step)) - s21(ic1=base["ic1"] * (1 - step))) \
-            / (2 * step * base["ic1"])
-        slope2 = (s21(ic2=base["ic2"] * (1 + step)) - s21(ic2=base["ic2"] * (1 - step))) \
-            / (2 * step * base["ic2"])
-        direct = (s21(vdd=self.parameters.vdd + supply_step)
-                  - s21(vdd=self.parameters.vdd - supply_step)) / (2 * supply_step)
-        ripple = self.parameters.ripple
-
-        # Upper and lower sidebands of A(t) x, with A moved by a cos(wt)
-        upper = (slope1 * ripple["ic1"] + slope2 * ripple["ic2"] + direct) * ripple_volts / 2
-        lower = (slope1 * ripple["ic1"].conjugate() + slope2 * ripple["ic2"].conjugate()
-                 + direct) * ripple_volts / 2
+            # Upper and lower sidebands of A(t) x, with A moved by a cos(wt)
+            upper += slope * ripple * ripple_volts / 2
+            lower += slope * ripple.conjugate() * ripple_volts / 2
         return 20 * math.log10(max(abs(upper), abs(lower)) / abs(carrier))
 
 
