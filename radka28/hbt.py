@@ -152,7 +152,7 @@ def device_y(frequency, values, nx, ic, ib, vce, kelvin):
     """Admittance matrices (frequency, 3, 3) at b, c and e, substrate grounded."""
     net = Nodal(frequency, Nodes())
     stamp(net, "q", ("c", "b", "e", GROUND), values, nx, ic, ib, vce, kelvin, noisy=False)
-    return np.linalg.inv(net.ports([(port, GROUND) for port in PORTS]))
+    return net.node_admittance(PORTS)
 
 
 def fit(frequency, temperature, vce, currents, base_currents, measured, initial, fixed):

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.constants import Boltzmann as BOLTZMANN
 
 from radka28 import hbt
-from radka28.nodal import GROUND, Nodal, Nodes, z_to_s
+from radka28.nodal import GROUND, Nodal, Nodes
 
 KELVIN = 273.15
 T0 = 290.0
@@ -335,14 +335,20 @@ class Amplifier:
         net.owner = ""
         return net
 
-    def response(self, frequency, temperature, points, rbp_at_emitter=False):
-        """Gain and S11 (dB), S21, and the noise figure (dB) from 50 ohm at 290 K."""
+    def response(self, frequency, temperature, points, rbp_at_emitter=False, weights=None):
+        """Gain and S11 (dB), S21, and the noise figure (dB) from 50 ohm at 290 K.
+
+        weights scales the noise of the sources of an owner (an element, or a
+        device's part such as xq:ic), for a budget or a test.
+        """
         net = self.network(frequency, temperature, points, rbp_at_emitter=rbp_at_emitter)
-        s = z_to_s(net.ports(PORTS), Z0)
+        s = net.s_parameters(PORTS, Z0)
 
         # The source's own noise at 290 K sets the reference; the load is silent
         net.noise(*PORTS[0], 4 * BOLTZMANN * T0 / Z0)
         noise = net.output_noise(PORTS[1], [(*PORTS[0], 1 / Z0), (*PORTS[1], 1 / Z0)])
+        for column, owner in enumerate(net.owners[:-1]):
+            noise[:, column] *= (weights or {}).get(owner, 1.0)
         factor = 1 + noise[:, :-1].sum(axis=1) / noise[:, -1]
         shares = {}
         for owner, values in zip(net.owners[:-1], noise[:, :-1].T):

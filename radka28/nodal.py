@@ -125,12 +125,28 @@ class Nodal:
                 vector[number] += sign
         return vector
 
-    def ports(self, ports):
-        """Open-circuit impedance matrices (frequency, port, port) between node pairs."""
+    def s_parameters(self, ports, z0=50.0):
+        """S-parameters (frequency, port, port) between node pairs, every port at z0.
+
+        The ports are terminated while solving, so that a port with a near-open
+        impedance costs no precision.
+        """
+        for plus, minus in ports:
+            self.admittance(plus, minus, 1 / z0)
         y = self.matrix()
+        del self.stamps[len(self.stamps) - len(ports):]
         incidence = np.stack([self.vector(*port) for port in ports], axis=1)
         solved = np.linalg.solve(y, np.broadcast_to(incidence, (y.shape[0], *incidence.shape)))
-        return np.einsum("np,fnq->fpq", incidence, solved)
+        terminated = np.einsum("np,fnq->fpq", incidence, solved)
+        return 2 * terminated / z0 - np.eye(len(ports))
+
+    def node_admittance(self, ports):
+        """Admittance matrices (frequency, port, port) at nodes against the reference."""
+        y = self.matrix()
+        outer = [self.nodes.number(node) for node in ports]
+        inner = [number for number in range(y.shape[1]) if number not in outer]
+        coupling = y[:, outer][:, :, inner] @ np.linalg.inv(y[:, inner][:, :, inner])
+        return y[:, outer][:, :, outer] - coupling @ y[:, inner][:, :, outer]
 
     def output_noise(self, output, terminations=()):
         """Noise voltage density (V^2/Hz) across output from each source, terminations added.
@@ -150,10 +166,3 @@ class Nodal:
         densities = np.stack([density for _, _, density in self.sources], axis=1)
         transfer = adjoint @ incidence
         return np.abs(transfer) ** 2 * densities
-
-
-def z_to_s(z, z0=50.0):
-    """S-parameters of impedance matrices (..., n, n), every port at z0."""
-    z = np.asarray(z, dtype=complex)
-    unit = np.eye(z.shape[-1])
-    return (z - z0 * unit) @ np.linalg.inv(z + z0 * unit)
