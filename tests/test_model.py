@@ -6,66 +6,21 @@ import math
 
 import numpy as np
 import pytest
-import skrf
+from scipy.constants import Boltzmann as BOLTZMANN
+from scipy.constants import elementary_charge as CHARGE
 
-from radka28 import model
+from radka28 import flat, hbt, model
+from radka28.netlist import NetlistError
 
-BAND = [26e9, 28e9, 30e9]
-GM = 0.2
-IC1, IC2 = 5e-3, 3e-3
-ITRIM = 20e-6
+from conftest import CASES
 
-
-# A core whose input and output pins are matched to 50 ohm and whose only gain is a
-# transconductance from rfin to output2 that grows with stage 2's current
-
-def core_y(gm, reverse=0.0):
-    size = len(model.PINS)
-    y = np.eye(size, dtype=complex) / model.Z0
-    y[model.PINS.index("output2"), model.PINS.index("rfin")] = gm
-    y[model.PINS.index("rfin"), model.PINS.index("output2")] = reverse
-    return np.repeat(y[None], len(BAND), axis=0)
+CASE = CASES / "model"
+ITRIM, IC = 20e-6, 2.8e-3
+Z0 = model.Z0
 
 
-def stored(matrices):
-    return {"re": matrices.real.tolist(), "im": matrices.imag.tolist()}
-
-
-def currents(itrim1, itrim2, vdd=1.2, temperature=27.0):
-    ic1, ic2 = IC1 * itrim1 / ITRIM, IC2 * itrim2 / ITRIM
-    return {"vdd": vdd, "temperature": temperature, "itrim1": itrim1, "itrim2": itrim2,
-            "ic1": ic1, "ic2": ic2, "idd": ic1 + ic2 + 0.5e-3}
-
-
-def parameters(gm=GM, ripple=(1e-3, 0.0)):
-    """A parameter set with known answers: gain 25 gm, and gm in proportion to stage 2."""
-    codes = list(range(32))
-    y_points = []
-    for ic1, ic2, vdd in ((IC1, IC2, 1.2), (0.8 * IC1, IC2, 1.2), (1.2 * IC1, IC2, 1.2),
-                          (IC1, 0.8 * IC2, 1.2), (IC1, 1.2 * IC2, 1.2),
-                          (IC1, IC2, 1.14), (IC1, IC2, 1.26)):
-        y_points.append({"vdd": vdd, "ic1": ic1, "ic2": ic2,
-                         "y": stored(core_y(-gm * ic2 / IC2))})
-    device = {"ic": IC1, "ib": 0.0, "base_ohm": 0.0, "emitter_ohm": 0.0}
-    return {
-        "corner": "tt", "vdd": 1.2, "temperature": 27.0, "q": 15.0,
-        "pad_farad": 0.0, "strap_henry": 1e-16,
-        "inductors": [{"plus": "output2", "minus": "rfout", "henry": 1e-16}],
-        "dac": [{"vdd": vdd, "temperature": degrees, "codes": codes,
-                 "itrim1": [ITRIM * (0.84 + 0.01 * code) for code in codes],
-                 "itrim2": [ITRIM * (0.84 + 0.01 * code) for code in codes],
-                 "idd": [0.0] * 32}
-                for vdd in (1.08, 1.32) for degrees in (-40.0, 85.0)],
-        "bias": {"points": [currents(ITRIM, ITRIM), currents(0.84 * ITRIM, ITRIM),
-                            currents(ITRIM, 1.16 * ITRIM)],
-                 "conditions": [currents(ITRIM, ITRIM, vdd, degrees)
-                                for vdd in (1.08, 1.32) for degrees in (-40.0, 85.0)],
-                 "ripple": {"frequency": 10e6, "ic1": [0.0, 0.0], "ic2": list(ripple)}},
-        "stages": {"frequency": BAND, "pins": list(model.PINS), "points": y_points,
-                   "enable_low": stored(np.zeros((len(BAND), len(model.PINS),
-                                                  len(model.PINS)))),
-                   "stage1": device, "stage2": dict(device, ic=IC2)},
-    }
+def elements(name):
+    return flat.flatten((CASE / name).read_text(), [], {"vdd": 1.2}, model.KIT_DEVICES)
 
 
 def load(tmp_path, data):
@@ -74,144 +29,175 @@ def load(tmp_path, data):
     return model.load_parameters(path)
 
 
-# Two-ports
-
-def test_stage_with_known_y21_reads_its_gain():
-    # Matched at both ports, |S21| = 2 |y21| Z0 / 4
-    y = np.array([[1 / 50, 0], [-0.2, 1 / 50]])
-    assert model.gain_db(y) == pytest.approx(20 * math.log10(5), abs=0.1)
-    assert model.gain_db(y * [[1, 1], [0.5, 1]]) == pytest.approx(20 * math.log10(2.5), abs=0.1)
+def case_data():
+    return json.loads((CASE / "parameters.json").read_text())
 
 
-def test_y_to_s_matches_scikit_rf():
-    y = np.array([[0.03 + 0.01j, -0.002j], [-0.15 + 0.05j, 0.01 - 0.02j]])
-    expected = skrf.network.y2s(y[None], z0=50)[0]
-    assert np.allclose(model.y_to_s(y), expected)
+# Flat circuit
+
+def test_flatten_names_nets_by_path_and_evaluates_parameters():
+    top = "\n".join([".param size=2", "Xa in out cell gain={size*3}", "Rtop out 0 1k"])
+    cell = "\n".join([".subckt cell a b gain=1", ".param half={gain/2}", "R1 a mid {half*1k}",
+                      "C1 mid b 10f", "Xq b mid 0 0 npn13g2 nx={gain+2}", ".ends cell"])
+    found = {element.name: element for element in flat.flatten(top, [cell], {},
+                                                                model.KIT_DEVICES)}
+    assert found["xa.r1"].nodes == ("in", "xa.mid")
+    assert found["xa.r1"].value == pytest.approx(3e3)
+    assert found["xa.c1"].value == pytest.approx(10e-15)
+    assert found["xa.xq"].parameters["nx"] == pytest.approx(8)
+    assert found["rtop"].value == pytest.approx(1e3)
 
 
-def test_cascade_matches_scikit_rf_in_both_orders():
-    frequency = skrf.Frequency.from_f(BAND, unit="Hz")
-    omega = 2 * np.pi * np.array(BAND)
-    first = model.cascade(model.series(10 + 1j * omega * 200e-12),
-                          model.shunt(1j * omega * 80e-15))
-    second = model.y_to_abcd(np.repeat(np.array([[[0.02, -0.001j], [-0.12, 0.015 + 0.004j]]]),
-                                       len(BAND), axis=0))
-    networks = [skrf.Network(frequency=frequency, s=model.abcd_to_s(chain), z0=50)
-                for chain in (first, second)]
-    forward = model.abcd_to_s(model.cascade(first, second))
-    backward = model.abcd_to_s(model.cascade(second, first))
-    assert np.allclose(forward, (networks[0] ** networks[1]).s)
-    assert np.allclose(backward, (networks[1] ** networks[0]).s)
-    assert not np.allclose(forward, backward)
+def test_flatten_refuses_an_element_it_cannot_place():
+    with pytest.raises(NetlistError, match="kind e"):
+        flat.flatten("Ebuffer a 0 b 0 1", [], {}, model.KIT_DEVICES)
 
 
-def test_nothing_to_cascade_fails():
-    with pytest.raises(ValueError):
-        model.cascade()
+# Hybrid-pi stage against its closed form
+
+def stage_fit(emitter_ohm=1e-3):
+    """A stage whose only elements are rbx, rbi, rpi, Cpi, gm and, where given, re."""
+    return hbt.Fit(27.0, 0.9, [1e-3, 2e-3, 4e-3],
+                   {"cje": 20e-15, "tauf": 200e-15, "rbx": 4.0, "rc": 1e-3, "cmu_inner": 0.0,
+                    "cmu_outer": 0.0, "ccs": 0.0, "early": 1e9},
+                   {"n": [1.0] * 3, "beta": [100.0] * 3, "rbi": [6.0] * 3},
+                   {"cbeo": 0.0, "cbco": 0.0, "re": emitter_ohm, "rth": 0.0, "rbp": 1e-3,
+                    "rcx_share": 0.5})
 
 
-# Nodal figures
-
-def pad(kelvin):
-    """A pi pad of 150.48 and 37.35 ohm, matched to 50 ohm at 6 dB, as a noisy two-port."""
-    circuit = model.Circuit(["in", "out"])
-    for plus, minus, ohms in (("in", model.REFERENCE, 150.48), ("in", "out", 37.35),
-                              ("out", model.REFERENCE, 150.48)):
-        circuit.thermal(plus, minus, 1 / ohms, kelvin)
-    return model.chain_noise(*circuit.reduce(("in", "out")))
+def stage_response(emitter_ohm=1e-3, weights=None, frequency=(10e9, 28e9)):
+    amplifier = model.Amplifier(elements("stage.spice"), [stage_fit(emitter_ohm)], [27.0], {})
+    return amplifier.response(list(frequency), 27.0, {"xq": (2e-3, None, 0.9)},
+                              weights=weights)
 
 
-def test_matched_6db_pad_reads_its_gain_and_noise_figure():
-    chain, noise = pad(model.T0)
-    s = model.abcd_to_s(chain)
-    assert 20 * math.log10(abs(s[1, 0])) == pytest.approx(-6.0, abs=0.1)
-    assert 10 * math.log10(model.noise_factor(noise)) == pytest.approx(6.0, abs=0.1)
-    assert abs(s[0, 0]) < 0.01
+def closed_form(frequency=np.array([10e9, 28e9])):
+    kelvin = 27.0 + model.KELVIN
+    gm = 2e-3 / hbt.thermal_voltage(kelvin)
+    pi = 1 / (gm / 100 + 2j * math.pi * frequency * (20e-15 + 200e-15 * gm))
+    base = 10.0
+    transfer = pi / (Z0 + base + pi)
+    source = 4 * BOLTZMANN * model.T0 * Z0
+    shares = {"xq:rbx": kelvin * 4.0 / (model.T0 * Z0),
+              "xq:rbi": kelvin * 6.0 / (model.T0 * Z0),
+              "xq:ib": 2 * CHARGE * 2e-5 * abs(Z0 + base) ** 2 / source,
+              "xq:ic": 2 * CHARGE * 2e-3 / (source * gm ** 2 * np.abs(transfer) ** 2)}
+    return -2 * Z0 * gm * transfer, shares
 
 
-def test_hot_pad_reads_a_higher_noise_figure():
-    _, noise = pad(358.15)
-    assert 10 * math.log10(model.noise_factor(noise)) == pytest.approx(6.72, abs=0.05)
+def test_stage_reads_its_closed_form_gain():
+    s21, _ = closed_form()
+    response = stage_response()
+    assert response["s21"] == pytest.approx(s21, rel=1e-4)
+    assert response["gain_db"][1] == pytest.approx(20 * np.log10(abs(s21[1])), abs=1e-3)
 
 
-def test_two_pads_in_cascade_add_their_noise_as_friis_does():
-    # Two matched 6 dB pads: F = F1 + (F2 - 1) / G1 = 4 + 3 x 4 = 16, 12 dB
-    chain, noise = pad(model.T0)
-    total = noise + chain @ noise @ chain.conj().T
-    assert 10 * math.log10(model.noise_factor(total)) == pytest.approx(12.04, abs=0.1)
-    assert 20 * math.log10(abs(model.abcd_to_s(model.cascade(chain, chain))[1, 0])) \
-        == pytest.approx(-12.04, abs=0.1)
+def test_stage_reads_its_closed_form_noise_figure():
+    _, shares = closed_form()
+    factor = 1 + sum(shares.values())
+    assert stage_response()["nf_db"] == pytest.approx(10 * np.log10(factor), abs=2e-3)
 
 
-def test_reduced_circuit_keeps_a_shunt_branch():
-    circuit = model.Circuit(["a", "b", "c"])
-    circuit.branch("a", "b", 0.1)
-    circuit.branch("b", "c", 0.1)
-    circuit.branch("c", model.REFERENCE, 0.05)
-    reduced, _ = circuit.reduce(("a", "c"))
-    # Two 10 ohm resistors in series between a and c, 20 ohm from c to VSS
-    assert reduced == pytest.approx(np.array([[0.05, -0.05], [-0.05, 0.1]]))
+@pytest.mark.parametrize("owner", ["xq:rbx", "xq:rbi", "xq:ib", "xq:ic"])
+def test_doubled_noise_source_moves_the_noise_figure_by_its_share(owner):
+    _, shares = closed_form()
+    before = 10 ** (stage_response()["nf_db"] / 10)
+    after = 10 ** (stage_response(weights={owner: 2.0})["nf_db"] / 10)
+    assert after - before == pytest.approx(shares[owner], rel=2e-3)
 
 
-def test_strap_in_the_return_acts_as_a_series_element():
-    # The same core with the pad and strap drawn node by node, against the cascade
-    data = parameters()
-    data["pad_farad"], data["strap_henry"] = 50e-15, 50e-12
-    predicted = model.Model(model.Parameters(data))
-    index = BAND.index(28e9)
-    frequency, omega = BAND[index], 2 * math.pi * BAND[index]
-    y = predicted.stage_y(IC1, IC2, 1.2)
-    circuit = model.Circuit([*model.PINS, "pad_ground", model.OUTPUT])
-    circuit.block(model.PINS, y[index])
-    circuit.branch("output2", model.OUTPUT, model.inductor_admittance(1e-16, 15, frequency))
-    circuit.branch("rfin", "pad_ground", 1j * omega * 50e-15 + 1 / model.Z0)
-    circuit.branch("pad_ground", model.REFERENCE, 1 / (1j * omega * 50e-12))
-    circuit.branch(model.OUTPUT, model.REFERENCE, 1 / model.Z0)
-    impedance = np.linalg.inv(circuit.admittance)
-    port = circuit.vector("rfin", "pad_ground")
-    forward = 2 * impedance[circuit.index[model.OUTPUT]] @ port / model.Z0
-    assert predicted.response(ic1=IC1, ic2=IC2)["s21"][index] == pytest.approx(forward)
+def test_doubled_emitter_noise_acts_as_a_series_source():
+    # A noise voltage in series with re reaches the output as the source's voltage does
+    before = 10 ** (stage_response(2.0)["nf_db"] / 10)
+    after = 10 ** (stage_response(2.0, weights={"xq:re": 2.0})["nf_db"] / 10)
+    kelvin = 27.0 + model.KELVIN
+    assert after - before == pytest.approx(kelvin * 2.0 / (model.T0 * Z0), rel=2e-3)
 
 
-def test_model_reads_the_known_gain_of_its_core(tmp_path):
-    predicted = model.Model(load(tmp_path, parameters()))
-    response = predicted.response(ic1=IC1, ic2=IC2)
-    assert np.allclose(response["gain_db"], 20 * math.log10(25 * GM), atol=0.1)
-    assert np.all(response["s11_db"] < -40)
+def test_collector_shot_noise_follows_the_current():
+    # 2qIc: a stage at twice the current, with its gm, carries twice the shot noise
+    amplifier = model.Amplifier(elements("stage.spice"), [stage_fit()], [27.0], {})
+    net = amplifier.network([28e9], 27.0, {"xq": (4e-3, None, 0.9)})
+    shot = [density for owner, (_, _, density) in zip(net.owners, net.sources)
+            if owner == "xq:ic"]
+    assert shot[0][0] == pytest.approx(2 * CHARGE * 4e-3)
 
 
-def test_model_gain_follows_stage_2_current(tmp_path):
-    predicted = model.Model(load(tmp_path, parameters()))
-    response = predicted.response(ic1=IC1, ic2=1.1 * IC2)
-    assert predicted.at(response["gain_db"]) == pytest.approx(
-        20 * math.log10(25 * GM * 1.1), abs=0.01)
+def test_hybrid_pi_fits_its_own_admittance():
+    fit = stage_fit()
+    fit.shared.update(cmu_inner=2e-15, cmu_outer=6e-15, ccs=7e-15, early=300.0, rc=12.0)
+    fit.fixed.update(re=3.5, rbp=2.75, cbeo=1.5e-15, cbco=4.7e-15)
+    frequency = np.linspace(1e9, 90e9, 30)
+    currents = [1e-3, 2e-3, 4e-3]
+    measured = np.array([hbt.device_y(frequency, fit.values(current), 8, current, None, 0.9,
+                                      300.15) for current in currents])
+    initial = {name: value * 1.3 for name, value in {**fit.shared, "n": 1.0, "beta": 100.0,
+                                                     "rbi": 6.0}.items()}
+    result = hbt.fit(frequency, 27.0, 0.9, currents, [current / 100 for current in currents],
+                     measured, initial, fit.fixed)
+    assert result.error < 1e-3
+    assert result.shared["tauf"] == pytest.approx(200e-15, rel=0.02)
+    assert result.per_current["n"][1] == pytest.approx(1.0, rel=0.01)
 
 
-def test_model_sets_stage_current_from_the_code(tmp_path):
-    predicted = model.Model(load(tmp_path, parameters()))
+# Noise figure referred to 290 K
+
+@pytest.mark.parametrize("degrees", [16.85, 85.0])
+def test_matched_pad_reads_its_noise_figure_at_its_temperature(degrees):
+    # A matched pad of loss L at T has F = 1 + (L - 1) T / 290 K
+    amplifier = model.Amplifier(elements("pad.spice"), [stage_fit()], [27.0], {})
+    response = amplifier.response([28e9], degrees, {})
+    loss = 10 ** (-response["gain_db"][0] / 10)
+    assert response["gain_db"][0] == pytest.approx(-6.0, abs=0.01)
+    assert response["s11_db"][0] < -40
+    expected = 10 * math.log10(1 + (loss - 1) * (degrees + model.KELVIN) / model.T0)
+    assert response["nf_db"][0] == pytest.approx(expected, abs=1e-3)
+
+
+# Currents from the code
+
+def case_model(tmp_path, data=None):
+    return model.Model(load(tmp_path, data or case_data()), elements("stage.spice"))
+
+
+def test_model_sets_device_current_from_the_code(tmp_path):
+    predicted = case_model(tmp_path)
     itrim1, itrim2, _ = predicted.dac_currents(31, 1.2, 27.0)
-    assert itrim1 == pytest.approx(1.15 * ITRIM)
-    ic1, ic2 = predicted.stage_currents(itrim1, itrim2, 1.2, 27.0)
-    assert (ic1, ic2) == pytest.approx((1.15 * IC1, 1.15 * IC2))
-    assert predicted.supply_current(0, 1.2, 27.0) == pytest.approx(
-        0.84 * (IC1 + IC2) + 0.5e-3)
+    assert itrim2 == pytest.approx(1.15 * ITRIM)
+    ic, ib, vce = predicted.operating_points(itrim1, itrim2, 1.2, 27.0)["xq"]
+    assert ic == pytest.approx(1.15 * IC)
+    assert ib == pytest.approx(1.15 * IC / 700)
+    assert vce == pytest.approx(0.97)
+    assert predicted.supply_current(0, 1.2, 27.0) == pytest.approx(2 * 0.84 * IC + 0.5e-3)
 
 
-def test_am_sideband_of_a_known_ripple(tmp_path):
-    # Gain in proportion to ic2: a ripple of a volts moving ic2 by h a gives sidebands
-    # of h a / (2 ic2) each
-    ripple = 1e-3
-    predicted = model.Model(load(tmp_path, parameters(ripple=(ripple, 0.0))))
-    sideband = predicted.am_sideband_dbc(0.02, code=16)
-    ic2 = predicted.response(16)["ic2"]
-    assert sideband == pytest.approx(20 * math.log10(ripple * 0.02 / (2 * ic2)), abs=0.05)
+def test_model_gain_rises_with_the_code(tmp_path):
+    predicted = case_model(tmp_path)
+    low = predicted.response([28e9], code=0)["gain_db"][0]
+    high = predicted.response([28e9], code=31)["gain_db"][0]
+    assert high > low + 0.5
 
 
 def test_am_sideband_doubles_with_twice_the_transfer(tmp_path):
-    single = model.Model(load(tmp_path, parameters(ripple=(1e-3, 0.0))))
-    double = model.Model(load(tmp_path, parameters(ripple=(0.0, 2e-3))))
+    single = case_model(tmp_path)
+    data = case_data()
+    data["bias"]["ripple"]["ic"] = [[2e-3, 0.0]]
+    double = case_model(tmp_path, data)
     assert double.am_sideband_dbc(0.02) - single.am_sideband_dbc(0.02) == pytest.approx(
         20 * math.log10(2), abs=0.05)
+
+
+def test_bias_devices_must_be_the_netlist_devices(tmp_path):
+    data = case_data()
+    data["bias"]["devices"] = ["xother"]
+    with pytest.raises(model.ModelError, match="not the netlist's npn13G2"):
+        case_model(tmp_path, data)
+
+
+def test_passive_without_figures_fails():
+    cells = flat.flatten("Xc rfin rfout cap_cmim w=10u l=10u", [], {}, model.KIT_DEVICES)
+    with pytest.raises(model.ModelError, match="no figures of cap_cmim"):
+        model.Amplifier(cells, [stage_fit()], [27.0], {})
 
 
 # DAC and the supply current of a draw
@@ -253,6 +239,12 @@ def test_draw_currents_predict_other_codes():
 
 # Parameter files
 
+def test_case_parameter_file_reads():
+    parameters = model.load_parameters(CASE / "parameters.json")
+    assert parameters.devices == ["xq"]
+    assert parameters.transistors[0].per_current["n"][1] == pytest.approx(1.14)
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="missing"):
         model.load_parameters(tmp_path / "none.json")
@@ -260,16 +252,18 @@ def test_missing_parameter_file_fails(tmp_path):
 
 def test_garbled_parameter_file_fails(tmp_path):
     path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(parameters())[:-40])
+    path.write_text((CASE / "parameters.json").read_text()[:-40])
     with pytest.raises(model.ModelError, match="not a readable parameter file"):
         model.load_parameters(path)
 
 
-@pytest.mark.parametrize("where, name", [((), "vdd"), (("bias",), "ripple"),
-                                         (("stages",), "enable_low"),
-                                         (("stages", "stage1"), "base_ohm")])
+@pytest.mark.parametrize("where, name", [
+    ((), "vdd"), (("bias",), "ripple"), (("bias",), "devices"), (("bias", "points", 0), "vce"),
+    (("transistors", 0, "shared"), "tauf"), (("transistors", 0, "per_current"), "beta"),
+    (("transistors", 0, "fixed"), "rbp"), (("passives",), "temperatures"),
+    (("passives", "sizes", "cap_cmim w=3e-05 l=3e-05", 0), "farad")])
 def test_missing_field_fails_and_names_it(tmp_path, where, name):
-    data = copy.deepcopy(parameters())
+    data = copy.deepcopy(case_data())
     part = data
     for key in where:
         part = part[key]
@@ -280,28 +274,28 @@ def test_missing_field_fails_and_names_it(tmp_path, where, name):
 
 @pytest.mark.parametrize("value", ["1.2", None, float("nan"), True])
 def test_garbled_number_fails(tmp_path, value):
-    data = parameters()
-    data["vdd"] = value
-    with pytest.raises(model.ModelError, match="field vdd is not a number"):
+    data = case_data()
+    data["transistors"][0]["shared"]["cje"] = value
+    with pytest.raises(model.ModelError, match="field cje is not a number"):
         load(tmp_path, data)
 
 
-def test_matrix_of_the_wrong_shape_fails(tmp_path):
-    data = parameters()
-    data["stages"]["points"][0]["y"]["re"] = data["stages"]["points"][0]["y"]["re"][:2]
-    with pytest.raises(model.ModelError, match="shape"):
+def test_per_current_list_of_the_wrong_length_fails(tmp_path):
+    data = case_data()
+    data["transistors"][0]["per_current"]["rbi"] = [8.6, 8.4]
+    with pytest.raises(model.ModelError, match="field rbi has 2 values, not 3"):
         load(tmp_path, data)
 
 
-def test_pins_in_another_order_fail(tmp_path):
-    data = parameters()
-    data["stages"]["pins"] = list(reversed(model.PINS))
-    with pytest.raises(model.ModelError, match="stages.pins"):
+def test_ripple_of_the_wrong_count_fails(tmp_path):
+    data = case_data()
+    data["bias"]["ripple"]["ic"] = [[1e-3, 0.0], [0.0, 0.0]]
+    with pytest.raises(model.ModelError, match="field ic of ripple has 2 entries"):
         load(tmp_path, data)
 
 
-def test_stage_without_two_points_off_nominal_fails(tmp_path):
-    data = parameters()
-    del data["stages"]["points"][2]
-    with pytest.raises(model.ModelError, match="stage 1 needs two admittance points"):
-        model.Model(load(tmp_path, data))
+def test_negative_fitted_value_fails(tmp_path):
+    data = case_data()
+    data["transistors"][0]["shared"]["rbx"] = -3.6
+    with pytest.raises(model.ModelError, match="not positive"):
+        load(tmp_path, data)
