@@ -3,8 +3,11 @@
 import sys
 from pathlib import Path
 
-from radka28 import model, ngspice, trim
+import numpy as np
+
+from radka28 import hbt, model, ngspice, trim
 from radka28.benches import deck
+from radka28.benches import model as model_bench
 
 # Codes whose DC reads give the DAC's fixed leg, each binary weight and the bias lines
 BLOCK_CODES = (0, 1, 2, 4, 8, 16)
@@ -41,16 +44,28 @@ def deck_text(setup, top_path, codes, vectors, drawn):
     return "\n".join(lines)
 
 
-def read_codes(setup, name, codes, probes, draw):
-    """Rail, itrim and stage currents (A) of the draw at each code, from one ngspice run."""
+def device_vectors(devices):
+    vectors = []
+    for device in devices:
+        vectors += [model_bench.probe(device.name, "ic"), model_bench.probe(device.name, "ib"),
+                    f"v({device.nodes[0]})", f"v({device.nodes[2]})"]
+    return list(dict.fromkeys(vectors))
+
+
+def read_codes(setup, name, codes, probes, draw, devices=()):
+    """Rail, itrim and stage currents (A) of the draw at each code, from one ngspice run.
+
+    Where devices are given, each code's reading also holds their (ic, ib, vce).
+    """
     folder = Path(setup.folder)
     top_path = folder / "radka28_metered.spice"
     top_path.write_text(metered_top().text())
     netlist_text = Path(setup.netlist).read_text()
     drawn = deck.drawn_parameters(netlist_text)
     meters = {net: f"i(v.xdut.{meter})" for net, meter in METERS.items()}
-    vectors = ["i(vsup)", *meters.values(), *(name for names in probes.values()
-                                              for name in names)]
+    vectors = list(dict.fromkeys(["i(vsup)", *meters.values(),
+                                  *(name for names in probes.values() for name in names),
+                                  *device_vectors(devices)]))
     log = deck.run(folder, name, deck_text(setup, top_path, codes, vectors, drawn))
     deck.analysis_temperature(log, setup.temperature)
     draw.check(deck.printed(log, "draw", drawn), name)
@@ -61,7 +76,41 @@ def read_codes(setup, name, codes, probes, draw):
                           **{net: values[meter] for net, meter in meters.items()},
                           **{stage: sum(values[name] for name in names)
                              for stage, names in probes.items()}}
+        readings[code]["points"] = {
+            device.name: (values[model_bench.probe(device.name, "ic")],
+                          values[model_bench.probe(device.name, "ib")],
+                          values[f"v({device.nodes[0]})"] - values[f"v({device.nodes[2]})"])
+            for device in devices}
     return readings
+
+
+def predicted_gain(setup, elements, devices, points):
+    """The model's gain (dB) at 28 GHz with the draw's own operating points.
+
+    The transistor and passive blocks run at the corner as in the model bench.
+    """
+    folder = Path(setup.folder)
+    includes = model_bench.block_includes(setup)
+    temperatures = [setup.temperature]
+    passive_text, keys = model_bench.passive_deck(elements, temperatures)
+    passives = model_bench.read_passives(
+        deck.run(folder, "passives", passive_text.replace("{includes}", includes)),
+        keys, temperatures)
+    currents = np.array([points[device.name][0] * hbt.REFERENCE_NX
+                         / float(device.parameters.get("nx", 1)) for device in devices])
+    weights = np.array([points[device.name][0] for device in devices])
+    vce = float(np.average([points[device.name][2] for device in devices], weights=weights))
+    reference = float(np.average(currents, weights=weights))
+    conditions = [(setup.temperature, vce,
+                   [reference * step for step in model_bench.CURRENT_STEPS])]
+    log = deck.run(folder, "device",
+                   model_bench.device_deck(conditions).replace("{includes}", includes))
+    fits = [hbt.Fit(record["temperature"], record["vce"], record["currents"],
+                    record["shared"], record["per_current"], record["fixed"], record["error"])
+            for record in model_bench.fit_devices(setup, log, conditions)]
+    amplifier = model.Amplifier(elements, fits, temperatures, passives)
+    response = amplifier.response([28e9], setup.temperature, points)
+    return float(response["gain_db"][0])
 
 
 def main():
@@ -69,6 +118,9 @@ def main():
     netlist_text = Path(setup.netlist).read_text()
     draw = trim.Draw()
     try:
+        elements = model_bench.macro_elements(netlist_text, setup.vdd)
+        devices = [element for element in elements
+                   if model.KIT_DEVICES.get(element.kind) == "transistor"]
         probes = {stage: deck.collector_probes(netlist_text, net) for stage, net in STAGES.items()}
 
         # Block figures of this draw from DC reads
@@ -88,15 +140,21 @@ def main():
         except trim.Refusal as refusal:
             print(f"the model's trim refuses this draw: {refusal}", flush=True)
             print("trim_pass = 0")
+            print(f"idd_ma = {1e3 * readings[16]['idd']:.4f}")
             return 0
-        passed = result.error_pct <= LIMIT_PCT
         print(f"model trims to code {result.code}, {result.idd_ma:.4f} mA", flush=True)
 
-        # Read the draw on transistors at that code
-        check = read_codes(setup, "check", (result.code,), probes, draw)[result.code]
+        # Read the draw on transistors at that code, and judge it by that read
+        check = read_codes(setup, "check", (result.code,), probes, draw,
+                           devices)[result.code]
         idd_ma = 1e3 * check["idd"]
+        passed = abs(idd_ma - trim.TARGET_MA) / trim.TARGET_MA * 100 <= LIMIT_PCT
+
+        # Predict the draw's gain from its own operating points
+        print("model gain of the draw", flush=True)
+        gain = predicted_gain(setup, elements, devices, check["points"])
     except (trim.TrimError, model.ModelError, deck.SimulationError, deck.NetlistError,
-            ngspice.OutputError, OSError) as error:
+            ngspice.OutputError, ValueError, OSError) as error:
         print(f"yield bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -105,6 +163,7 @@ def main():
     print(f"idd_model_ma = {result.idd_ma:.4f}")
     print(f"idd_ma = {idd_ma:.4f}")
     print(f"idd_model_error_pct = {abs(result.idd_ma - idd_ma) / idd_ma * 100:.4f}")
+    print(f"gain_28g_model_db = {gain:.3f}")
     return 0
 
 
