@@ -154,3 +154,27 @@ AM sidebands of -21 dBc
    The model found stage 2's bias moving with the supply at 10 MHz through
    the interstage capacitor, not through the bias loops. Not fixed; *Model*
    gives the path and the fix, and the stretch row stays listed.
+
+Model bench stopped at the inline inductor file
+   The bench looked for ``ind_q15`` instances and an ammeter behind Lc1, and
+   the inductors are now plain L and R elements with couplings. The model now
+   flattens the netlist that it is handed, and the bias block meters each
+   npn13G2's collector, so it names neither a pin nor an inductor.
+
+Fitted n of 1.43 with re of 0.85 ohm
+   With re free the fit traded it against n through gm re, and landed on
+   tauF of 133 fs with an error no worse than the physical fit. re now comes
+   from the kit's card at the temperature, and n fits 1.13 to 1.16.
+
+Closed-form stage read 4 % off
+   S came from inverting the open-circuit impedance, which is near 5e11 ohm
+   at a collector with no output conductance, so precision was lost. S now
+   comes from the network solved with its ports terminated, and the device's
+   Y from a Schur complement.
+
+Model noise figure 0.16 dB under .noise
+   ngspice's VBIC noise routine evaluates rbp's thermal noise across re
+   instead of between bp and cx. The model keeps the card's placement. Placed
+   as ngspice places it, the model agrees within 0.02 dB at tt (see *Model*).
+   Not changed in the model. The ngspice fault is reported with the run.
+

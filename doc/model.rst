@@ -1,20 +1,104 @@
 Model
 =====
 
-The model of radka28 (``radka28/model.py``) predicts the gain, S11 and noise
-figure from 26 to 30 GHz, each stage's collector current and the supply
-current, against the trim code, the supply, the temperature and, for the
-supply current, the mismatch draw. It is built from block simulations that the
-model bench runs at the same corner, and it holds no figure of its own apart
-from the fixture's pad, strap and inductor Q, which are the plan's.
+The model of radka28 (``radka28/model.py``) is a small-signal circuit of the
+whole macro in its test fixture. numpy solves it node by node. Each npn13G2 is
+a hybrid-pi whose parameters come from a block simulation of one transistor,
+and every other element keeps its size from the netlist. The model gives the
+gain, S11 and noise figure from 26 to 30 GHz, every transistor's operating
+point and the supply current against the trim code, the supply and the
+temperature. The block benches never simulate the amplifier, so the model's
+agreement with the macro on transistors is a real check.
+
+The circuit
+-----------
+
+The model bench reads the netlist that signoff hands it (schematic or
+extracted core, with the DAC), the inductor file with its couplings, the core
+and top levels and the fixture. It flattens them into elements named as
+ngspice names them (``xdut.xcore.x129``, ``xdut.base1``), so it follows
+whatever topology the core has. No pin or stage is named in the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Element
+     - In the model
+   * - R, C, L and K
+     - Their values. Inductors form one inductance matrix with their
+       couplings. An inductor or resistor of zero value is a short.
+   * - Extracted capacitances
+     - Every one, between RF nodes as well as to ground.
+   * - rppd, cap_cmim
+     - Their series element and shunt capacitance from the passive block for
+       their own size, at the temperature.
+   * - cparasitic
+     - Its capacitance.
+   * - npn13G2
+     - The fitted hybrid-pi, scaled to the device's Nx, at its own collector
+       current, base current and Vce.
+   * - MOS devices
+     - Open. They sit only in the bias cells and the DAC, behind the bias
+       filters' capacitors.
+   * - Voltage sources, current sources
+     - Shorts and opens.
+
+The ports are those of the S-parameter bench. Port 1 lies between rfin and
+the pad's ground, and port 2 between rfout and VSS.
+
+Hybrid-pi
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Element
+     - Nodes
+     - Value
+   * - gm
+     - ci to ei, by v(bi, ei)
+     - Ic / (n VT), VT = kTj/q. Tj is the ambient temperature plus the
+       card's rth times Ic Vce.
+   * - rpi, Cpi
+     - bi to ei
+     - beta / gm, and Cje + tauF gm
+   * - go
+     - ci to ei
+     - Ic / VA
+   * - rbx, rbi
+     - b to bx, bx to bi
+     -
+   * - re
+     - e to ei
+     - The card's, at the temperature
+   * - rcx, rci
+     - c to cx, cx to ci
+     - The fitted total, split as in the card
+   * - Cmu
+     - bi to ci (intrinsic), bx to bp (extrinsic), b to c (overlap)
+     - Split around rb as the card splits it
+   * - rbp
+     - cx to bp
+     - The card's
+   * - Ccs
+     - bp to the substrate node
+     - Then the card's substrate R and C to the device's bulk
+   * - Cbeo
+     - b to e
+     - The card's overlap
+
+A device of Nx emitters takes capacitances times Nx/8 and resistances times
+8/Nx of the Nx = 8 fit.
 
 Blocks
 ------
 
-The model bench (``python3 -m radka28.benches.model``) simulates three blocks
-of the extracted core and the DAC's schematic, writes their figures into
-``model_parameters.json`` in its run folder, and reads them back through the
-model's parameter reader, which refuses a missing or garbled field by name.
+The model bench (``python3 -m radka28.benches.model``) runs four blocks at
+the corner and writes their figures into ``model_parameters.json`` in its run
+folder. The model's parameter reader refuses a missing or garbled field by
+name.
 
 .. list-table::
    :header-rows: 1
@@ -24,174 +108,159 @@ model's parameter reader, which refuses a missing or garbled field by name.
      - Simulation
      - What the model takes from it
    * - DAC
-     - The DAC alone, its outputs held 0.3 V below VDD where the bias cells'
-       RZ hold them, at all 32 codes, at 1.08, 1.2 and 1.32 V and at -40,
-       27 and 85 C.
-     - For each output, its fixed leg and its five binary weights (least
-       squares over the 32 codes), and the DAC's own supply current.
-   * - Bias cells with their stages
-     - The extracted core with its inductors, itrim1 and itrim2 from bench
-       sources. Operating points at the code-16 itrim and at 0.84 and 1.16
-       of it for each stage, then at nominal itrim over the supply and
-       temperature grid. An AC run at 10 MHz from the supply.
-     - Each stage's collector current as a straight line in its own itrim,
-       the core's supply current as a plane in both, scaled by what the
-       supply and temperature do. The 10 MHz transfer from the supply to
-       each stage's collector current.
-   * - Stages
-     - The extracted core driven at its eleven pins (the input, both ends of
-       every inductor, the output shunt), one pin at a time, every other pin
-       held at AC ground, across the band. The inductors are replaced by
-       1 uH DC feeds. Eight bias states: nominal, each stage at 0.84 and 1.16
-       of its itrim, the supply 60 mV each side, and EN low.
-     - The pins' admittance matrix at each state. Each stage's base and
-       collector currents, base resistance (rbx plus the intrinsic part from
-       the operating point) and emitter resistance.
+     - The DAC alone, its outputs held 0.3 V below VDD, at all 32 codes, at
+       1.08, 1.2 and 1.32 V and at -40, 27 and 85 C.
+     - For each output, its fixed leg and its five binary weights, and the
+       DAC's own supply current.
+   * - Bias
+     - The macro at DC with the DAC replaced by bench sources, with an
+       ammeter in each npn13G2's collector. Operating points at the code-16
+       itrim and at 0.84 and 1.16 of it for each itrim, then over the
+       supply and temperature grid. An AC run at 10 MHz from the supply.
+     - Each device's Ic and Ib as a plane in both itrims, scaled by the grid,
+       and its Vce from the grid. The core's supply current. Each device's
+       10 MHz collector current per volt of supply.
+   * - Transistor
+     - One npn13G2 of Nx = 8 alone, its emitter current set and its Vce held
+       at the stages' own (current-weighted), at the stages' current density
+       times 0.75, 1 and 1.3, at the corner's temperature and at -40 and
+       85 C. Y at its base, collector and emitter from 1 to 90 GHz.
+     - A least-squares fit for each temperature. Cje, tauF, rbx, rc, the two
+       fitted Cmu parts, Ccs and VA are shared by the three currents; n, beta
+       and rbi are fitted at each current and taken linear in log Ic between
+       them.
+   * - Passives
+     - Each size of rppd and cap_cmim in the netlist alone, at 28 GHz, at
+       the same temperatures.
+     - Its series resistance (and capacitance), and its shunt capacitance,
+       split between its ends.
 
-The pins of the core are those of the plan's drawn core, where the inductors
-join it, so the block benches reach both stages without a probe inside the
-extracted cell.
+You can read the fit in the bench's log. At tt on the extracted core the fit
+error is 0.14 to 0.15 % rms over 1 to 90 GHz. tauF is 181, 217 and 247 fs
+at -40, 27 and 85 C, beta 1411, 727 and 501, and n 1.13, 1.14 and 1.16. n
+is above the card's 1.018 because the card's knee current compresses gm at
+these currents. re is taken from the card, because at low frequency it
+trades against n through gm re, and a free fit lands on n of 1.4 with re of
+0.9 ohm.
 
-Equations
+Temperature enters through VT, the junction temperature and the fitted
+change of tauF, beta, n and rb. Supply, trim code and mismatch enter through
+each device's current.
+
+Noise
+-----
+
+Every source is an independent current between two nodes:
+
+- 2qIc from ci to ei and 2qIb from bi to ei,
+- 4kTj/R of rbx, rbi, re, rcx, rci and rbp,
+- 4kT/R of every resistor and of the card's substrate resistor, the
+  inductors' series resistors included,
+- 4kT Re(Y) of each capacitor with its series resistance.
+
+The source is 50 ohm at 290 K and the load is silent. The noise figure is
+1 plus the output noise of all other sources over that of the source. The
+bench prints each element's share at 28 GHz.
+
+Agreement
 ---------
 
-The DAC gives each output's current as its fixed leg plus the weights of the
-bits that are set. Each stage's collector current is a line in its own itrim,
-and the supply current is the core's plane in both itrims plus the DAC's own
-current. The supply and temperature enter as the ratio of the current at the
-new condition to that at the corner, both at nominal itrim, interpolated
-linearly in the grid.
-
-The admittance of the core at its pins is the nominal matrix plus a quadratic
-in each stage's collector current, through that stage's three states, plus a
-term in the supply. The supply term is the difference of the two supply states
-less the part that their stage currents explain.
-
-The core's matrix is then closed by its six inductors, each with a series
-resistance that gives a Q of 15 at 28 GHz, and reduced to a two-port from the
-input pin to the end of the output inductor. That two-port is cascaded behind
-the 50 fF pad across the input and the 50 pH strap. The strap carries the
-input's return alone, since the output line returns in VSS, so in the cascade
-it is a series element. S21 and S11 follow between 50 ohm ports.
-
-Noise is carried as correlation matrices (Hillbrand and Russer): the noise
-currents of every source are reduced with the core to the two-port's
-short-circuit noise currents, turned into its input noise voltage and current,
-and passed through the lossless pad and strap. The noise figure follows for a
-50 ohm source at 290 K. The noise sources are:
-
-- the inductors' series resistance at the circuit temperature,
-- the core's resistors, from the admittance of the core with EN low, where it
-  is passive, as 2kT(Y + Y\ :sup:`H`) (Bosma's theorem),
-- each stage's base and collector shot noise, 2qIb and 2qIc,
-- the thermal noise of each stage's base and emitter resistance, which acts
-  through the core's admittance column of that pin.
-
-Stage 2's emitter is VSS itself, so its emitter resistance is left out; it
-sits behind stage 1's gain.
-
-The AM sidebands of a supply ripple come from the gain's slope against each
-stage's current, times the 10 MHz transfer to that current, plus the gain's
-slope against the supply at fixed stage currents. The model gives the larger of
-the two sidebands of the complex gain, so it counts the phase part as well.
-
-Supply current of a mismatch draw
----------------------------------
-
-The yield bench (``python3 -m radka28.benches.trim_yield``) reads one mismatch
-draw of every device of the macro, the stage HBTs included, at 27 C and 1.2 V.
-DC operating points at codes 0, 1, 2, 4, 8 and 16, with an ammeter in each
-itrim line, give the block figures of that draw: the DAC's fixed leg and
-weights, each stage's line in its itrim, and the rest of the supply current
-as a line in the sum of both itrims. The model's supply current then stands in
-for the tester's reads, and the shipped trim procedure (``radka28.trim``) picks
-the code. ``trim_pass`` is 1 where the model's current at that code lies within
-4 % of 9 mA. The bench then reads the same draw on transistors at that code and
-prints ``idd_ma`` and the model's error beside it. Every read of a draw prints
-the drawn device parameters, and the bench stops if two reads differ.
-
-Agreement and results
----------------------
-
-The figures below come from the CI run of commit 3872503 (``signoff run
-signoff/radka28.toml``), on the extracted core with the DAC's schematic. The
-macro's gain at 28 GHz is from the model bench's own S-parameter run of the
-whole macro at code 16, and the noise figure from the noise bench.
+The figures come from ``signoff sim signoff/radka28.toml model`` at each
+corner on commit a55af59, extracted core and DAC schematic. The tt row was
+also run on the schematic (``--schematic``). The transistor side is the whole
+macro's S-parameters at code 16, at the corner's process and supply and at
+each temperature, and its ``.noise`` at 28 GHz, both referred to 290 K.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain, model (dB)
-     - Gain, transistors (dB)
-     - Error (dB)
-     - Noise figure, model (dB)
-     - Noise figure, .noise (dB)
-     - Supply current at code 16, model / transistors (mA)
+     - Gain error at the corner (dB)
+     - at -40 C (dB)
+     - at 85 C (dB)
+     - NF, model / .noise (dB)
+     - NF error (dB)
+   * - tt, schematic
+     - 0.018
+     - 0.018
+     - 0.022
+     - 1.82 / 1.98
+     - 0.159
    * - tt
-     - 18.19
-     - 18.15
-     - 0.041
-     - 2.34
-     - 2.17
-     - 9.28 / 9.24
+     - 0.021
+     - 0.020
+     - 0.024
+     - 1.99 / 2.17
+     - 0.171
    * - ss_cold
-     - 18.70
-     - 18.67
-     - 0.035
-     - 2.09
-     - 1.94
-     - 9.20 / 9.16
-   * - ss_hot
-     - 15.43
-     - 15.40
-     - 0.037
-     - 3.23
-     - 3.03
-     - 9.28 / 9.25
-   * - ff_cold
-     - 21.35
-     - 21.31
      - 0.039
-     - 1.56
-     - 1.41
-     - 9.21 / 9.17
+     - 0.039
+     - 0.054
+     - 1.65 / 1.94
+     - 0.291
+   * - ss_hot
+     - 0.063
+     - 0.046
+     - 0.063
+     - 2.79 / 3.03
+     - 0.245
+   * - ff_cold
+     - 0.005
+     - 0.005
+     - 0.003
+     - 1.31 / 1.41
+     - 0.095
    * - ff_cold_rc_wcs
-     - 22.44
-     - 22.40
-     - 0.040
-     - 1.49
-     - 1.33
-     - 9.30 / 9.25
+     - 0.010
+     - 0.010
+     - 0.009
+     - 1.24 / 1.33
+     - 0.092
 
-The gain agrees within 0.05 dB at every corner against the specification's
-0.7 dB. The model's noise figure reads 0.15 to 0.20 dB high. Its noise
-sources sit at the pins rather than at the transistors' inner nodes, and
-ngspice's own HBT noise is not taken apart; neither was checked further,
-because no row judges the model's noise figure.
+The model gain at 28 GHz on the extracted core at tt is 18.13 dB at 27 C,
+20.00 dB at -40 C and 16.62 dB at 85 C.
 
-Over the 200 mismatch draws of the yield bench at tt, the model trimmed every
-draw within 4 % of 9 mA, at codes 5 to 23, and its current at the chosen code
-lay within 0.03 % of the transistors' at that code in every draw. The datasheet
-gives the tables and curves of every corner.
+The model's noise figure reads low because ngspice misplaces one source.
+Its VBIC noise routine evaluates the thermal noise of rbp between the
+emitter's inner and outer nodes, across re, and not between bp and cx. The
+model keeps rbp where the card puts it, where behind Cjep it hardly reaches
+the base. The bench also prints the model's noise figure with rbp's noise
+placed as ngspice places it. At tt that reads 1.996 dB on the schematic
+(.noise 1.979 dB) and 2.184 dB extracted (.noise 2.165 dB). The error that
+remains is then 0.02 dB, and each device's parts (2qIc, 2qIb, rbi, re, rc)
+agree with ngspice's within a few percent.
+
+The model's supply current at code 16 is 9.285 mA against 9.242 mA on
+transistors at tt.
+
+Supply current of a mismatch draw
+---------------------------------
+
+The yield bench (``python3 -m radka28.benches.trim_yield``) reads one
+mismatch draw of every device at 27 C and 1.2 V. DC operating points at codes
+0, 1, 2, 4, 8 and 16 give the draw's DAC weights, each stage's line in its
+itrim and the rest of the supply current. The model's supply current stands
+in for the tester's reads, and the shipped trim procedure picks the code.
+The bench then reads the draw on transistors at that code. ``trim_pass`` is
+1 where that transistor read lies within 4 % of 9 mA, and
+``idd_model_error_pct`` gives the model's error against it. The transistor
+and passive blocks then run at the corner, and the model prints the draw's
+gain at 28 GHz (``gain_28g_model_db``) from the draw's own operating points.
+Every read prints the drawn device parameters, and the bench stops if two
+reads differ.
 
 AM sidebands
 ------------
 
-The model gives -21.5 dBc for a 20 mV, 10 MHz ripple at typical and -17.0 dBc
-at ff_cold_rc_wcs, its worst (-26.2 to -17.0 dBc over the five corners, same
-run), against the stretch row's -40 dBc, so the row is missed and listed in
-``signoff/pending``. The bias loops are not the cause. A probe of the bias block's deck at tt (ngspice run by hand on the model
-bench's deck, with node voltages printed) shows stage 1's collector and supply
-node following VDD at 10 MHz (0.98 V/V), as
-they must through RD1. The interstage capacitor CC (2 pF, 8 kohm at 10 MHz)
-carries that ripple onto stage 2's base, whose DC feed is 14 kohm from a
-filter node that is not stiff at 10 MHz. Stage 2's base then moves by about
-0.58 V/V, and its collector current by about 37 mA/V. A ripple of 20 mV thus
-moves stage 2 by about a quarter of its current, which the linear model
-reports only roughly. The filter at B does its job (vbias2 moves by 0.07 V/V).
+The ripple moves each device's collector current by its 10 MHz transfer from
+the supply, and the model takes the gain's slope against each current alone.
+The sidebands are those of the complex gain, so the phase part counts too.
+The collector voltage's own ripple, through Cmu and go, is left out.
 
-A fix needs a low impedance at 10 MHz at stage 2's base that stays high at
-28 GHz: a choke of a few nH from the base feed to a decoupled bias node, or a
-series RC of some 300 ohm and 40 pF from lbin2 to VSS, which costs about 1 dB
-of gain and a new drawn capacitor. Neither was built.
+On the same runs the model gives -21.7 dBc at tt, -22.1 dBc at ss_cold,
+-26.4 dBc at ss_hot, -18.5 dBc at ff_cold and -17.5 dBc at ff_cold_rc_wcs for a 20 mV ripple, against the
+stretch row's -40 dBc, so the row stays missed and listed in
+``signoff/pending``. Stage 1's collector follows VDD at 10 MHz through its
+load, and the interstage capacitor carries that ripple onto stage 2's base,
+whose DC feed is not stiff at 10 MHz. The revised interstage, a small series
+capacitor with a shunt inductor to a decoupled bias node, is the fix.
