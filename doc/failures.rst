@@ -176,5 +176,5 @@ Model noise figure 0.16 dB under .noise
    ngspice's VBIC noise routine evaluates rbp's thermal noise across re
    instead of between bp and cx. The model keeps the card's placement. Placed
    as ngspice places it, the model agrees within 0.02 dB at tt (see *Model*).
-   Not changed in the model. The ngspice fault is reported with the run.
+   The model is not changed, and the fault is one to report to ngspice.
 
