@@ -166,7 +166,7 @@ steps:
 #. Read the current at code 16 as the untrimmed current, and write the trim
    record.
 
-Each read averages the rail current over a window that opens 1.5 us after EN
+Each read averages the rail current over a window that opens 5.0 us after EN
 rises and closes 0.2 us later, and fails if the current still moves by more
 than 0.05 % across it. The window must open after the supply current has
 settled at the slowest corner's start-up, and you move it with

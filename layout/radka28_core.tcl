@@ -367,7 +367,7 @@ proc draw_bias {prefix x0 y0} {
     set margin 3.0
 
     # Capacitor plates are 1.2 um wider than their MIM, and 2 um apart
-    set plates_right [expr {$x0 + $margin + 2 * ($::cf_width + 1.2) + 41.2 + 9.2 + 3 * 2.0}]
+    set plates_right [expr {$x0 + $margin + 3 * ($::cf_width + 1.2) + 41.2 + 9.2 + 4 * 2.0}]
     device ${p}MT sg13_lv_nmos [expr {$x0 + $margin}] [expr {$y0 + 0.5}] \
         w 1 l 10 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
     kit_cell ${p}QREP npn13G2 [expr {$plates_right - 7.0}] [expr {$y0 + 0.5}]
@@ -488,12 +488,14 @@ proc draw_bias {prefix x0 y0} {
     set x [expr {[right ${p}CFA] + 2.0}]
     capacitor ${p}CFB $x $yplate $::cf_width 81.6
     set x [expr {[right ${p}CFB] + 2.0}]
+    capacitor ${p}CFC $x $yplate $::cf_width 81.6
+    set x [expr {[right ${p}CFC] + 2.0}]
     capacitor ${p}CC $x $yplate 40 40
     set x [expr {[right ${p}CC] + 2.0}]
     capacitor ${p}CREP $x $yplate 8 8
 
     # Feed the plates from the channel
-    foreach cap {CFA CFB} {
+    foreach cap {CFA CFB CFC} {
         top_plate_feed ${p}$cap vbias [expr {[left ${p}$cap] + 4.0}]
         bottom_plate_feed VSS [expr {[left ${p}$cap] + 8.0}]
         bottom_plate_feed VSS [expr {[right ${p}$cap] - 8.0}]

@@ -5,7 +5,7 @@
 * bench sets one at a time.
 .subckt radka28_inductors VSS lbin1 base1 emitter1 supply1 collector1 feed2 base2 supply2
 + collector2 output2 RFOUT q=15 k_lb_lc1=0 k_lb_lc2=0 k_lb_lo=0
-.param lb=355.6p le=56.0p lc1=338.3p lb2=136.9p lc2=329.1p lo=42.5p
+.param lb=355.6p le=53.6p lc1=327.8p lb2=131.9p lc2=333.1p lo=45.8p
 .param w28={2*3.14159265358979*28e9}
 
 * Stage 1: base, emitter and load

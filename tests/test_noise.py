@@ -190,7 +190,7 @@ def test_budget_groups_of_a_flat_core():
     from radka28.post.noise import budget_groups
     cells = Path(__file__).resolve().parent / "cases" / "trim" / "bias_cell.spice"
     flat = """.subckt radka28_core VDD VSS rfin itrim1 itrim2 nbias EN lbin1 base1 emitter1
-+ collector1 supply1 lbin2 base2 collector2 supply2 output2
++ collector1 supply1 feed2 base2 collector2 supply2 output2
 X127 collector1 base1 emitter1 VSS npn13g2 nx=8
 X90 collector1 supply1 VSS rppd l=1.06u w=4u
 X29 lbin1 vbias1 VSS rppd l=7.6u w=0.5u
@@ -199,5 +199,5 @@ X3 VDD gate cap_cmim l=40u w=40u
 """
     groups = budget_groups(cells.read_text() + flat)
     assert groups["q1"] == ["q.xdut.xcore.x127.qnpn13g2"]
-    assert groups["stage1_load"] == ["r.xdut.xind.xlc1.r1", "n.xdut.xcore.x90.nr1"]
+    assert groups["stage1_load"] == ["r.xdut.xind.rc1", "n.xdut.xcore.x90.nr1"]
     assert groups["feeds"] == ["n.xdut.xcore.x29.nr1"]

@@ -374,7 +374,7 @@ def test_read_returns_the_rail_current(tester, monkeypatch):
     ({"pins": 19}, "carry code 19"),
     ({"enable": False}, "EN sits"),
     ({"supply": 1.08}, "supply reads"),
-    ({"ramp_ma": 0.1}, "still moving"),
+    ({"ramp_ma": 0.5}, "still moving"),
 ], ids=["code", "enable", "supply", "unsettled"])
 def test_read_refuses_a_wrong_run(tester, monkeypatch, fault, match):
     monkeypatch.setattr(spice, "run_stepped", FakeSimulator(**fault))
@@ -637,11 +637,11 @@ def test_refusal_without_a_step_when_the_verify_read_is_near_enough():
 
 # Read window
 
-def test_default_read_window_is_unchanged():
-    assert trim.READ_WINDOW_US == (1.5, 1.7)
+def test_default_read_window_opens_after_the_slowest_start_up():
+    assert trim.READ_WINDOW_US == (5.0, 5.2)
     assert trim.TRIM_TIMING.enable_at == 100e-9
-    assert trim.TRIM_TIMING.window == (1.6e-6, 1.8e-6)
-    assert trim.TRIM_TIMING.stop == 1.8e-6
+    assert trim.TRIM_TIMING.window == (5.1e-6, 5.3e-6)
+    assert trim.TRIM_TIMING.stop == 5.3e-6
 
 
 def test_read_window_follows_enable():
@@ -668,7 +668,7 @@ def test_read_runs_to_the_end_of_its_window(tmp_path, monkeypatch):
 
     # A current that settles 0.4 us after EN still moves 1.5 us after it
     with pytest.raises(TrimError, match="still moving"):
-        trim.Tester(setup).rail_ma(20, True)
+        trim.Tester(setup, timing=trim.read_timing((1.5, 1.7))).rail_ma(20, True)
     late = trim.Tester(setup, timing=trim.read_timing((3.0, 3.2)))
     assert late.rail_ma(20, True) == pytest.approx(9.5, abs=1e-3)
     assert "tran 5e-09 3.3e-06" in simulator.decks[-1].splitlines()
@@ -743,7 +743,7 @@ def test_command_refuses_a_stuck_bit_with_every_read(command, monkeypatch, capsy
     assert record["verified_code"] == 22
     assert record["verified_ma"] == pytest.approx(9.576)
     assert record["verified_error_pct"] == pytest.approx(6.4)
-    assert record["tolerance_pct"] == 4.0 and record["read_window_us"] == [1.5, 1.7]
+    assert record["tolerance_pct"] == 4.0 and record["read_window_us"] == [5.0, 5.2]
     assert record["code"] is None and record["idd_ma"] is None
     assert record["idd_error_pct"] is None and record["idd_untrimmed_ma"] is None
 
@@ -762,19 +762,19 @@ def test_command_records_a_trimmed_part_as_verified(command, monkeypatch, capsys
 
 def test_command_reads_in_the_window_it_is_given(command, monkeypatch, capsys):
     arguments, folder = command
-    simulator = FakeSimulator(macro=Macro().current, settle_ma=2.0)
+    simulator = FakeSimulator(macro=Macro().current, settle_ma=2.0, settle_us=1.5)
     status, record = trim_by_main(command, monkeypatch, capsys, simulator)
     assert status == 2 and "still moving" in record["reason"]
 
     monkeypatch.setattr(spice, "run_stepped", simulator)
     simulator.decks.clear()
-    assert trim.main([*arguments, "--read-window", "3", "3.2"]) == 0
+    assert trim.main([*arguments, "--read-window", "10", "10.2"]) == 0
     print(capsys.readouterr().out)
     record = json.loads((folder / trim.RECORD).read_text())
     assert record["status"] == "trimmed" and record["code"] == 23
-    assert record["read_window_us"] == [3.0, 3.2]
+    assert record["read_window_us"] == [10.0, 10.2]
     assert len(simulator.decks) == 5
-    assert all("tran 5e-09 3.3e-06" in text.splitlines() for text in simulator.decks)
+    assert all("tran 5e-09 1.03e-05" in text.splitlines() for text in simulator.decks)
 
 
 def test_command_reports_a_failed_read_as_a_failure(command, monkeypatch, capsys):
@@ -817,7 +817,8 @@ written = next(line.split() for line in deck if line.startswith("write "))
 legs = code & MASK | FORCE
 rail_ma = 1.0 + (NOMINAL * (0.84 + 0.01 * legs) if enabled else 0.0)
 points = 401
-times = [1.8e-6 * index / (points - 1) for index in range(points)]
+stop = float(next(line.split()[2] for line in deck if line.startswith("tran ")))
+times = [stop * index / (points - 1) for index in range(points)]
 values = {"i(vsup)": -1e-3 * rail_ma, "v(vs)": vdd, "v(vr)": 0.0, "v(en)": vdd * enabled}
 for bit, pin in enumerate(("trim4", "trim3", "trim2", "trim1", "trim0")):
     values[f"v({pin})"] = vdd * ((code >> (4 - bit)) & 1)
@@ -936,7 +937,7 @@ def test_help_names_the_reads_and_the_record():
     assert result.returncode == 0
     for text in ["--netlist", "--header", "--simulator", "--read-timeout", "trim record",
                  "status", "idd_error_pct", "slope_band_pct_per_code", "codes 8 and 24",
-                 "0.75 to 1.25 %", "--read-window", "1.5 to 1.7 us after EN", "slowest corner",
+                 "0.75 to 1.25 %", "--read-window", "5 to 5.2 us after EN", "slowest corner",
                  "4 % from 9 mA the part is refused, whatever the", "tolerance_pct",
                  "read_window_us", "slope_code", "verified_code, verified_ma, verified_error_pct"]:
         assert text in result.stdout

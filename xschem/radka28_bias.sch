@@ -125,7 +125,10 @@ C {lab_pin.sym} 1400 750 0 1 {name=l45 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 1080 0 0 {name=CFB model=cap_cmim w=68.8u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1050 0 1 {name=l52 lab=vbias}
 C {lab_pin.sym} 1400 1110 0 1 {name=l53 lab=VSS}
-T {two plates of 8.4 pF, 3.8 MHz with Rf. Less lets the supply ripple through B reach stage 1 at ss, 85 C} 1340 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1440 0 0 {name=CFC model=cap_cmim w=68.8u l=81.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1410 0 1 {name=l54 lab=vbias}
+C {lab_pin.sym} 1400 1470 0 1 {name=l55 lab=VSS}
+T {three plates of 8.4 pF (25 pF), 2.5 MHz with Rf. Less lets the supply ripple through B reach stage 1 at ff, -40 C and ss, 85 C} 1340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 720 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 690 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 2100 750 0 1 {name=l47 lab=gate}

@@ -10,11 +10,11 @@ SOURCE_OHMS = 50.0
 # Inductors and the source keep their names; the core's devices are found by their nets
 NAMED = {
     "source": ["rsrc"],
-    "lb": ["r.xdut.xind.xlb.r1"],
-    "le": ["r.xdut.xind.xle.r1"],
-    "stage1_load": ["r.xdut.xind.xlc1.r1"],
-    "stage2": ["r.xdut.xind.xlb2.r1", "r.xdut.xind.xlc2.r1"],
-    "output": ["r.xdut.xind.xlo.r1"],
+    "lb": ["r.xdut.xind.rb"],
+    "le": ["r.xdut.xind.re"],
+    "stage1_load": ["r.xdut.xind.rc1"],
+    "stage2": ["r.xdut.xind.rb2", "r.xdut.xind.rc2"],
+    "output": ["r.xdut.xind.ro"],
 }
 CORE = ("xdut", "xcore")
 FEEDS = "feeds"
