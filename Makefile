@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/radka28.toml
 
-.PHONY: all netlist venv sim test signoff datasheet clean
+.PHONY: all netlist venv sim test signoff datasheet common-return clean
 
 include layout/layout.mk
 include crossings/crossings.mk
@@ -67,6 +67,16 @@ signoff: netlist layout venv
 # Tables and plots of the datasheet, from the last sign-off runs of the macro and the core
 datasheet: venv
 	$(PYTHON) -m radka28.datasheet --run build/signoff/radka28 --core-run build/signoff/radka28_core
+
+# The common return at which K reaches 1 at each corner, outside CI; the table goes in doc/
+common-return: netlist layout venv
+	@mkdir -p build/common_return
+	for corner in tt ss_cold ss_hot ff_cold ff_cold_rc_wcs; do \
+	  signoff sim sweep/radka28_common_return.toml common_return --corner $$corner || exit 1; \
+	  cp build/signoff/radka28_common_return.sim.common_return/spec/common_return/$$corner/post.log \
+	    build/common_return/$$corner.log || exit 1; \
+	done
+	$(PYTHON) -m radka28.common_return
 
 clean:
 	rm -rf build

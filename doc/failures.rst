@@ -76,6 +76,33 @@ Supply current 8.4 mA at code 16
    a few percent below 16 replicas, so its current depends a little on the
    inductor's resistance.
 
+Input match of -5.9 dB with the high-pass interstage
+   A 0.5 pF Cc with Lb2 shunted to node N changed stage 1's load, and through
+   Cmu its input impedance, so the old Lb, Le and Cin left S11 at -5.9 dB at
+   tt. The core's Cc, Cin, Cout, RP1, RP2 and Rb1 and the six inductors were
+   set together on a parametric copy of the core with the extraction's main
+   capacitances, at tt, ss_hot and ff_cold_rc_wcs, and the inductors were set
+   again on the extracted core. Lb grew from 189 to 356 pH.
+
+Robust K of 0.53 at tt and 0.00 at ff_cold_rc_wcs
+   The first high-pass interstage kept 17 dB of gain at 15 GHz, where both
+   ports still reflected, and a coupling of +0.01 between Lb and Lc2 tipped K
+   there. A Cc of 0.18 pF with Lb2 of 132 pH moved the gain peak to 28 GHz
+   and put 12 dB below the band, and the least robust K moved into the band,
+   where the gain itself sets it (1.03 at ff_cold_rc_wcs).
+
+Stage 1 ripple of 0.047 V/V at ss, 85 C
+   With current rising with temperature, stage 1's base current at 85 C and
+   slow beta dropped 0.23 V across Rf and Rb1, which left the bias cell's
+   output device too little drain voltage, so B followed the supply. Rf and
+   Rb1 went from 6 and 3.9 kohm to 2.5 and 3.4 kohm.
+
+Ripple of 0.0189 V/V at ff_cold on the extraction
+   The parametric copy gave 0.0138 V/V. The extraction added stage 1's share
+   through B, whose 10 MHz ripple Rf and the 17 pF filter capacitor passed to
+   vbias1. A third plate takes the filter to 25 pF and the worst corner to
+   0.0166 V/V.
+
 Drawn core
 ----------
 
@@ -97,6 +124,18 @@ Filter capacitor larger than one MIM may be
 TopMetal2 wider than 30 um
    The first VDD spurs were 33 um wide and needed slits (Slt.c). They are
    20 um wide.
+
+Shorts from the larger input capacitor and from RN's feed
+   The 1.9 pF input capacitor reached the lbin1 via stack, which shorted rfin
+   to lbin1, and RN's lower head ran on Metal5 across the interstage
+   capacitor's bottom plate, which shorted N to base2. The input capacitor
+   moved 6 um down, and N now leaves from RN's upper head.
+
+Replica base coupled to the supply
+   The replica's base and node B ran on tracks beside X, the gate and VDD,
+   about 9 fF from B to VDD, and stage 1's ripple on the extraction read
+   0.027 V/V against 0.006 V/V on the schematic. The channel's tracks were
+   reordered so that the base and B lie away from them (0.0095 V/V).
 
 Gain 1.2 dB lower on the extraction
    The extracted core adds 12 to 35 fF on each RF node, and its interstage
@@ -132,6 +171,30 @@ Unreadable noise plot
    parts in the raw file. The reader can now drop every repeated name, and
    since each device's total has a name of its own, the noise bench writes
    the whole plot and reads each element's share.
+
+Noise budget stopped on the inline inductors
+   The noise post script still named the inductors' series resistors as
+   subcircuit instances of ``ind_q15``, and failed on the first group that
+   matched no device. It now names the inline elements (``r.xdut.xind.rb``
+   and so on).
+
+Trim reads before node N had settled
+   The read window opened 1.5 us after EN, and node N charges through RN with
+   a time constant of 0.35 us. At 27 C the core settles to 0.02 % within 3.0 us
+   on the tt, ss and ff process corners and within 4.1 us with fast
+   transistors and slow passives (transient from EN on the extracted core). The
+   window now opens 5.0 us after EN, and the supply bench reads 6 to 7 us after
+   EN.
+
+Coupling factors that did not couple
+   ngspice rejects a K element that names an inductor inside a subcircuit
+   below its own. The inductor file now writes each inductor as an L element
+   in series with its R, so that the couplings sit beside them.
+
+Common-return sweep found only its last corner
+   Every signoff sim empties its bench's run folder, so the table found the
+   post log of the last corner alone. ``make common-return`` now copies each
+   corner's post log out as it finishes.
 
 Model and yield benches
 -----------------------

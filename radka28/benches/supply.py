@@ -12,9 +12,9 @@ SUPPLIES = (1.08, 1.2, 1.32)
 NOMINAL_VDD = 1.2
 STAGES = {"ic1": "xdut.collector1", "ic2": "xdut.collector2"}
 
-# Cold slow corners take up to 3.3 us after EN to settle within 0.02% at the top codes,
-# so these reads run 5 us.
-READ_TIMING = trim.Timing(enable_at=100e-9, stop=5e-6, window=(4e-6, 5e-6))
+# Node N charges through RN in 0.35 us, and fast transistors with slow passives take 4.1 us
+# after EN to settle within 0.02%, so these reads run 7 us.
+READ_TIMING = trim.Timing(enable_at=100e-9, stop=7e-6, window=(6e-6, 7e-6))
 
 
 def shift_pct(currents, nominal=NOMINAL_VDD):
