@@ -5,12 +5,15 @@ radka28 is a low-noise amplifier hard macro for the 26 to 30 GHz receive path
 of a point-to-point radio, on the IHP SG13G2 PDK. It runs from a 1.2 V rail
 that it shares with the chip's digital baseband. Two common-emitter npn13G2
 stages amplify the signal. Stage 1 is inductively degenerated and sized for
-noise and input match at once, and stage 2 follows an L-C interstage match.
+noise and input match at once, and stage 2 follows a high-pass interstage: a
+small series capacitor and a shunt inductor to a node that is decoupled to VSS,
+which also keeps supply ripple off stage 2's base.
 
 Each stage has its own replica-tracked bias cell. An npn13G2 replica sits in
 an sg13_lv mirror loop, and the loop's base drive reaches the stage through an
 rppd and cap_cmim filter, so the collector current follows the 20 uA reference
-and not the rail. A 5-bit binary current DAC scales the reference from 0.84 to
+and not the rail. The stage currents rise with temperature by about
+1700 ppm/K, which narrows the gain's spread from -40 to 85 C. A 5-bit binary current DAC scales the reference from 0.84 to
 1.15 of nominal in steps of 1 %. The supply current is trimmed once in
 production to 9 mA by a procedure that ships with the macro.
 
@@ -27,11 +30,11 @@ Block diagram
                  VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
     IREF 20 uA ---+
     TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
-    EN -----------+               --itrim2--> radka28_bias --vbias2--Rb2-----------------------------+
-                                  --nbias---> (both bias cells)                 |                    |
-    RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc--+--Lb2--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
-    (pad 50 fF)                                                 |                                       |        |
-                                          Lc1 || 86 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 145 ohm, 74 ohm feed  298 ohm to VSS
+    EN -----------+               --itrim2--> radka28_bias --vbias2--RN--N (38 pF to VSS)--Lb2--+
+                                  --nbias---> (both bias cells)                 |                 |
+    RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc (0.18 pF)--+--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
+    (pad 50 fF)                                                 |                                            |        |
+                                          Lc1 || 65 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 90 ohm, 74 ohm feed  298 ohm to VSS
     radka28_decap: 21.7 pF from VDD to VSS, and 65 pF behind 4.9 ohm
     radka28_core: both stages, both bias cells and the decoupling, drawn as one cell; Lb, Le, Lc1, Lb2, Lc2 and Lo lie outside it
 
@@ -367,18 +370,20 @@ and stage currents against supply, temperature, trim code and mismatch. Its
 parameters come from block simulations that CI runs at the same corner, and
 its gain at 28 GHz must agree with the transistors within 0.7 dB at every
 corner (the agreement tables above). The model also gives the trim yield over
-200 mismatch draws and the AM sidebands that a 20 mV, 10 MHz supply ripple
-causes, which are records too long to simulate on transistors in CI. Both are
-stretch rows, reported and not gating. *Model* in the doc folder gives its
+200 mismatch draws, each judged by its transistor read at the code that the
+model chose, and the AM sidebands that a 20 mV, 10 MHz supply ripple causes.
+Both are stretch rows, reported and not gating. *Model* in the doc folder gives its
 blocks and equations.
 
 Layout
 ------
 
-The drawn core is 502.7 by 256.8 um, as ``make layout`` prints it, and its
+The drawn core is 633.4 by 321.0 um, as ``make layout`` prints it, and its
 area, DRC and LVS results are in the drawn core table above. The decoupling
-fills the left half. The two bias cells sit beside the stages, each replica on
-its stage's axis, with RZ and RC interdigitated. Le's foot, stage 2's emitter
+fills the lower left. Node N's decoupling (seven 5.4 pF plates) runs along the
+top edge and ends over the stage column, where feed2 is labelled. The two bias
+cells sit beside the stages, each replica on its stage's axis, with RZ's rppd
+halves about RC and its rsil string beside them. Le's foot, stage 2's emitter
 and the output's return meet at one TopMetal2 block, and every inductor node
 is a labelled pin on TopMetal2.
 
@@ -390,26 +395,43 @@ is a labelled pin on TopMetal2.
      - Value (pH)
    * - Lb
      - lbin1 and base1
-     - 188.8
+     - 355.6
    * - Le
      - emitter1 and VSS
-     - 42.4
+     - 53.6
    * - Lc1
      - supply1 and collector1
-     - 264.8
+     - 327.8
    * - Lb2
-     - lbin2 and base2
-     - 62.3
+     - feed2 and base2
+     - 131.9
    * - Lc2
      - supply2 and collector2
-     - 260.4
+     - 333.1
    * - Lo
      - output2 and RFOUT
-     - 29.2
+     - 45.8
 
 Each inductor was simulated as its inductance in series with the resistance
 that gives a Q of 15 at 28 GHz. The sp bench also judges K and delta at a Q of
 30.
+
+Integration in the receiver
+---------------------------
+
+The robust bench judges the macro with one outside disturbance at a time: 5 pH
+common to the input pad's ground and the output line's return, and a coupling
+of +0.01 or -0.01 between Lb and each of Lc1, Lc2 and Lo. K stays above 1 at
+every corner in every case, at 1.03 at ff_cold_rc_wcs (robust bench,
+extracted core). The common return was also swept until K reached 1:
+
+.. include:: common_return_table.rst
+
+You must therefore keep the inductance common to the input pad's ground and
+the output line's return under 5 pH, which is about 10 um of ground strap, and
+the coupling between Lb and each of Lc1, Lc2 and Lo at 0.01 or less. Join the
+pad's ground and the line's return to VSS at the macro, not at a shared point
+beyond it.
 
 .. figure:: radka28_core_layout.png
    :alt: radka28_core layout
@@ -437,19 +459,23 @@ Note the following when you use these figures:
 * The noise figure is from ngspice's small-signal .noise analysis, referred to
   a 290 K source.
 * Mismatch was drawn 20 times at tt, ss_cold and ff_cold in the trim bench,
-  and 200 times at tt in the yield bench. The yield bench reads each draw on
-  transistors at DC and trims it with the model, so its pass rate is a model
-  figure. Input P1dB was simulated at tt alone.
-* Supply ripple near 10 MHz reaches stage 2. Stage 1's collector follows the
-  supply through its feed resistor, and the interstage capacitor carries that
-  ripple onto stage 2's base, so a 20 mV, 10 MHz ripple gives AM sidebands of
-  about -21 dBc at tt and -17 dBc at ff_cold (model) against the
-  specification's stretch aim of -40 dBc. Sidebands scale with the ripple, so
-  -40 dBc needs a ripple below about 1.5 mV at 10 MHz. *Model* describes the
-  path and a fix.
+  and 200 times at tt in the yield bench. The yield bench trims each draw with
+  the model and judges it by its transistor read at the chosen code. Input
+  P1dB was simulated at tt alone.
+* Supply ripple at 10 MHz reaches the stages' base-emitter junctions at 0.013
+  to 0.017 V/V (ripple bench, extracted core), under the 0.020 V/V that AM
+  sidebands of -40 dBc allow at -40 C. Stage 1's share comes through Cmu from
+  its collector, which follows the supply, and through the bias cell's node B.
+* The spread of in-band gain over the five corners is 6.6 dB (14.4 to
+  20.9 dB), over the plan's aim of 5 dB. *Stability* gives the causes and the
+  attempts.
+* The untrimmed supply current spreads by 3.8 % (sigma/mean over 20 draws at
+  tt, trim bench), so 5 sigma reaches 19 %, beyond the trim range of -16 to
+  +15 %. A draw outside the range is refused by the trim, never shipped.
 * Of the crossings of the specification's ranges, only ff_cold_rc_wcs is a
   sign-off corner. The others (ff_hot_low, ss_cold_rc_bcs and ss_hot_rc_bcs)
   were run on the schematic before the core was drawn, and not again on the
   extraction (see *Corner crossings*).
-* At ss_hot the output PMOS of both bias loops runs in triode, and both loops
-  still meet their rows.
+* At ss_hot the output PMOS of both bias loops sits at the edge of saturation
+  (within 10 mV, loop bench on the schematic), and both loops still meet their
+  rows.

@@ -286,18 +286,16 @@ every corner. V4 to V8 came from a review of the revised plan.
      - medium
      - The first circuit fault is a slip in the DAC, which stays a schematic
        (its reference diode gated by EN). The second, which moves a figure of
-       the model, is a matched patch to stage 2's schematic and the layout
-       script: the interstage capacitor drawn 11.53 um square instead of
-       36.46 um (0.2 pF for 2 pF), built with ``make netlist layout``. The
-       layout fault leaves out the Via1 of the replica's base feed in the
+       the model, is a matched patch to stage 2's schematic and the layout's
+       size file: the interstage capacitor drawn 3.49 um square instead of
+       11.03 um (0.02 pF for 0.18 pF), built with ``make netlist layout``.
+       The layout fault leaves out the Via1 of the replica's base feed in the
        layout script.
      - faults of both configurations
-     - The DAC fault is caught by ``iref_disabled`` (1.7 V), the layout
-       fault by LVS of radka28_core. With the capacitor slip in a patched
-       copy, LVS still matched and ``signoff sim`` of sp at ss_hot gave
-       12.72 to 13.60 dB against 14.73 to 16.00 dB without it, so ``gain``
-       fails there; tt still meets the row with 15.20 dB. In the CI run
-       of commit 3872503 the faults group caught both circuit faults.
+     - With the capacitor slip in a patched copy, ``signoff sim`` of sp at tt
+       gave -2.3 to 0.7 dB, so ``gain`` fails; with the via fault in a
+       patched copy, LVS of radka28_core failed (both on commit b2128d4).
+       The DAC fault is caught by ``iref_disabled``.
 
 Found by the model
 ------------------
@@ -319,10 +317,130 @@ Found by the model
        base moves by about 0.58 V/V and its current by about 37 mA/V, so a
        20 mV ripple gives sidebands far above -40 dBc.
      - medium (stretch row)
-     - None built. A low impedance at 10 MHz at stage 2's base that stays
-       high at 28 GHz would close it: a choke of a few nH to a decoupled
-       bias node, or about 300 ohm and 40 pF from lbin2 to VSS at about
-       1 dB of gain.
-     - model (``am_sideband``), bias block's 10 MHz transfer
-     - -21.5 dBc at tt, -17.0 dBc at ff_cold_rc_wcs (model bench); listed
-       in ``signoff/pending``.
+     - Closed by the revised core (W2, X2): Cc of 0.18 pF into stage 2's
+       base, whose shunt inductor Lb2 returns to node N, held by 38 pF.
+     - model (``am_sideband``), ripple (``ripple_vbe``)
+     - -63 dBc at tt and -59 dBc at ff_cold_rc_wcs (model bench, signoff
+       sim on commit b2128d4), and 0.013 to 0.017 V/V on the junctions
+       (ripple bench, signoff sim on commit b2128d4).
+
+Review of the signed-off circuit
+--------------------------------
+
+Findings W1 to W6 were read from commit 126e042, whose configurations were
+both at SIGNOFF PASS, and X1 to X3 from the plan that answered them. Unless a
+row says otherwise, its last result is the worst over the five corners of
+``signoff sim`` runs of each bench on commit b2128d4, with the drawn core
+extracted and the DAC as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Last result
+   * - W1
+     - Stable only in isolation. Below the band both ports reflected almost
+       fully while the gain was 14 to 19 dB, so 5 pH of return common to the
+       input and output, or a coupling of +0.01 between Lb and Lc2, took K to
+       0.58 to 0.69.
+     - high
+     - A high-pass interstage (Cc of 0.18 pF, Lb2 shunted to node N), the gain
+       peak moved to 28 GHz, and a robustness bench. The return at which K
+       reaches 1 is swept at each corner and stated in the datasheet.
+     - robust (``k_robust``, ``delta_robust``); ``make common-return``
+     - Least K 1.03 at ff_cold_rc_wcs (29.5 GHz, Q of 30), 1.20 to 2.12 at
+       the other corners; delta at most 0.68 (met; the aim of 1.2 is missed
+       at ff_cold_rc_wcs). K reaches 1 at 5.2 pH of common return at
+       ff_cold_rc_wcs and 10.6 pH at tt.
+   * - W2
+     - Supply ripple. Cc carried stage 1's collector ripple onto stage 2's
+       base at 0.58 V/V, and the sidebands read -17 to -26 dBc against -40.
+     - medium
+     - Stage 2's base sees Lb2 to node N, held by C_N of 38 pF, so Cc divides
+       the collector ripple by about 200. Rf and Rb1 were lowered and Cf
+       raised to 25 pF for stage 1's share.
+     - ripple (``ripple_vbe``), model (``am_sideband``)
+     - 0.0125 to 0.0166 V/V (met, limit 0.020), worst at ff_cold; sidebands as
+       in M1.
+   * - W3
+     - The model's amplifier was the extracted core's own admittance matrix,
+       so it agreed by construction, and it had no temperature input.
+     - high
+     - Rebuilt from device equations: each npn13G2 a hybrid-pi fitted from a
+       block bench of one Nx = 8 device at three currents and three
+       temperatures, the passives by size, the extraction's capacitances
+       kept, noise from the same elements (*Model*).
+     - model (``model_gain``, ``model_gain_cold``, ``model_gain_hot``,
+       ``model_nf``); ``tests/test_model.py``
+     - Gain error at most 0.025 dB at every corner and temperature end, noise
+       figure error at most 0.24 dB (model bench, signoff sim on commit
+       b2128d4).
+   * - W4
+     - With bit 3 of the DAC stuck at 1 the trim shipped a part 6.4 % off,
+       and the yield bench judged draws by the model's own figure.
+     - high
+     - A part whose verified current stays outside 4 % of 9 mA is refused
+       (exit 1, the reason and every read in the record); the yield bench
+       judges the transistor read at the chosen code.
+     - ``tests/test_trim.py`` (a DAC double with each bit stuck at 0 and at
+       1, at strong and weak parts); trim; yield
+     - Every stuck-bit case trimmed within 4 % or refused (157 trim tests
+       passed in ``make test`` on commit 12f2e93); trimmed error at most
+       0.34 % over 20 draws at tt (trim bench).
+   * - W5
+     - Model noise was untested, and a Touchstone file cut after 28 GHz still
+       gave K over the band.
+     - low
+     - The sp post script refuses a sweep that does not span 1 to 90 GHz at
+       both Q, or that skips a step; each noise source of the model is doubled
+       against its closed-form share.
+     - ``tests/test_rf.py``, ``tests/test_model.py``
+     - Passed in ``make test`` on commit 12f2e93 (376 tests).
+   * - W6
+     - A fresh machine could not run the README's commands: PDK_ROOT was used
+       before its default was set, and the system Python lacked scikit-rf.
+     - medium
+     - PDK_ROOT gets its default first, and ``make venv`` builds a virtual
+       environment under ``build/`` from ``pyproject.toml`` that every
+       Python step uses.
+     - a fresh clone with an empty HOME, a bare PATH and no PDK_ROOT (*Continuous
+       integration*)
+     - ``make sim`` and ``make test`` passed there (see *Continuous
+       integration*).
+   * - X1
+     - A node of 40 pF behind the whole ballast settles in about 0.8 us, so the
+       trim's reads at 1.5 us after EN would fail.
+     - high
+     - RN of 9.3 kohm with C_N of 38 pF (0.35 us). The plan's 0.15 us would
+       leave stage 2 a ballast of about 12 mV, so the time constant stays and
+       the trim reads 5.0 to 5.2 us after EN, after the slowest start-up
+       (4.1 us to 0.02 % with fast transistors and slow passives at 27 C).
+       The supply bench reads 6 to 7 us after EN.
+     - startup (``startup_time``); trim; supply
+     - Start-up 1.8 to 3.1 us (met, limit 5 us); trim and supply benches met
+       at tt and ss_cold.
+   * - X2
+     - Cc of 2 pF against 40 pF would pass 0.048 V/V, and the budget holds
+       both stages together at -40 C.
+     - medium
+     - Cc of 0.18 pF as the high-pass match's series element and C_N of
+       38 pF, drawn as a row of seven plates along the core's top edge.
+     - ripple; model (``am_sideband``)
+     - Stage 2's share 0.0047 to 0.0057 V/V; see W2 and M1.
+   * - X3
+     - In the band the gain itself limits K: ff_cold reached 22 to 23 dB, 7 dB
+       above ss_hot.
+     - high
+     - Stage currents rise with temperature (RZ of rsil and rppd against an
+       rppd RC), and the core's RF elements and the inductors were set with K
+       at ff_cold_rc_wcs weighed against the gain at ss_hot and tt.
+     - robust; sp (``gain``)
+     - Gain spread 14.36 to 20.94 dB (6.6 dB) against the plan's 5 dB,
+       missed after three recorded attempts (*Stability*) and listed in
+       ``signoff/pending``. Gain at least 14.36 dB at ss_hot and 16.98 dB at
+       tt, under the first circuit's 14.7 and 17.5 dB.

@@ -126,58 +126,134 @@ and the final values trade a little in-band tilt for K there.
 Results
 -------
 
-These figures are from ``signoff run signoff/radka28.toml`` on commit 0de8588,
-with the drawn core extracted and the DAC as its schematic. K and delta are
-the least and greatest over 1 to 90 GHz and over both inductor Q values.
+These figures are from ``signoff sim signoff/radka28.toml sp --corner CORNER``
+and the same for robust, on commit b2128d4, with the drawn core extracted and
+the DAC as its schematic. K and delta are the least and greatest over 1 to
+90 GHz and over both inductor Q values.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - K least
-     - Where
+     - K least, isolated
+     - K least, robust
+     - Where (robust)
      - Delta greatest
      - Gain, 26 to 30 GHz (dB)
      - S11 worst (dB)
    * - tt
-     - 2.30
-     - 79 GHz, Q of 30
-     - 0.75
-     - 17.5 to 18.7
-     - -12.5
+     - 2.43
+     - 1.71
+     - 30 GHz
+     - 0.66
+     - 16.98 to 17.38
+     - -14.3
    * - ss_cold
-     - 1.53
-     - 15 GHz, Q of 30
-     - 0.78
-     - 18.0 to 19.3
-     - -12.9
+     - 2.10
+     - 1.47
+     - 29 GHz
+     - 0.67
+     - 16.77 to 17.56
+     - -11.0
    * - ss_hot
+     - 2.96
      - 2.12
-     - 16 GHz, Q of 30
-     - 0.77
-     - 14.7 to 16.0
-     - -12.4
+     - 29.5 GHz
+     - 0.66
+     - 14.36 to 15.22
+     - -10.2
    * - ff_cold
-     - 1.45
-     - 78 GHz, Q of 30
-     - 0.71
-     - 20.7 to 21.8
-     - -13.5
+     - 1.88
+     - 1.20
+     - 32.5 GHz
+     - 0.65
+     - 18.81 to 19.86
+     - -11.0
    * - ff_cold_rc_wcs
-     - 1.27
-     - 15 GHz, Q of 30
-     - 0.79
-     - 21.7 to 23.0
-     - -12.3
+     - 1.58
+     - 1.03
+     - 29.5 GHz
+     - 0.68
+     - 20.42 to 20.94
+     - -10.1
 
-K stays above 1.2 and delta below 0.9 at every corner. The least K lies
-either near 15 GHz, where the input network is almost lossless at a Q of 30,
-or near 78 GHz, where the stages' own base-collector feedback remains. The
-gain peak lies near 23 GHz, about 0.4 dB above the band's upper value at tt.
+The isolated K stays above 1.5 at every corner. Every robust case keeps K
+above 1 (own row ``k_robust``), and the least K now lies in the band, where
+the gain sets it, not near 15 GHz. The aim of 1.2 is met at four corners and
+missed at ff_cold_rc_wcs, where the gain is highest.
+
+Stability in the receiver
+-------------------------
+
+A receiver adds feedback paths that the sp bench does not hold: the ground
+that the input pad's return and the output line's return share, and the
+magnetic coupling between the spirals. The robust bench (``benches/robust.sp``)
+repeats the sp sweep at a Q of 15 and 30 with one disturbance at a time: 5 pH
+in series with VSS that both the strap and the output line's return pass
+through, and a coupling of +0.01 and -0.01 between Lb and each of Lc1, Lc2 and
+Lo. It prints the least K and the greatest delta with the case and frequency
+of each.
+
+The first circuit passed the sp bench with K of 1.27 or more, but both ports
+reflected almost fully near 15 GHz while the gain there was still 14 to 19 dB.
+The robust bench gave K of 0.58 at 14.5 GHz at tt (Lb to Lc2 at +0.01, Q of
+30). The revised core has a high-pass interstage: Cc of 0.18 pF in series from
+stage 1's collector to stage 2's base, and Lb2 (132 pH) from stage 2's base to
+node N, which C_N (38 pF) holds at VSS. The gain now peaks at 28 GHz, and from
+8 to 20 GHz it stays at or under 12 dB at tt, 5 dB under the band. The stage
+currents rise with temperature, which narrows the gain's spread over the
+corners.
+
+The common return at which K reaches 1 was swept at each corner with ``make
+common-return``, which runs ``benches/common_return.sp`` through
+``sweep/radka28_common_return.toml``, a configuration kept out of CI. The
+table is written by that target.
+
+.. include:: common_return_table.rst
+
+The datasheet states the least of these as an integration rule: the
+inductance common to the input pad's ground and the output line's return must
+stay under 5 pH.
+
+Gain spread over the corners
+----------------------------
+
+The plan asks for a spread of in-band gain over the five corners of at most
+5 dB. The first circuit spread 14.7 to 23.0 dB (8.3 dB). The revised core
+spreads 14.36 to 20.94 dB (6.6 dB, extracted core, the sp runs above), so the
+aim is missed and stands in ``signoff/pending``. Three attempts were recorded,
+all on a parametric copy of the core that carries the extraction's main
+capacitances, with the six inductors and the core's RF elements set again by
+a Nelder-Mead search at each attempt:
+
+#. Stage currents that rise with temperature, from an RZ of 8 kohm rsil and
+   7 kohm rppd against an rppd RC (about +1560 ppm/K): 14.5 to 21.5 dB
+   (6.9 dB).
+#. Resistive shunt feedback around stage 2 (0.6 to 2 kohm with a 0.3 pF
+   block), with RP2 raised to keep the gain at tt: 6.3 to 6.9 dB, and no
+   better than 6.8 dB once the gain at tt was back at 17.4 dB. Not kept.
+#. A stronger rise (RZ of 8.8 kohm rsil and 6.2 kohm rppd, about +1700
+   ppm/K), at the edge that the untrimmed supply current's window allows
+   (7.70 to 10.13 mA against 7.5 to 10.5 mA), and the search weighted on the
+   spread: 6.6 dB on the extracted core.
+
+The parametric copy, moved one model group at a time at tt, shows why. The
+HBT corner alone moves the gain by +1.45 dB (bcs) and -1.73 dB (wcs):
+the bcs card lowers Cje by 17 % and tauF by 11 %, and an inductively
+degenerated stage's gain follows fT. Temperature still moves it by +1.34 and
+-1.02 dB with the currents rising, and the resistor corner by +0.59 and
+-0.72 dB. Capacitor and supply corners move it by 0.1 dB or less. A spread of
+5 dB therefore needs a stage whose gain does not follow fT, which this
+topology does not have.
+
+The spread sets the other margins. Robust K of 1.03 at ff_cold_rc_wcs
+came with gain of 14.36 dB at ss_hot and 16.98 dB at tt, under the 14.5 and
+17 dB that the first circuit held, and a noise figure of 3.48 dB at ss_hot
+against the 3.4 dB aim. Every locked row keeps its limit.
 
 Note that Magic extracts capacitance only. The inductance of the core's VSS
 wiring is not in these figures. Le's foot, stage 2's emitter and the output's
 return meet at one TopMetal2 block, within about 6 um of each other, which is
-estimated at about 1 pH of common path. The decoupling of each stage's load
-inductor (CD1 and CD2) reaches that block through 10 to 40 um of wide
-TopMetal2, estimated at 10 to 20 pH, which no bench sees.
+estimated at about 1 pH of common path. C_N returns to VSS through the
+decoupling's bottom plates, so its path to that block is tens of um of
+Metal5 in series with Lb2, which no bench sees either.
