@@ -5,9 +5,10 @@ Continuous integration
 Debian archive where they are missing, checks that ngspice, xschem, Magic,
 KLayout, netgen, the ``signoff`` command and the IHP SG13G2 PDK are present,
 and that the EDA Python (``$PYTHON_EXE``, by default ``/opt/eda/bin/python3``)
-has the ``klayout`` module (a missing one fails the run). It installs numpy,
-scipy, scikit-rf, matplotlib and pytest into a virtual environment under
-``build/``, draws
+has the ``klayout`` module (a missing one fails the run). It installs
+``python3-venv`` where Python's ``venv`` module is missing, builds the virtual
+environment ``build/venv`` with ``make venv`` from the dependencies that
+``pyproject.toml`` names (numpy, scipy, scikit-rf, matplotlib and pytest), draws
 the core with ``make layout``, and runs ``make test``, which netlists the leaf
 cells with xschem and runs the pytest suite. It then prints ``signoff/pending``
 and runs ``signoff run`` on each configuration in ``signoff/``. It passes with
@@ -21,6 +22,22 @@ bench, and the interstage capacitor slip, rebuilt with ``make netlist layout``,
 with the S-parameter bench. The analog configuration checks the drawn core's DRC, LVS and
 extraction, its own supply-current row at three corners and the planted layout
 fault. CI aims at 30 minutes on 8 cores.
+
+A fresh machine
+---------------
+
+The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
+it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
+benches' commands and post scripts) runs through ``build/venv/bin/python``,
+which ``make venv`` builds on first use. The two commands of the README were
+tried as a new user would, in a fresh clone of commit b96484a with an empty
+HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
+and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
+the netlists and the layout and ran the sp, noise and tran benches at tt in
+57 seconds, exit 0. ``make test`` then passed its 376 tests in 17 seconds.
+Before the Makefile set the default first, ``make sim`` stopped at the first
+netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
+could not import scikit-rf.
 
 Run time
 --------

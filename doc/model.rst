@@ -233,6 +233,14 @@ agree with ngspice's within a few percent.
 The model's supply current at code 16 is 9.285 mA against 9.242 mA on
 transistors at tt.
 
+The table above was run on the first core. On the revised core, with its
+high-pass interstage, node N and stage currents that rise with temperature,
+the same runs (``signoff sim`` of the model bench at each corner on commit
+b2128d4, extracted core) give gain errors of 0.007 to 0.024 dB at the corner
+and at both temperature ends, and noise figure errors of 0.08 to 0.24 dB
+(0.14 dB at tt). The model needed no change for the new topology, because it
+reads the elements from the netlist it is handed.
+
 Supply current of a mismatch draw
 ---------------------------------
 
@@ -257,10 +265,9 @@ the supply, and the model takes the gain's slope against each current alone.
 The sidebands are those of the complex gain, so the phase part counts too.
 The collector voltage's own ripple, through Cmu and go, is left out.
 
-On the same runs the model gives -21.7 dBc at tt, -22.1 dBc at ss_cold,
--26.4 dBc at ss_hot, -18.5 dBc at ff_cold and -17.5 dBc at ff_cold_rc_wcs for a 20 mV ripple, against the
-stretch row's -40 dBc, so the row stays missed and listed in
-``signoff/pending``. Stage 1's collector follows VDD at 10 MHz through its
-load, and the interstage capacitor carries that ripple onto stage 2's base,
-whose DC feed is not stiff at 10 MHz. The revised interstage, a small series
-capacitor with a shunt inductor to a decoupled bias node, is the fix.
+Before the core was revised, the model gave -17.5 to -26.4 dBc for a 20 mV
+ripple: stage 1's collector follows VDD at 10 MHz through its load, and the
+2 pF interstage capacitor carried that ripple onto stage 2's base. The revised
+interstage (0.18 pF into the base, whose shunt inductor Lb2 returns to node N,
+held by 38 pF) gives -63 dBc at tt and -59 dBc at ff_cold_rc_wcs (model bench,
+signoff sim on commit b2128d4), against the stretch row's -40 dBc.

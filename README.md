@@ -1,8 +1,8 @@
 # radka28
 
-radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the drawn core.
+radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal through a high-pass interstage, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail, rising with temperature so that the gain varies less from -40 to 85 C. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the drawn core.
 
-Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. A Python model, built from block simulations at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
+Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. A Python model, built from device equations with each npn13G2 fitted at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
 
 ## Block diagram
 
@@ -10,13 +10,13 @@ Both stages, their bias cells and the decoupling are drawn as one cell, radka28_
               VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
  IREF 20 uA ---+
  TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
- EN -----------+               --itrim2--> radka28_bias --vbias2--Rb2-----------------------------+
-                               --nbias---> (both bias cells)                 |                    |
- RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc--+--Lb2--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
- (pad 50 fF)                                                 |                                       |        |
-                                       Lc1 || 86 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 145 ohm, 74 ohm feed  298 ohm to VSS
+ EN -----------+               --itrim2--> radka28_bias --vbias2--RN--N (38 pF to VSS)--Lb2--+
+                               --nbias---> (both bias cells)                 |                 |
+ RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc (0.18 pF)--+--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
+ (pad 50 fF)                                                 |                                            |        |
+                                       Lc1 || 65 ohm to a 2 pF node fed by 37 ohm from VDD   Lc2 || 90 ohm, 74 ohm feed  298 ohm to VSS
  radka28_decap: 21.7 pF from VDD to VSS, and 65 pF behind 4.9 ohm
- radka28_core: both stages, both bias cells and the decoupling, drawn as one cell; Lb, Le, Lc1, Lb2, Lc2 and Lo lie outside it
+ radka28_core: both stages, both bias cells and the decoupling (N's too), drawn as one cell; Lb, Le, Lc1, Lb2, Lc2 and Lo lie outside it
 ```
 
 ## Pins
@@ -32,14 +32,14 @@ Both stages, their bias cells and the decoupling are drawn as one cell, radka28_
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, KLayout with a Python that has its `klayout` module (`$PYTHON_EXE`), netgen, Python 3.10 or newer with numpy, scipy, scikit-rf and pytest, and the `signoff` command, which is the project's sign-off tool. Two commands do all the set-up and the main work:
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, KLayout with a Python that has its `klayout` module (`$PYTHON_EXE`), netgen, Python 3.11 or newer with its `venv` module, and the `signoff` command, which is the project's sign-off tool. The Makefile builds a virtual environment under `build/venv` from `pyproject.toml` (numpy, scipy, scikit-rf, matplotlib and pytest) the first time a Python step needs it. Two commands do all the set-up and the main work:
 
 ```
 make sim     # the macro at typical: gain, S11, noise figure and supply current, and build/radka28_tt.s2p
 make test    # netlists the cells and runs the tests
 ```
 
-`make layout` draws the core into `build/gds/radka28_core.gds`, and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the core, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core into `build/gds/radka28_core.gds`, `make common-return` sweeps the return common to the input and output at each corner and writes the table of the inductance at which K reaches 1 (outside CI), and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the core, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Results
 
@@ -82,15 +82,15 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 
 ## Trim procedure
 
-`python3 -m radka28.trim` is the trim that ships with the macro; `--help` says what it reads and writes. It takes the macro's netlist, the models and corner file, the simulator and the conditions as arguments, and imports nothing from the bench code. It reads the rail current with EN low first (the baseband's share) and subtracts it from every later read, reads the supply current at codes 8 and 24, computes the code from the slope that reaches 9 mA, verifies it with a third read and takes one step more if a neighbouring code would be closer. It then reads code 16 as the untrimmed current and writes a trim record. A slope outside 0.75 to 1.25 % of the code-16 current per code, or a code outside 0 to 31, is refused with the reason in the record and exit status 1; a read that fails or times out gives exit status 2 and no code. In the testbench each read is a transient of the whole macro from rest, with a 1 mA baseband load on the same rail. The trim, supply and yield benches import it.
+`python3 -m radka28.trim` is the trim that ships with the macro; `--help` says what it reads and writes. It takes the macro's netlist, the models and corner file, the simulator and the conditions as arguments, and imports nothing from the bench code. It reads the rail current with EN low first (the baseband's share) and subtracts it from every later read, reads the supply current at codes 8 and 24, computes the code from the slope that reaches 9 mA, verifies it with a third read and takes one step more if a neighbouring code would be closer. It then reads code 16 as the untrimmed current and writes a trim record. A part whose kept read still lies more than 4 % from 9 mA is refused with exit status 1, whatever the cause, a stuck DAC bit included. Each read averages the rail current 5.0 to 5.2 us after EN, after the slowest corner has settled. A slope outside 0.75 to 1.25 % of the code-16 current per code, or a code outside 0 to 31, is refused with the reason in the record and exit status 1; a read that fails or times out gives exit status 2 and no code. In the testbench each read is a transient of the whole macro from rest, with a 1 mA baseband load on the same rail. The trim, supply and yield benches import it.
 
 ## Model
 
-`radka28/model.py` predicts gain, S11 and noise figure over the band, the stage currents and the supply current against code, supply, temperature and mismatch, from block simulations that the model bench runs at each corner: the DAC at every code, the bias cells with their stages, and the extracted core driven at its inductor pins. The yield bench trims 200 mismatch draws with the model. *Model* in the doc folder gives the equations and the agreement with the transistors.
+`radka28/model.py` predicts gain, S11 and noise figure over the band, the stage currents and the supply current against code, supply, temperature and mismatch. It solves the macro's netlist by nodal analysis, with each npn13G2 as a hybrid-pi fitted from a block bench of one Nx = 8 device at three currents and three temperatures, the passives by their sizes and the extraction's capacitances kept; the DAC and the bias cells give the currents. The whole macro on transistors is run only to compare. The yield bench trims 200 mismatch draws with the model and judges each by its transistor read. *Model* in the doc folder gives the equations and the agreement with the transistors.
 
 ## Drawn core
 
-`layout/radka28_core.tcl` is a Magic script that places the kit's devices and draws the wiring. The replicas are the kit's npn13G2 cell, and the Nx = 8 devices come from IHP's KLayout PCell through `layout/npn13g2.py`. The decoupling fills the left half. The two bias cells sit beside the stages, with each replica on its stage's axis and RZ and RC interdigitated. Le's foot, stage 2's emitter and the output's return meet at one TopMetal2 block, and every inductor node is a labelled pin on TopMetal2. The core is 502.7 x 256.8 um.
+`layout/radka28_core.tcl` is a Magic script that places the kit's devices and draws the wiring. The replicas are the kit's npn13G2 cell, and the Nx = 8 devices come from IHP's KLayout PCell through `layout/npn13g2.py`. The decoupling fills the lower left, and node N's 38 pF runs along the top edge to the stage column, where feed2 is labelled. The two bias cells sit beside the stages, with each replica on its stage's axis, RZ's rppd halves about RC and its rsil string beside them. Le's foot, stage 2's emitter and the output's return meet at one TopMetal2 block, and every inductor node is a labelled pin on TopMetal2. The core is 633.4 x 321.0 um, and each device's size is in `layout/radka28_sizes.tcl`.
 
 ![radka28_core](doc/radka28_core_layout.png)
 
@@ -101,9 +101,10 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 | `xschem/` | Leaf cells: radka28_dac, radka28_bias, radka28_stage1, radka28_stage2, radka28_decap |
 | `spice/` | The core and top levels, the inductors, and the test fixture |
 | `layout/` | The core's Magic script, its device and picture helpers, and make rules |
-| `benches/` | ngspice decks: sp, noise, tran, startup, p1db, and the core's own bench |
+| `benches/` | ngspice decks: sp, noise, tran, startup, p1db, ripple, robust, the common-return sweep and the core's own bench |
 | `radka28/` | Measurement code, post scripts, command benches, the model, the datasheet generator and the trim procedure |
 | `crossings/` | The configuration and make rules of the corner crossings |
+| `sweep/` | The configuration of the common-return sweep, kept out of CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the specification's limits and the open items |
 | `doc/` | Design review, stability, corners, design failures and CI notes |
