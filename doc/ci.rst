@@ -42,16 +42,20 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit 3872503, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 22 minutes
-30 seconds of wall time and exited 0. The 247 tests passed.
-``signoff/radka28.toml`` ended SIGNOFF PASS: its spec rows took 1181 s and the
-two faults 44 s, and the stretch row am_sideband is printed as missed, as
-``signoff/pending`` lists it. ``signoff/radka28_core.toml`` ended SIGNOFF PASS.
-Every figure was the same as in the run on commit 8cd3235 before it, which
-took 20 minutes 50 seconds; between the two, the model's gain and noise figure
-moved from a solve of the terminated circuit to a two-port cascade, with the
-same results.
+The last run of ``.ci/run`` was on commit 730df0b, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 16 minutes
+32 seconds of wall time and exited 0. The 376 tests passed.
+``signoff/radka28.toml`` ended SIGNOFF PASS: its 25 spec items took 913 s and
+the two faults 20 s, with the robust and ripple benches at every corner and the
+trim reads moved to 5.0 us after EN. ``signoff/radka28_core.toml`` ended
+SIGNOFF PASS. ``signoff/pending`` held two own aims of the plan, the gain
+spread and the untrimmed spread at 5 sigma, and no row of the specification.
 
-The run before those, on commit e097b2b, stopped after about a minute, when
-pytest could not import matplotlib, which ``.ci/run`` did not yet install.
+``make datasheet`` then stopped on that run: values.csv keeps a band value once
+where two points print alike (2.444 dB twice in the noise figure at tt), and the
+generator's check that the curves belong to the run compared lengths. It now
+compares the values as sets where the lengths differ, and the tables and plots
+were made from the same run.
+
+The run before that, on commit 3872503 with the first core, took 22 minutes
+30 seconds and exited 0 with 247 tests.

@@ -469,9 +469,10 @@ Note the following when you use these figures:
 * The spread of in-band gain over the five corners is 6.6 dB (14.4 to
   20.9 dB), over the plan's aim of 5 dB. *Stability* gives the causes and the
   attempts.
-* The untrimmed supply current spreads by 3.8 % (sigma/mean over 20 draws at
-  tt, trim bench), so 5 sigma reaches 19 %, beyond the trim range of -16 to
-  +15 %. A draw outside the range is refused by the trim, never shipped.
+* The untrimmed supply current spreads by 3.8 % at tt and 4.9 % at ff_cold
+  (sigma/mean over 20 draws, trim bench), so 5 sigma reaches 19 to 24 %,
+  beyond the trim range of -16 to +15 %. A draw outside the range is refused
+  by the trim, never shipped.
 * Of the crossings of the specification's ranges, only ff_cold_rc_wcs is a
   sign-off corner. The others (ff_hot_low, ss_cold_rc_bcs and ss_hot_rc_bcs)
   were run on the schematic before the core was drawn, and not again on the

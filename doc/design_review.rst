@@ -320,9 +320,10 @@ Found by the model
      - Closed by the revised core (W2, X2): Cc of 0.18 pF into stage 2's
        base, whose shunt inductor Lb2 returns to node N, held by 38 pF.
      - model (``am_sideband``), ripple (``ripple_vbe``)
-     - -63 dBc at tt and -59 dBc at ff_cold_rc_wcs (model bench, signoff
-       sim on commit b2128d4), and 0.013 to 0.017 V/V on the junctions
-       (ripple bench, signoff sim on commit b2128d4).
+     - -57.2 dBc at ff_cold, -71.0 to -59.2 dBc at the other corners (model
+       bench), and 0.0125 to 0.0166 V/V on the junctions (ripple bench), in
+       the CI run of commit 730df0b; the stretch row leaves
+       ``signoff/pending``.
 
 Review of the signed-off circuit
 --------------------------------

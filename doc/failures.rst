@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the macro was built, with its cause and the fix. Figures
-are from the schematic.
+are from the schematic unless a note names the extraction or the parametric
+copy of the core that the revised core was designed on.
 
 Bias cell and DAC
 -----------------

@@ -269,5 +269,6 @@ Before the core was revised, the model gave -17.5 to -26.4 dBc for a 20 mV
 ripple: stage 1's collector follows VDD at 10 MHz through its load, and the
 2 pF interstage capacitor carried that ripple onto stage 2's base. The revised
 interstage (0.18 pF into the base, whose shunt inductor Lb2 returns to node N,
-held by 38 pF) gives -63 dBc at tt and -59 dBc at ff_cold_rc_wcs (model bench,
-signoff sim on commit b2128d4), against the stretch row's -40 dBc.
+held by 38 pF) gives -64.0 dBc at tt and -57.2 dBc at ff_cold, the worst
+corner (model bench in the CI run of commit 730df0b), against the stretch
+row's -40 dBc.

@@ -224,7 +224,9 @@ spreads 14.36 to 20.94 dB (6.6 dB, extracted core, the sp runs above), so the
 aim is missed and stands in ``signoff/pending``. Three attempts were recorded,
 all on a parametric copy of the core that carries the extraction's main
 capacitances, with the six inductors and the core's RF elements set again by
-a Nelder-Mead search at each attempt:
+a Nelder-Mead search at each attempt. The copy and the search were working
+files of the design and are not kept in the project; the figures of the
+attempts come from them, and the last one from the extracted core.
 
 #. Stage currents that rise with temperature, from an RZ of 8 kohm rsil and
    7 kohm rppd against an rppd RC (about +1560 ppm/K): 14.5 to 21.5 dB

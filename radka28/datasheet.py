@@ -287,6 +287,15 @@ def read_curves(run, corner, kelvin):
                   1e6 * (startup["time"].real - ENABLE_AT), -1e3 * startup["i(vsup)"].real)
 
 
+def same_values(printed, computed, tolerance=AGREEMENT_DB):
+    """Whether printed values are those of the curve. values.csv keeps a value once where
+    two points of the band print alike, so unequal lengths compare as sets."""
+    if printed.shape == computed.shape:
+        return bool(np.max(np.abs(printed - computed)) <= tolerance)
+    near = np.abs(printed[:, None] - computed[None, :]) <= tolerance
+    return bool(near.any(axis=1).all() and near.any(axis=0).all())
+
+
 def check_band(curves, values, config, corner):
     """The band values in values.csv must be those of the files beside them."""
     for row in config.rows:
@@ -295,7 +304,7 @@ def check_band(curves, values, config, corner):
             continue
         printed = np.array(values[row["name"]][corner])
         computed = curves.band(name)
-        if printed.shape != computed.shape or np.max(np.abs(printed - computed)) > AGREEMENT_DB:
+        if not same_values(printed, computed):
             raise DatasheetError(f"row {row['name']} at {corner}: values.csv and the {name} curve "
                                  f"in the bench folder of {corner} disagree; the run folder "
                                  f"mixes two runs")

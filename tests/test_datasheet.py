@@ -532,3 +532,14 @@ def test_root_without_git_needs_a_commit(project):
     root, run, core = project
     with pytest.raises(SystemExit, match="not a git clone"):
         datasheet.main(["--run", str(run), "--core-run", str(core), "--output", str(root / "doc")])
+
+
+def test_band_values_printed_once_still_match_their_curve():
+    from radka28.datasheet import same_values
+    computed = np.array([2.5672, 2.5387, 2.4445, 2.4435])
+    print("a value printed once for two points of the band")
+    assert same_values(np.array([2.567, 2.539, 2.444]), computed)
+    assert same_values(np.array([2.567, 2.539, 2.444, 2.444]), computed)
+    print("a value from another run")
+    assert not same_values(np.array([2.567, 2.539, 2.481]), computed)
+    assert not same_values(np.array([2.567, 2.444]), computed)

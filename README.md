@@ -45,36 +45,40 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 3872503. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 730df0b. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's unless marked as own rows, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
-| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 17.5 to 18.7 | 18.0 to 19.3 | 14.7 to 16.0 | 20.7 to 21.8 | 21.7 to 23.0 |
-| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.13 to 2.21 | 1.90 to 1.99 | 2.96 to 3.12 | 1.39 to 1.43 | 1.31 to 1.36 |
-| S11 worst, dB (sp) | at most -8 | -12.5 | -12.9 | -12.4 | -13.5 | -12.3 |
-| K least, 1 to 90 GHz, Q of 15 and 30 (sp) | above 1 | 2.30 | 1.53 | 2.12 | 1.45 | 1.27 |
-| Delta greatest (sp) | below 1 | 0.75 | 0.78 | 0.77 | 0.71 | 0.79 |
-| Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 18.1 | 18.6 | 15.4 | 21.2 | 22.3 |
-| Stage 1 current shift over supply, % (supply) | at most 3 | 0.52 | 0.50 | 0.56 | 0.83 | 0.75 |
-| Stage 2 current shift over supply, % (supply) | at most 3 | 0.52 | 0.49 | 0.49 | 0.91 | 0.80 |
-| Current error after trim, % (trim) | at most 4 | 0.33 | 0.24 | 0.24 | 0.42 | 0.36 |
-| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.58 | 0.50 | | 0.43 | |
-| Supply current at code 16, mA (trim) | reported | 9.24 | 9.25 | 9.25 | 9.22 | 9.31 |
-| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 3.3 % | 2.4 % | | 4.4 % | |
-| Supply power after trim, mW (trim) | at most 22 | 10.76 | | | | |
-| Settling after EN, us (startup) | at most 5 | 0.60 | 1.19 | 0.62 | 0.60 | 0.81 |
-| Supply current once started, mA (startup) | 7.5 to 10.5 | 9.24 | 9.16 | 9.25 | 9.17 | 9.25 |
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 16.98 to 17.38 | 16.77 to 17.56 | 14.36 to 15.22 | 18.81 to 19.86 | 20.42 to 20.94 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.44 to 2.57 | 2.15 to 2.25 | 3.42 to 3.48 | 1.62 to 1.77 | 1.51 to 1.59 |
+| S11 worst, dB (sp) | at most -8 | -14.3 | -11.0 | -10.2 | -11.0 | -10.2 |
+| K least, 1 to 90 GHz, Q of 15 and 30 (sp) | above 1 | 2.43 | 2.10 | 2.96 | 1.88 | 1.58 |
+| Delta greatest (sp) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
+| K least with one outside disturbance (robust, own row) | above 1 | 1.71 | 1.47 | 2.12 | 1.20 | 1.03 |
+| Delta greatest, same (robust, own row) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
+| Base-emitter ripple of both stages at 10 MHz, V/V (ripple, own row) | at most 0.020 | 0.0125 | 0.0128 | 0.0134 | 0.0166 | 0.0146 |
+| Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 17.3 | 17.4 | 15.0 | 19.6 | 20.8 |
+| Stage 1 current shift over supply, % (supply) | at most 3 | 0.56 | 0.59 | 0.40 | 0.84 | 0.80 |
+| Stage 2 current shift over supply, % (supply) | at most 3 | 0.58 | 0.60 | 0.39 | 1.00 | 0.92 |
+| Current error after trim, % (trim) | at most 4 | 0.18 | 0.12 | 0.12 | 0.22 | 0.23 |
+| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.34 | 0.47 | | 0.44 | |
+| Supply current at code 16, mA (trim) | reported | 8.98 | 9.19 | 9.19 | 8.73 | 9.20 |
+| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 3.8 % | 2.9 % | | 4.9 % | |
+| Supply power after trim, mW (trim) | at most 22 | 10.78 | | | | |
+| Settling after EN, us (startup) | at most 5 | 2.06 | 2.69 | 1.79 | 2.25 | 3.11 |
+| Supply current once started, mA (startup) | 7.5 to 10.5 | 8.98 | 8.03 | 10.13 | 7.70 | 8.08 |
 | IREF pin with EN low, V (startup, own row) | at most 1 | 0.41 | 0.46 | 0.45 | 0.38 | 0.38 |
-| Bias loop phase margin, degrees (loop, schematic) | at least 45 | 82.4 | 70.8 | 90.9 | 59.7 | 56.7 |
-| Input P1dB, dBm (p1db, stretch) | at least -22 | -20.9 | | | | |
-| Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.041 | 0.035 | 0.037 | 0.039 | 0.040 |
-| Model noise figure at 28 GHz, dB (model, reported) | | 2.34 | 2.09 | 3.23 | 1.56 | 1.49 |
-| AM sidebands of a 20 mV, 10 MHz ripple, dBc (model, stretch) | at most -40 | -21.5 | -21.8 | -26.2 | -17.1 | -17.0 |
-| Draws trimmed within 4 %, of 200 (yield, model, stretch) | reported | 200 | | | | |
+| Bias loop phase margin, degrees (loop, schematic) | at least 45 | 73.9 | 81.8 | 74.7 | 68.3 | 72.9 |
+| Input P1dB, dBm (p1db, stretch) | at least -22 | -17.5 | | | | |
+| Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.007 | 0.008 | 0.023 | 0.020 | 0.024 |
+| Same at -40 C and at 85 C, dB (model, own rows) | at most 0.7 | 0.008, 0.005 | 0.008, 0.022 | 0.009, 0.023 | 0.020, 0.023 | 0.024, 0.025 |
+| Model noise figure against .noise at 28 GHz, dB (model, own row) | at most 0.5 | 0.14 | 0.24 | 0.21 | 0.08 | 0.08 |
+| AM sidebands of a 20 mV, 10 MHz ripple, dBc (model, stretch) | at most -40 | -64.0 | -62.7 | -71.0 | -57.2 | -59.2 |
+| Share of 200 draws trimmed within 4 %, by transistor read (yield, stretch) | reported | 1.00 | | | | |
 
-The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The AM sideband row, a stretch row, is missed at every corner and stays listed in `signoff/pending`; *Model* in the doc folder gives the cause.
+The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The gain spreads 6.6 dB over the corners, over the plan's aim of 5 dB, and the untrimmed spread reaches 4.9 % at ff_cold, so 5 sigma lies beyond the trim range; both aims stand in `signoff/pending`, and *Stability* in the doc folder records the attempts on the first. The inductance common to the input pad's ground and the output line's return must stay under 5 pH (see the datasheet's *Integration in the receiver*).
 
-The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS (64 devices, 17 ports) and draws 9.46 mA at tt, 9.50 mA at ss_hot and 9.35 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). Its last line is SIGNOFF PASS.
+The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS (99 devices, 17 ports) and draws 9.20 mA at tt, 10.41 mA at ss_hot and 7.85 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). Its last line is SIGNOFF PASS. The CI run took 16 minutes 32 seconds on 8 cores.
 
 ## Sign-off
 
