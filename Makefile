@@ -11,6 +11,7 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/radka28.toml
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_cold_rc_wcs
 
 .PHONY: all netlist venv sim test signoff datasheet common-return clean
 
@@ -71,12 +72,12 @@ datasheet: venv
 # The common return at which K reaches 1 at each corner, outside CI; the table goes in doc/
 common-return: netlist layout venv
 	@mkdir -p build/common_return
-	for corner in tt ss_cold ss_hot ff_cold ff_cold_rc_wcs; do \
+	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim sweep/radka28_common_return.toml common_return --corner $$corner || exit 1; \
 	  cp build/signoff/radka28_common_return.sim.common_return/spec/common_return/$$corner/post.log \
 	    build/common_return/$$corner.log || exit 1; \
 	done
-	$(PYTHON) -m radka28.common_return
+	$(PYTHON) -m radka28.common_return $(SWEEP_CORNERS)
 
 clean:
 	rm -rf build

@@ -292,7 +292,7 @@ proc rsil_segment {name x y width length} {
 
 # Join a head of one resistor to a head of another at a different height with Metal1, first
 # across at the first head's height, then up or down beside the second
-proc rsil_joint {from from_head to to_head} {
+proc elbow {from from_head to to_head} {
     lassign [pin $from $from_head] x1 y1
     lassign [pin $to $to_head] x2 y2
     rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y1 + 0.15}]
@@ -428,7 +428,7 @@ proc draw_bias {prefix x0 y0} {
     for {set segment 1} {$segment < $::rzs_segments} {incr segment} {
         jumper ${p}RZS$segment ${p}RZS[expr {$segment + 1}] [expr {$segment % 2 ? "R1" : "R2"}]
     }
-    rsil_joint ${p}RZS$::rzs_segments [expr {$::rzs_segments % 2 ? "R1" : "R2"}] ${p}RZA R2
+    elbow ${p}RZS$::rzs_segments [expr {$::rzs_segments % 2 ? "R1" : "R2"}] ${p}RZA R2
     foreach string {RREP RPD} {
         foreach {a b head} {1 2 R1 2 3 R2 3 4 R1 4 5 R2 5 6 R1} {
             jumper ${p}${string}$a ${p}${string}$b $head
@@ -533,6 +533,13 @@ proc draw_decap {prefix x0 y0} {
     }
     set x_right [expr {$x0 + 4 * $plate + 3 * $gap}]
     set y_top [expr {$::row_bottom(3) + $plate}]
+
+    # Keep the top row's plate spans for the bottom plates that return to them
+    set ::decap_top_plates {}
+    for {set column 0} {$column < 4} {incr column} {
+        set x [expr {$x0 + $column * ($plate + $gap)}]
+        lappend ::decap_top_plates [list $x [expr {$x + $plate}]]
+    }
 
     # Join the top plates of each row with a TopMetal1 bar, and rows 1 to 3 with columns
     for {set row 0} {$row < 4} {incr row} {
@@ -925,10 +932,10 @@ proc write_core {} {
     # overlaps one of the top row's
     for {set column 0} {$column < $::cn_count} {incr column} {
         set a1 [expr {$xcn + $column * $pitch}]
-        for {set below 0} {$below < 4} {incr below} {
-            set b1 [expr {$below * 63.2}]
+        foreach span $::decap_top_plates {
+            lassign $span b1 b2
             set left [expr {max($a1, $b1) + 6.0}]
-            set right [expr {min($a1 + $plate, $b1 + 61.2) - 6.0}]
+            set right [expr {min($a1 + $plate, $b2) - 6.0}]
             if {$right - $left >= 10.0} {
                 set xc [expr {($left + $right) / 2.0}]
                 draw metal5 {$xc - 5.0} {$decap_top - 1.0} {$xc + 5.0} {$ycn + 1.0}

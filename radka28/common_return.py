@@ -1,26 +1,23 @@
 """Table of the common-return sweep"""
 
 import argparse
-import re
 import subprocess
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_cold_rc_wcs")
+from radka28 import ngspice
+
 FIGURES = ("common_return_ph_q15", "common_return_ph_q30", "common_return_ph")
+
 # Each corner's post log, copied out by make, since every signoff sim empties the last
 RUNS = Path("build/common_return")
-LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 
 
 def read_figures(log):
     """The sweep's figures from its post log; every one must be there."""
     if not log.exists():
         raise SystemExit(f"{log} is missing; run the sweep first")
-    found = dict(LINE.findall(log.read_text()))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SystemExit(f"{log} lacks {', '.join(missing)}")
-    return {name: float(found[name]) for name in FIGURES}
+    found = ngspice.read_values(log.read_text(), FIGURES, str(log))
+    return {name: found[name][-1] for name in FIGURES}
 
 
 def commit():
@@ -48,10 +45,11 @@ def table(rows, revision):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="+", help="the corners swept, in the table's order")
     parser.add_argument("--output", type=Path, default=Path("doc/common_return_table.rst"))
     arguments = parser.parse_args()
     rows = {}
-    for corner in CORNERS:
+    for corner in arguments.corners:
         rows[corner] = read_figures(RUNS / f"{corner}.log")
         print(f"{corner}: K reaches 1 at {rows[corner]['common_return_ph']:.1f} pH")
     arguments.output.write_text(table(rows, commit()))

@@ -4,6 +4,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from radka28 import netlist
 from radka28.netlist import NetlistError, cards
 
 GROUND = "0"
@@ -71,37 +72,12 @@ def split_card(card):
     return positional, tokens[len(positional):]
 
 
-class Subcircuit:
-    def __init__(self, name, ports, defaults, body):
-        self.name = name
-        self.ports = ports
-        self.defaults = defaults
-        self.body = body
-
-
 def subcircuits(texts):
     """Subcircuits of several texts by lower-case name; the first definition wins."""
     found = {}
     for text in texts:
-        current = None
-        for card in cards(text):
-            keyword = card.split()[0].lower()
-            if keyword == ".subckt":
-                positional, tail = split_card(card)
-                if len(positional) < 2:
-                    raise NetlistError(f"unnamed subcircuit: {card!r}")
-                params = [token for token in positional[2:] if token.lower() == "params:"]
-                ports = tuple(token for token in positional[2:] if token not in params)
-                current = Subcircuit(positional[1].lower(), ports, assignments(tail), [])
-            elif keyword == ".ends":
-                if current is None:
-                    raise NetlistError(".ends outside a subcircuit")
-                found.setdefault(current.name, current)
-                current = None
-            elif current is not None:
-                current.body.append(card)
-        if current is not None:
-            raise NetlistError(f"subcircuit {current.name} has no .ends")
+        for name, cell in netlist.subcircuits(text).items():
+            found.setdefault(name, cell)
     return found
 
 
@@ -207,7 +183,8 @@ class Flattener:
         if len(cell.ports) != len(nodes):
             raise NetlistError(f"{full} gives {cell.name} {len(nodes)} nets for "
                                f"{len(cell.ports)} ports")
-        inner = {key: evaluate(value, scope) for key, value in cell.defaults.items()}
+        inner = {key: evaluate(value, scope)
+                 for key, value in assignments(cell.parameters).items()}
         for key, value in given.items():
             inner[key] = evaluate(value, scope)
         global_scope = {key: value for key, value in scope.items() if key in self.globals}

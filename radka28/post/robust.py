@@ -16,14 +16,19 @@ QUALITY = (15, 30)
 SPAN_HZ = (1e9, 90e9)
 
 
+def sweep(path):
+    """A sweep's network, refused unless it spans 1 to 90 GHz."""
+    network = ngspice.read_touchstone(path)
+    rf.band_mask(network.f, *SPAN_HZ)
+    return network
+
+
 def worst(folder):
     """Least K and greatest delta over every case and Q, each with where it lies."""
     least, greatest = None, None
     for q in QUALITY:
         for case, words in CASES.items():
-            path = folder / f"robust_{case}_q{q}.s2p"
-            network = ngspice.read_touchstone(path)
-            rf.band_mask(network.f, *SPAN_HZ)
+            network = sweep(folder / f"robust_{case}_q{q}.s2p")
             k, k_hz = rf.worst_min(rf.stability_k(network), network.f)
             delta, delta_hz = rf.worst_max(rf.delta(network), network.f)
             print(f"{words}, Q of {q}: least K {k:.3f} at {k_hz / 1e9:g} GHz, "
