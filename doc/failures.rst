@@ -197,6 +197,14 @@ Common-return sweep found only its last corner
    post log of the last corner alone. ``make common-return`` now copies each
    corner's post log out as it finishes.
 
+Datasheet stopped on a value printed once
+   values.csv keeps a band value once where two points of the band print
+   alike (2.444 dB twice in the noise figure at tt), and the generator's check
+   that the curves belong to the run compared lengths, so it reported a run
+   folder that mixed two runs. Where the lengths differ it now compares the
+   values as sets, each printed value against a point of the curve and each
+   point against a printed value.
+
 Model and yield benches
 -----------------------
 
