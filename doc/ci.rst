@@ -30,11 +30,11 @@ The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
 it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
 benches' commands and post scripts) runs through ``build/venv/bin/python``,
 which ``make venv`` builds on first use. The two commands of the README were
-tried as a new user would, in a fresh clone of commit b96484a with an empty
+tried as a new user would, last in a fresh clone of commit 93aae29 with an empty
 HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
 and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
 the netlists and the layout and ran the sp, noise and tran benches at tt in
-57 seconds, exit 0. ``make test`` then passed its 376 tests in 17 seconds.
+55 seconds, exit 0. ``make test`` then passed its 377 tests in 20 seconds.
 Before the Makefile set the default first, ``make sim`` stopped at the first
 netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
 could not import scikit-rf.
@@ -42,14 +42,19 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit 730df0b, in a clean clone with the
+The last run of ``.ci/run`` was on commit 93aae29, in a clean clone with the
 locked files beside it and an empty HOME, alone on 8 cores. It took 16 minutes
-32 seconds of wall time and exited 0. The 376 tests passed.
-``signoff/radka28.toml`` ended SIGNOFF PASS: its 25 spec items took 913 s and
-the two faults 20 s, with the robust and ripple benches at every corner and the
-trim reads moved to 5.0 us after EN. ``signoff/radka28_core.toml`` ended
-SIGNOFF PASS. ``signoff/pending`` held two own aims of the plan, the gain
-spread and the untrimmed spread at 5 sigma, and no row of the specification.
+41 seconds of wall time and exited 0. The 377 tests passed.
+``signoff/radka28.toml`` ended SIGNOFF PASS: its 25 spec items took 920 s and
+the two faults 22 s, with the robust and ripple benches at every corner and the
+trim reads 5.0 us after EN. ``signoff/radka28_core.toml`` ended SIGNOFF PASS.
+``signoff/pending`` held two own aims of the plan (the gain spread and the
+untrimmed spread at 5 sigma), the ngspice noise placement, and the drawn
+inductors and DAC that come next, and no row of the specification. Every
+figure was the same as in the run on commit 730df0b before it (16 minutes
+32 seconds), from which the datasheet's tables and plots were made; between
+the two, only readers were shared, the common-return table was regenerated
+and documents changed.
 
 ``make datasheet`` then stopped on that run: values.csv keeps a band value once
 where two points print alike (2.444 dB twice in the noise figure at tt), and the
