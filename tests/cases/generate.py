@@ -19,6 +19,7 @@ RUNS = [
     ("negative_resistor", "sp.cir", ["negative_resistor.s2p"]),
     ("sp_post", "sp.cir", ["sp_q15.s2p", "sp_q30.s2p"]),
     ("two_pole_loop", "loop.cir", ["two_pole_loop.raw"]),
+    ("dac", "ramp.cir", ["dac.raw"]),
 ]
 
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
