@@ -1,14 +1,15 @@
-# Layout of the drawn core
+# Layout of the drawn core and the trim DAC
 
 LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS := build/gds/radka28_bias.gds build/gds/radka28_decap.gds build/gds/radka28_core.gds
 LAYOUT_NPN := build/layout/npn13g2_nx8.gds
+LAYOUT_DAC := build/gds/radka28_dac.gds
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_DAC)
 
 layout-png: build/layout/radka28_core.png
 
@@ -27,6 +28,16 @@ $(LAYOUT_GDS) &: layout/radka28_core.tcl layout/radka28_sizes.tcl layout/add_ext
 	  || { tail -20 magic.log; rm -f $(LAYOUT_GDS:build/%=../%); exit 1; }
 	@grep '^radka28_[a-z]*: \|^replica axes' build/layout/magic.log
 	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_GDS)
+
+# The trim DAC is a block of its own, drawn by its own script in a folder of its own
+$(LAYOUT_DAC): layout/radka28_dac.tcl
+	@mkdir -p build/gds build/layout/dac
+	@echo "magic: drawing radka28_dac (log in build/layout/dac/magic.log)"
+	@cd build/layout/dac && RADKA28_GDS=$(CURDIR)/build/gds \
+	  magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
+	  $(CURDIR)/layout/radka28_dac.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; rm -f $(CURDIR)/$@; exit 1; }
+	@grep '^radka28_dac: \|^centroids' build/layout/dac/magic.log
 
 # Picture of the core, about 800 px wide
 build/layout/radka28_core.png: build/gds/radka28_core.gds layout/render.py

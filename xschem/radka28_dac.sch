@@ -364,24 +364,4 @@ C {lab_pin.sym} 2080 3240 0 0 {name=l229 lab=vcasc}
 C {lab_pin.sym} 2120 3270 0 1 {name=l230 lab=vmid}
 C {lab_pin.sym} 2120 3240 0 1 {name=l231 lab=VSS}
 T {one cascode finger at the cascode density} 2040 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 3240 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2800 3210 0 1 {name=l232 lab=IREF}
-C {lab_pin.sym} 2800 3270 0 1 {name=l233 lab=VSS}
-T {estimated wire load, 20fF} 2740 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 3240 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3500 3210 0 1 {name=l234 lab=nbias}
-C {lab_pin.sym} 3500 3270 0 1 {name=l235 lab=VSS}
-T {estimated wire load, 30fF} 3440 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 3570 0 1 {name=l236 lab=itrim1}
-C {lab_pin.sym} 0 3630 0 1 {name=l237 lab=VSS}
-T {estimated wire load, 15fF} -60 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 3600 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 3570 0 1 {name=l238 lab=itrim2}
-C {lab_pin.sym} 700 3630 0 1 {name=l239 lab=VSS}
-T {estimated wire load, 15fF} 640 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 3600 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 3570 0 1 {name=l240 lab=vcasc}
-C {lab_pin.sym} 1400 3630 0 1 {name=l241 lab=VSS}
-T {estimated wire load, 10fF} 1340 3660 0 0 0.2 0.2 {}
 T {radka28 trim DAC} -400 -500 0 0 0.3 0.3 {}
