@@ -9,19 +9,21 @@ has the ``klayout`` module (a missing one fails the run). It installs
 ``python3-venv`` where Python's ``venv`` module is missing, builds the virtual
 environment ``build/venv`` with ``make venv`` from the dependencies that
 ``pyproject.toml`` names (numpy, scipy, scikit-rf, matplotlib and pytest), draws
-the core with ``make layout``, and runs ``make test``, which netlists the leaf
+the core and the DAC with ``make layout``, and runs ``make test``, which netlists the leaf
 cells with xschem and runs the pytest suite. It then prints ``signoff/pending``
 and runs ``signoff run`` on each configuration in ``signoff/``. It passes with
 an empty HOME.
 
 The models configuration simulates every bench at five corners (the four
-locked ones and the crossing ff_cold_rc_wcs) on the extracted core, the trim
-bench also over 20 mismatch draws at three of them, the yield bench over 200
-draws at tt, and both planted circuit faults: the DAC fault with the start-up
-bench, and the interstage capacitor slip, rebuilt with ``make netlist layout``,
-with the S-parameter bench. The analog configuration checks the drawn core's DRC, LVS and
-extraction, its own supply-current row at three corners and the planted layout
-fault. CI aims at 30 minutes on 8 cores.
+locked ones and the crossing ff_cold_rc_wcs) on the extracted core and the
+extracted DAC, the trim bench also over 20 mismatch draws at three of them, the
+yield bench over 200 draws at tt, and both planted circuit faults, each rebuilt
+with ``make netlist layout``: the DAC's reference slip with the start-up bench,
+and the interstage capacitor slip with the S-parameter bench. The two analog
+configurations check the DRC, LVS and extraction of the drawn core and of the
+drawn DAC, each with its own row at three corners (the core's supply current,
+the DAC's step error), and the core's with the planted layout fault. CI aims at
+30 minutes on 8 cores.
 
 A fresh machine
 ---------------

@@ -39,7 +39,7 @@ proc rail {diffusion x1 x2 y} {
 
 # Devices
 
-# Size of a generator device, from a copy drawn once in a scratch cell
+# Width and height of a generator device, from a copy drawn once in a scratch cell
 proc size_of {gencell parameters} {
     set key "$gencell $parameters"
     if {![info exists ::size($key)]} {
@@ -54,13 +54,11 @@ proc size_of {gencell parameters} {
     return $::size($key)
 }
 
-# Place a generator device centred on x, with its lower edge at y (or its upper edge, for
-# edge top), and keep where its own origin lands
-proc fet {name gencell x y edge parameters} {
-    lassign [size_of $gencell $parameters] width height
-    set x1 [expr {$x - $width / 2.0}]
-    set y1 [expr {$edge eq "top" ? $y - $height : $y}]
-    box values [snap $x1]um [snap $y1]um [snap $x1]um [snap $y1]um
+# Place a generator device centred on x with its lower edge at y, and keep where its own
+# origin lands
+proc fet {name gencell x y parameters} {
+    set x1 [expr {$x - [lindex [size_of $gencell $parameters] 0] / 2.0}]
+    box values [snap $x1]um [snap $y]um [snap $x1]um [snap $y]um
     magic::gencell sg13g2::$gencell $name {*}$parameters
     set abutment [instance list abutment $name]
     set definition [instance list celldef $name]
@@ -227,12 +225,12 @@ set unit {w 1 l 10 nf 1 guard 0 conn_gates 0 viasrc 0 viadrn 0 viagate 0}
 # (A1, B1, A0 and B0) are joined in reading order, so that A0 and B0 each run from one row
 # into the other across the channel.
 set pattern {
-    {d  R  A  B  R  A  B  A  R  B  R  A  R  B  A  R}
+    {d  R  A  B  R  A  B  R  A  B  R  A  R  B  A  R}
     {A  B  R  A  B  R  A  B  R  A  B  R  A  B  R  R}
-    {R  A  A3 B4 A4 A0 A0 A2 A1 A1 B0 B0 A4 B4 B3 B}
-    {B  B3 B4 A4 B0 B0 B1 B1 B2 A0 A0 A4 B4 A3 A  R}
+    {R  A  A3 B4 A4 A0 A0 B2 B1 B1 B0 B0 A4 B4 B3 B}
+    {B  B3 B4 A4 B0 B0 A1 A1 A2 A0 A0 A4 B4 A3 A  R}
     {R  R  B  A  R  B  A  d  B  A  R  B  A  R  B  A}
-    {R  A  B  R  A  R  B  R  B  B  A  R  B  A  R  d}
+    {R  A  B  R  A  R  B  B  R  B  A  R  B  A  R  d}
 }
 
 # Gate and drain of each kind, and the names of a series leg's inner nodes
@@ -266,7 +264,7 @@ proc check_pattern {} {
     }
 }
 
-# Place the rows and keep each unit's kind, position and pins
+# Place the rows, and keep each unit's kind, row, column, x and side
 proc place_array {x0 rows_y} {
     set ::array_units {}
     for {set row 0} {$row < 6} {incr row} {
@@ -277,48 +275,46 @@ proc place_array {x0 rows_y} {
         for {set column 0} {$column < 18} {incr column} {
             set name U${row}_$column
             set x [expr {$x0 + ($column + 0.5) * $::unit_pitch + $shift}]
-            fet $name sg13_lv_nmos $x [lindex $rows_y $row] bottom [concat $::unit $contacts]
+            fet $name sg13_lv_nmos $x [lindex $rows_y $row] [concat $::unit $contacts]
             lappend ::array_units [list $name [lindex $kinds $column] $row $column $x $side]
         }
     }
 }
 
-# Print each kind's centroid and each output's against the array's centre
-proc report_centroids {} {
-    foreach entry $::array_units {
-        lassign $entry name kind row column x side
-        lassign [pin $name G] xg yg
-        if {$kind eq "d"} {
-            continue
-        }
-        lappend at($kind) [list $x $yg]
-        if {$kind ne "R"} {
-            lappend at(itrim[expr {[string index $kind 0] eq "A" ? 1 : 2}]) [list $x $yg]
-        }
-        lappend all [list $x $yg]
-    }
-    foreach group [concat [lsort [array names at]]] {
-        set sx 0.0
-        set sy 0.0
-        foreach point $at($group) {
-            set sx [expr {$sx + [lindex $point 0]}]
-            set sy [expr {$sy + [lindex $point 1]}]
-        }
-        set count [llength $at($group)]
-        lappend lines [format "%s %.2f %.2f" $group [expr {$sx / $count}] [expr {$sy / $count}]]
-    }
+proc mean {points} {
     set sx 0.0
     set sy 0.0
-    foreach point $all {
+    foreach point $points {
         set sx [expr {$sx + [lindex $point 0]}]
         set sy [expr {$sy + [lindex $point 1]}]
     }
-    set cx [expr {$sx / [llength $all]}]
-    set cy [expr {$sy / [llength $all]}]
+    return [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+}
+
+# Print the centroid of each kind and of each output against the centre of the 96 inner slots
+proc report_centroids {} {
+    foreach entry $::array_units {
+        lassign $entry name kind row column x
+        if {$column == 0 || $column == 17} {
+            continue
+        }
+        set point [list $x [lindex [pin $name D] 1]]
+        lappend points(slots) $point
+        if {$kind eq "d"} {
+            continue
+        }
+        lappend points($kind) $point
+        if {$kind ne "R"} {
+            lappend points(itrim[expr {[string index $kind 0] eq "A" ? 1 : 2}]) $point
+        }
+    }
+    lassign [mean $points(slots)] cx cy
     set report "centroids against the array's centre, um:"
-    foreach line $lines {
-        lassign $line group x y
-        append report [format " %s %+.2f %+.2f," $group [expr {$x - $cx}] [expr {$y - $cy}]]
+    foreach group [lsort [array names points]] {
+        if {$group ne "slots"} {
+            lassign [mean $points($group)] x y
+            append report [format " %s %+.2f %+.2f," $group [expr {$x - $cx}] [expr {$y - $cy}]]
+        }
     }
     puts [string trimright $report ,]
 }
@@ -400,12 +396,12 @@ set switch_pmos {w 1 l 0.13 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate
 proc switch_fet {name type x nets} {
     lassign $nets left right gate
     if {$type eq "n"} {
-        fet $name sg13_lv_nmos $x $::nmos_row bottom $::switch_nmos
+        fet $name sg13_lv_nmos $x $::nmos_row $::switch_nmos
         set supply VSS
         set yrail $::vss_rail
         set shift -0.03
     } else {
-        fet $name sg13_lv_pmos $x $::pmos_row bottom $::switch_pmos
+        fet $name sg13_lv_pmos $x $::pmos_row $::switch_pmos
         set supply VDD
         set yrail $::vdd_rail
         set shift 0.03
@@ -444,7 +440,7 @@ proc switch_cell {x names input inverted source output} {
 
 # MVN and MVD1: two fingers of the unit, sources at both ends, drain in the middle
 proc pair_of_units {name x drain gate} {
-    fet $name sg13_lv_nmos $x $::nmos_row bottom \
+    fet $name sg13_lv_nmos $x $::nmos_row \
         {w 1 l 10 nf 2 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
     lassign [pin $name D0] x0 y0
     lassign [pin $name S1] x1 y1
@@ -459,7 +455,7 @@ proc pair_of_units {name x drain gate} {
 # A cascode of 12 fingers: drains on the even stripes, sources on the odd ones, and the
 # gate strip carried past the right end to its via
 proc cascode {name x drain source} {
-    fet $name sg13_lv_nmos $x $::nmos_row bottom \
+    fet $name sg13_lv_nmos $x $::nmos_row \
         {w 1 l 0.5 nf 12 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
     lassign [pin $name D0] x0 y0
     lassign [pin $name S1] x1 y1
@@ -481,7 +477,7 @@ proc draw_dac {} {
     # Rows of the array from the bottom edge: rail, row, channel, row, rail and so on, with
     # 0.45 um between a row's poly end and its rail's tap
     set x0 7.0
-    set rail_y 0.3
+    set rail_y 0.35
     set rails [list $rail_y]
     set rows_y {}
     foreach channel {array0 array1 array2} levels {
@@ -511,7 +507,7 @@ proc draw_dac {} {
     set ::vdd_rail [expr {$::pmos_row + 4.55 + 0.75}]
     set top [expr {$::vdd_rail + 0.9}]
 
-    # Place and wire the array
+    # Wire the array, and report its centroids
     wire_array $rails
     report_centroids
 
@@ -529,7 +525,7 @@ proc draw_dac {} {
     # MVP2 above MVN's right finger
     pair_of_units MVN [expr {$xg + 10.53}] pcas nbias
     pair_of_units MVD1 [expr {$xg + 32.59}] vmid vmid
-    fet MVD2 sg13_lv_nmos [expr {$xg + 45.12}] $::nmos_row bottom \
+    fet MVD2 sg13_lv_nmos [expr {$xg + 45.12}] $::nmos_row \
         {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
     lassign [pin MVD2 D] xd yd
     lassign [pin MVD2 S] xs ys
@@ -540,7 +536,7 @@ proc draw_dac {} {
 
     set pmos {w 4 l 2 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
     foreach name {MVP1 MVP2} xc [list [expr {$xg + 16.0}] [expr {$xg + 21.0}]] drain {pcas vcasc} {
-        fet $name sg13_lv_pmos $xc $::pmos_row bottom $pmos
+        fet $name sg13_lv_pmos $xc $::pmos_row $pmos
         lassign [pin $name D] xd yd
         lassign [pin $name S] xs ys
         lassign [pin $name G] xgate ygate
@@ -596,11 +592,13 @@ proc draw_dac {} {
     label_port VSS metal1 [expr {$x0 - 0.5}] [expr {[lindex $rails 0] - 0.3}] [expr {$x0 + 0.5}] \
         [expr {[lindex $rails 0] + 0.3}]
 
+    # Draw the tracks over what they serve
     foreach channel {array0 array1 array2 band} {
         draw_channel $channel
     }
 }
 
+# Draw the cell, and stop with a trace on the first fault
 set runs {}
 if {[catch {
     load $cell -force
