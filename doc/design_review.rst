@@ -284,8 +284,10 @@ every corner. V4 to V8 came from a review of the revised plan.
      - A fault patched into a leaf's schematic no longer reaches the
        extracted core.
      - medium
-     - The first circuit fault is a slip in the DAC, which stays a schematic
-       (its reference diode gated by EN). The second, which moves a figure of
+     - The first circuit fault is a slip in the DAC (its reference diode
+       gated by EN). Since the DAC is drawn and extracted too, it is a matched
+       patch to the DAC's schematic and its layout script, built with
+       ``make netlist layout``. The second, which moves a figure of
        the model, is a matched patch to stage 2's schematic and the layout's
        size file: the interstage capacitor drawn 3.49 um square instead of
        11.03 um (0.02 pF for 0.18 pF), built with ``make netlist layout``.
@@ -295,7 +297,10 @@ every corner. V4 to V8 came from a review of the revised plan.
      - With the capacitor slip in a patched copy, ``signoff sim`` of sp at tt
        gave -2.3 to 0.7 dB, so ``gain`` fails; with the via fault in a
        patched copy, LVS of radka28_core failed (both on commit b2128d4).
-       The DAC fault is caught by ``iref_disabled``.
+       With the DAC's reference slip in a patched copy of commit 1bb35ea,
+       ``signoff sim`` of startup at tt read the IREF pin at 1.70 V with EN
+       low on the extracted DAC, so ``iref_disabled`` fails; the schematic's
+       half of the patch alone left it at 0.41 V.
 
 Found by the model
 ------------------

@@ -148,6 +148,24 @@ K of 0.99 at ff_cold_rc_wcs
    30, where the input network is almost lossless. A second search over all
    five corners gives 1.27 there.
 
+Drawn DAC
+---------
+
+Output centroids 2.3 um apart
+   In the first pattern of the unit array the two outputs' centroids lay
+   1.13 um either side of the array's centre, across the rows. The 2 % and
+   4 % legs of itrim1 sat in the row below the middle channel and those of
+   itrim2 in the row above it, on the same side as itrim1's odd fixed unit
+   in the bottom row. The two sets of legs changed rows and the odd unit
+   moved one column, which leaves each output's centroid 0.29 um from the
+   centre along the rows and 0.12 um across them (the layout script prints
+   the centroids).
+
+Tap implant below the cell's edge
+   The bottom VSS rail's tap started at the cell's lower edge, and its pSD
+   reaches 0.03 um past the tap, so the cell reached below y = 0. The rail
+   now starts 0.05 um above the edge.
+
 Simulation
 ----------
 
