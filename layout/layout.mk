@@ -19,7 +19,8 @@ $(LAYOUT_NPN): layout/npn13g2.py
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) klayout -zz -r layout/npn13g2.py -rd output=$(CURDIR)/$@
 
 # Magic starts in a scratch folder, and its long log is kept there; the blocks' sizes are echoed
-$(LAYOUT_GDS) &: layout/radka28_core.tcl layout/radka28_sizes.tcl layout/add_extblock.py $(LAYOUT_NPN)
+$(LAYOUT_GDS) &: layout/radka28_core.tcl layout/magic_helpers.tcl layout/radka28_sizes.tcl \
+  layout/add_extblock.py $(LAYOUT_NPN)
 	@mkdir -p build/gds build/layout
 	@echo "magic: drawing radka28_bias, radka28_decap and radka28_core (log in build/layout/magic.log)"
 	@cd build/layout && RADKA28_GDS=$(CURDIR)/build/gds RADKA28_NPN=$(CURDIR)/$(LAYOUT_NPN) \
@@ -30,7 +31,7 @@ $(LAYOUT_GDS) &: layout/radka28_core.tcl layout/radka28_sizes.tcl layout/add_ext
 	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_GDS)
 
 # The trim DAC is a block of its own, drawn by its own script in a folder of its own
-$(LAYOUT_DAC): layout/radka28_dac.tcl
+$(LAYOUT_DAC): layout/radka28_dac.tcl layout/magic_helpers.tcl
 	@mkdir -p build/gds build/layout/dac
 	@echo "magic: drawing radka28_dac (log in build/layout/dac/magic.log)"
 	@cd build/layout/dac && RADKA28_GDS=$(CURDIR)/build/gds \

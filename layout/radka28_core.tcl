@@ -11,20 +11,9 @@ gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 gds read [file normalize $npn_gds]
 
-# Geometry helpers
+# Geometry helpers, and the device helpers shared with the DAC's script
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [snap [expr {min($x1, $x2)}]]
-    set right [snap [expr {max($x1, $x2)}]]
-    set bottom [snap [expr {min($y1, $y2)}]]
-    set top [snap [expr {max($y1, $y2)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
+source [file join [file dirname [info script]] magic_helpers.tcl]
 
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -34,12 +23,6 @@ proc square {layer x y size} {
 # Vias of 0.32 um hold one cut with the end-cap enclosure on every side
 proc via {layer x y} {
     square $layer $x $y 0.32
-}
-
-# A stub's vias are 0.22 um wide and take their end caps above and below, so that a stub
-# fits between two stripes of a short-channel transistor
-proc narrow_via {layer x y} {
-    rect $layer [expr {$x - 0.11}] [expr {$y - 0.21}] [expr {$x + 0.11}] [expr {$y + 0.21}]
 }
 
 # Stack from Metal3 up to Metal5, and on to TopMetal1 when asked. Metal4 appears only in
@@ -53,12 +36,6 @@ proc stack {x y {top metal5}} {
         square via5 $x $y 1.0
         square metal6 $x $y 2.0
     }
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make
 }
 
 # Multilevel helpers, which take their coordinates as expressions in the caller's variables
@@ -115,24 +92,6 @@ proc head_stack {name label width reach from to} {
 
 # Devices
 
-proc device {name gencell x y args} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::$gencell $name {*}$args
-    set abutment [instance list abutment $name]
-    set definition [instance list celldef $name]
-    load $definition
-    if {[catch {property FIXED_BBOX} fixed] || $fixed eq ""} {
-        select top cell
-        set fixed [box values]
-    }
-    load $::cell
-    set ::origin($name) [list [expr {[lindex $abutment 0] - [lindex $fixed 0]}] \
-        [expr {[lindex $abutment 1] - [lindex $fixed 1]}]]
-    set ::outline($name) $abutment
-    set ::definition($name) $definition
-    return $abutment
-}
-
 proc kit_cell {name cell x y} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell
@@ -144,25 +103,6 @@ proc kit_cell {name cell x y} {
     set ::origin($name) [list [expr {$x - [lindex $bounds 0]}] [expr {$y - [lindex $bounds 1]}]]
     set ::outline($name) [list $x $y [expr {$x + [lindex $bounds 2] - [lindex $bounds 0]}] \
         [expr {$y + [lindex $bounds 3] - [lindex $bounds 1]}]]
-}
-
-# Find a label of a placed generator cell, in the parent's coordinates
-proc pin {name text} {
-    set definition $::definition($name)
-    if {![info exists ::labels($definition,$text)]} {
-        load $definition
-        box values -999um -999um -999um -999um
-        catch {findlabel $text}
-        set found [box values]
-        load $::cell
-        if {[lindex $found 0] == -999} {
-            error "no label $text in $name"
-        }
-        set ::labels($definition,$text) [lrange $found 0 1]
-    }
-    lassign $::labels($definition,$text) x y
-    lassign $::origin($name) dx dy
-    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
 proc top {name} { return [lindex $::outline($name) 3] }

@@ -3,32 +3,8 @@
 set gds_dir [file normalize [expr {[info exists env(RADKA28_GDS)] ? $env(RADKA28_GDS) : "build/gds"}]]
 set cell radka28_dac
 
-# Geometry helpers
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [snap [expr {min($x1, $x2)}]]
-    set right [snap [expr {max($x1, $x2)}]]
-    set bottom [snap [expr {min($y1, $y2)}]]
-    set top [snap [expr {max($y1, $y2)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# A via of 0.22 by 0.42 um holds one cut with its end caps above and below, so that it fits on
-# a contact stripe
-proc narrow_via {layer x y} {
-    rect $layer [expr {$x - 0.11}] [expr {$y - 0.21}] [expr {$x + 0.11}] [expr {$y + 0.21}]
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make
-}
+# Geometry and device helpers shared with the core's script
+source [file join [file dirname [info script]] magic_helpers.tcl]
 
 # Substrate and well taps under a Metal1 rail 0.6 um high
 proc rail {diffusion x1 x2 y} {
@@ -39,57 +15,24 @@ proc rail {diffusion x1 x2 y} {
 
 # Devices
 
-# Width and height of a generator device, from a copy drawn once in a scratch cell
-proc size_of {gencell parameters} {
+# Width of a generator device's outline, from a copy drawn once in a scratch cell
+proc width_of {gencell parameters} {
     set key "$gencell $parameters"
-    if {![info exists ::size($key)]} {
+    if {![info exists ::width($key)]} {
         load radka28_dac_scratch -force
         box values 0um 0um 0um 0um
-        set probe probe[array size ::size]
+        set probe probe[array size ::width]
         magic::gencell sg13g2::$gencell $probe {*}$parameters
-        lassign [instance list abutment $probe] x1 y1 x2 y2
-        set ::size($key) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        lassign [instance list abutment $probe] x1 y1 x2
+        set ::width($key) [expr {$x2 - $x1}]
         load $::cell
     }
-    return $::size($key)
+    return $::width($key)
 }
 
-# Place a generator device centred on x with its lower edge at y, and keep where its own
-# origin lands
+# Place a generator device centred on x with its lower edge at y
 proc fet {name gencell x y parameters} {
-    set x1 [expr {$x - [lindex [size_of $gencell $parameters] 0] / 2.0}]
-    box values [snap $x1]um [snap $y]um [snap $x1]um [snap $y]um
-    magic::gencell sg13g2::$gencell $name {*}$parameters
-    set abutment [instance list abutment $name]
-    set definition [instance list celldef $name]
-    load $definition
-    if {[catch {property FIXED_BBOX} fixed] || $fixed eq ""} {
-        select top cell
-        set fixed [box values]
-    }
-    load $::cell
-    set ::origin($name) [list [expr {[lindex $abutment 0] - [lindex $fixed 0]}] \
-        [expr {[lindex $abutment 1] - [lindex $fixed 1]}]]
-    set ::definition($name) $definition
-}
-
-# Find a label of a placed generator cell, in the top cell's coordinates
-proc pin {name text} {
-    set definition $::definition($name)
-    if {![info exists ::labels($definition,$text)]} {
-        load $definition
-        box values -999um -999um -999um -999um
-        catch {findlabel $text}
-        set found [box values]
-        load $::cell
-        if {[lindex $found 0] == -999} {
-            error "no label $text in $name"
-        }
-        set ::labels($definition,$text) [lrange $found 0 1]
-    }
-    lassign $::labels($definition,$text) x y
-    lassign $::origin($name) dx dy
-    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+    device $name $gencell [expr {$x - [width_of $gencell $parameters] / 2.0}] $y {*}$parameters
 }
 
 # Channels: each level is a Metal3 track 1 um above the one below; nets that share a level
