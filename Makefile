@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/radka28.toml
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_cold_rc_wcs
 
-.PHONY: all netlist venv sim test signoff datasheet common-return clean
+.PHONY: all netlist venv sim test signoff datasheet common-return inductors inductors-standin clean
 
 include layout/layout.mk
 include crossings/crossings.mk
@@ -78,6 +78,23 @@ common-return: netlist layout venv
 	    build/common_return/$$corner.log || exit 1; \
 	done
 	$(PYTHON) -m radka28.common_return $(SWEEP_CORNERS)
+
+# Quasi-static model of the drawn inductor cell, whose GDS make layout draws
+INDUCTOR_GDS := build/gds/radka28_inductors.gds
+INDUCTOR_MODEL := radka28/inductors.py radka28/stackup.toml
+
+inductors: build/inductors/radka28_inductors_em.spice
+
+build/inductors/radka28_inductors_em.spice: $(INDUCTOR_GDS) $(INDUCTOR_MODEL) | $(VENV)/installed
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m radka28.inductors --gds $(INDUCTOR_GDS) --out $(@D)
+
+# The same model on the stand-in cell of six inductor2 PCells in tests/cases/inductors
+inductors-standin: $(INDUCTOR_MODEL) tests/cases/inductors/standin.py | $(VENV)/installed
+	@mkdir -p build/inductors/standin
+	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) klayout -zz -r tests/cases/inductors/standin.py \
+	  -rd output=$(CURDIR)/build/inductors/standin/standin.gds
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m radka28.inductors \
+	  --gds build/inductors/standin/standin.gds --out build/inductors/standin
 
 clean:
 	rm -rf build
