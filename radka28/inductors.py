@@ -3,15 +3,18 @@
 import argparse
 import json
 import math
+import re
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 import scipy.linalg
 import scipy.optimize
+import scipy.spatial
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -38,16 +41,19 @@ LABELS = (134, 25)
 METALS = ("TopMetal2", "TopMetal1")
 
 REFERENCE_HZ = 28e9
-MUTUAL_HZ = 28e9
 CHECK_HZ = (28e9, 90e9)
 
 # Filament mesh: counts across the width and the thickness, graded toward the faces by the
 # ratio between neighbours; segment pairs closer than `near` widths get every filament pair,
-# the others their centrelines. The fine mesh bounds the error of the standard one.
+# the others their centrelines, and pairs of conductors closer than that average an `apart`
+# grid. Segments are at most segment_um long and charge panels panel_um.
 STANDARD_MESH = {"width": 5, "thickness": 5, "ratio": 2.5, "near": 3.0, "apart": (3, 2),
                  "segment_um": 25.0, "panel_um": 8.0}
-FINE_MESH = {"width": 7, "thickness": 7, "ratio": 2.2, "near": 6.0, "apart": (6, 4),
-             "segment_um": 25.0, "panel_um": 8.0}
+
+# The written couplings are raised by the Richardson estimate of the standard mesh's error:
+# the change to this finer mesh times r / (r - 1), with r the ratio of the meshes' filament
+# counts across (1.4), as for a convergence of first order.
+FINE_MESH = {"width": 7, "thickness": 7, "ratio": 2.2, "near": 6.0, "apart": (6, 4)}
 
 # Frequencies of the ladder fit and of the search for self-resonance
 FIT_HZ = np.array([0.3e9, 1e9, 3e9, 7e9, 14e9, 20e9, 28e9, 40e9, 56e9, 75e9, 90e9, 110e9, 140e9])
@@ -62,10 +68,6 @@ SECTION_ROUNDS = 12
 SECTION_CHECK_HZ = (28e9, 60e9, 90e9)
 S21_LIMIT_DB = 0.2
 S21_LIMIT_DEGREES = 2.0
-
-# The written couplings are raised by the Richardson estimate of the standard mesh's error:
-# the change to the fine mesh times r / (r - 1), with r the ratio of the meshes' filament
-# pitch, as for a first-order convergence.
 COUPLING_PRINTED = 6
 
 
@@ -110,6 +112,7 @@ FIGURES = {
 TO_SI = {"mohm/sq": 1e-3, "ppm/K": 1e-6, "nm": 1e-9, "ohm": 1.0, "1": 1.0, "aF/um2": 1e-6,
          "ohm cm": 1e-2}
 SOURCE = "SG13G2 Process Specification"
+CITED = re.compile(r"\b(section|Fig\.) \d")
 
 # The parallel plate of the isolator must give the specification's area capacitance this closely
 AREA_CAPACITANCE_TOLERANCE = 0.05
@@ -163,8 +166,9 @@ def load_stackup(path):
         if entry.get("unit") != unit:
             raise ModelError(f"{label}: unit {entry.get('unit')!r} is not {unit!r}")
         source = entry.get("source")
-        if not isinstance(source, str) or SOURCE not in source:
-            raise ModelError(f"{label}: source {source!r} does not cite the {SOURCE}")
+        if not isinstance(source, str) or SOURCE not in source or not CITED.search(source):
+            raise ModelError(f"{label}: source {source!r} does not cite the {SOURCE} "
+                             f"by title and section or figure")
         values[group, name] = value * TO_SI[unit]
         sources[group, name] = source
 
@@ -208,8 +212,6 @@ class Drawing:
 
 def read_layout(path, cell=CELL, required=tuple(LAYERS)):
     """Flattened, merged shapes of the model's layers and the port labels of one cell."""
-    import klayout.db as kdb
-
     path = Path(path)
     if not path.exists():
         raise ModelError(f"{path}: GDS file not found")
@@ -342,14 +344,11 @@ def facing_runs(rings, max_width):
 
 
 def to_polygon(points, dbu):
-    import klayout.db as kdb
     return kdb.Polygon([kdb.Point(round(x / dbu), round(y / dbu)) for x, y in points])
 
 
-def decompose(polygon, dbu, layer, max_width=200.0):
+def decompose(polygon, dbu, layer, max_width=1e4):
     """Strips of one merged polygon, narrowest first, and the junctions left between them."""
-    import klayout.db as kdb
-
     strips = []
     covered = kdb.Region()
     for a, b, width in sorted(facing_runs(contours(polygon, dbu), max_width), key=lambda r: r[2]):
@@ -368,7 +367,7 @@ def decompose(polygon, dbu, layer, max_width=200.0):
     return strips, junctions
 
 
-def centerline_meet(lines, fallback):
+def centreline_meet(lines, fallback):
     """Least-squares meeting point of centrelines, each a point and a direction."""
     normals = np.array([[-d[1], d[0]] for _, d in lines]) if lines else np.zeros((0, 2))
     values = np.array([n @ p for n, (p, _) in zip(normals, lines)])
@@ -430,9 +429,6 @@ class Pieces:
     """Strips and junctions of every metal, with the nodes that join them."""
 
     def __init__(self, drawing):
-        import klayout.db as kdb
-
-        self.kdb = kdb
         self.dbu = drawing.dbu
         self.strips = {metal: [] for metal in METALS}
         self.junctions = {metal: [] for metal in METALS}
@@ -459,7 +455,7 @@ class Pieces:
         for strip in self.strips[layer]:
             if strip is not exclude and strip.contains(point):
                 return strip
-        probe = self.kdb.Point(round(point[0] / self.dbu), round(point[1] / self.dbu))
+        probe = kdb.Point(round(point[0] / self.dbu), round(point[1] / self.dbu))
         for junction in self.junctions[layer]:
             if junction.box.contains(probe) and junction.polygon.inside(probe):
                 return junction
@@ -477,19 +473,24 @@ class Pieces:
                         strip.ends[end] = found
                         found.lines.append((strip.a, strip.direction))
                     elif isinstance(found, Strip):
+                        along = found.along(point + outward * PROBE_UM)
+                        near = (0 if along < 2 * PROBE_UM else
+                                1 if along > found.length - 2 * PROBE_UM else None)
+                        if near is not None and found.ends[near] is not None:
+                            strip.ends[end] = found.ends[near]
+                            if isinstance(found.ends[near], Junction):
+                                found.ends[near].lines.append((strip.a, strip.direction))
+                            continue
                         node = self.node(point, metal)
                         strip.ends[end] = node
-                        along = found.along(point + outward * PROBE_UM)
-                        if along < 2 * PROBE_UM and found.ends[0] is None:
-                            found.ends[0] = node
-                        elif along > found.length - 2 * PROBE_UM and found.ends[1] is None:
-                            found.ends[1] = node
-                        else:
+                        if near is None:
                             found.cuts.append((along, node))
+                        else:
+                            found.ends[near] = node
                     else:
                         strip.ends[end] = self.node(point, metal)
             for junction in self.junctions[metal]:
-                junction.node = self.node(centerline_meet(junction.lines, junction.centre), metal)
+                junction.node = self.node(centreline_meet(junction.lines, junction.centre), metal)
 
     def attach(self, point, layer):
         """The node at a point of metal, cutting a strip there when it lies inside one."""
@@ -547,8 +548,6 @@ def find_root(parent, node):
 
 def trace(drawing, inductors=INDUCTORS, segment_um=STANDARD_MESH["segment_um"]):
     """Trace each inductor's conductor between its two labelled ports."""
-    import klayout.db as kdb
-
     path = drawing.path
     pieces = Pieces(drawing)
     pieces.join_ends()
@@ -612,6 +611,9 @@ def trace(drawing, inductors=INDUCTORS, segment_um=STANDARD_MESH["segment_um"]):
             raise ModelError(f"{path}: {name} is open: its ports {first} and {second} are not joined")
         nodes = [n for n in range(len(pieces.positions)) if find_root(parent, n) == root]
         mine = [s for s in segments if find_root(parent, s.nodes[0]) == root]
+        if not mine:
+            raise ModelError(f"{path}: {name} has no straight run of metal between {first} "
+                             f"and {second}")
         marks = kdb.Region()
         for s in mine:
             middle = (s.a + s.b) / 2 / drawing.dbu
@@ -631,7 +633,9 @@ def trace(drawing, inductors=INDUCTORS, segment_um=STANDARD_MESH["segment_um"]):
 # Partial inductance
 
 def hoer_love(x, y, z):
-    """The function of Hoer and Love's closed form for parallel bars, with asinh for its logarithms."""
+    """The function (14) of Hoer and Love, Exact inductance equations for rectangular conductors
+    with applications to more complicated geometries, Journal of Research of the National
+    Bureau of Standards, vol. 69C, no. 2, 1965, with asinh for its logarithms."""
     x2, y2, z2 = x * x, y * y, z * z
     r = np.sqrt(x2 + y2 + z2)
     result = (x2 * x2 + y2 * y2 + z2 * z2 - 3 * (x2 * y2 + y2 * z2 + z2 * x2)) * r / 60
@@ -669,7 +673,9 @@ def bar_mutual(box1, box2):
 
 
 def parallel_filaments(lo1, hi1, lo2, hi2, distance):
-    """Mutual inductance of parallel filaments spanning [lo, hi] along their axis, at a distance."""
+    """Mutual inductance of parallel filaments spanning [lo, hi] along their axis, at a distance
+    (Grover, Inductance Calculations, 1946, and Ruehli, Inductance calculations in a complex
+    integrated circuit environment, IBM Journal of Research and Development, vol. 16, 1972)."""
     total = 0.0
     for q, sign in interval_differences(lo1, hi1, lo2, hi2):
         total = total + sign * (q * np.arcsinh(q / distance) - np.sqrt(q * q + distance * distance))
@@ -861,7 +867,7 @@ def inductance_matrix(segments, filaments, centres, stackup, near):
     """
     count = len(segments)
     rows, columns = np.triu_indices(count)
-    between = parallel_or_inclined(centres, rows, columns)
+    between = filament_pairs(centres, rows, centres, columns)
     by_segment = np.zeros((count, count))
     by_segment[rows, columns] = between
     by_segment[columns, rows] = between
@@ -879,10 +885,6 @@ def inductance_matrix(segments, filaments, centres, stackup, near):
     matrix[first, second] = values
     matrix[second, first] = values
     return matrix
-
-
-def parallel_or_inclined(centres, rows, columns):
-    return filament_pairs(centres, rows, centres, columns)
 
 
 def mutual_between(segments_a, segments_b, stackup, mesh_settings):
@@ -997,7 +999,9 @@ def capacitance_matrix(segments, stackup, panel_um, node_index):
     image = board.centre * np.array([1.0, 1.0, -1.0])
     potential = np.zeros((count, count))
     for source_centre, sign in ((board.centre, 1.0), (image, -1.0)):
-        distance = np.linalg.norm(board.centre[:, None, :] - source_centre[None, :, :], axis=2)
+        square = (dot(board.centre, board.centre)[:, None] + dot(source_centre, source_centre)[None, :]
+                  - 2 * board.centre @ source_centre.T)
+        distance = np.sqrt(np.maximum(square, 0.0))
         block = 1.0 / np.maximum(distance, 1e-30) * area[None, :]
         i, j = np.nonzero(distance < 4 * size[None, :])
         axis1 = board.axis1[j] * np.array([1.0, 1.0, sign])
@@ -1040,7 +1044,9 @@ class Solution:
         self.node_count = len(nodes)
         self.size = self.node_count + len(conductors)
 
-        # Filaments and their modes, one conductor at a time
+        # Filaments and their modes, one conductor at a time. R + jwL is diagonalised once:
+        # with R^-1/2 L R^-1/2 = Q T Q', the segments' admittance at any w is H' (1 + jwT)^-1 H
+        # for H = Q' R^-1/2 A, so a frequency costs one product instead of a solve.
         self.parts = []
         first = 0
         for k, conductor in enumerate(conductors):
@@ -1081,7 +1087,7 @@ class Solution:
             self.incidence[self.node_index[via[0]], branch] += 1
             self.incidence[self.node_index[via[1]], branch] -= 1
         for part in self.parts:
-            part.path = path_signs(part.conductor, self)
+            part.path = path_signs(part, self)
 
         self.shunts(log)
 
@@ -1167,7 +1173,7 @@ class Solution:
         return names, reduced
 
     def loops(self, omega):
-        """Impedance of the six series paths from port to port, without the shunts."""
+        """Impedance of every conductor's series path from port to port, without the shunts."""
         signs = np.zeros((self.branch_count, len(self.parts)))
         for k, part in enumerate(self.parts):
             signs[:, k] = part.path
@@ -1181,37 +1187,44 @@ def outline_area(conductor):
         across = np.array([-(segment.b - segment.a)[1], (segment.b - segment.a)[0]])
         across = across / np.linalg.norm(across) * segment.width / 2
         points += [segment.a + across, segment.a - across, segment.b + across, segment.b - across]
-    from scipy.spatial import ConvexHull
-    return ConvexHull(np.array(points)).volume * UM * UM
+    return scipy.spatial.ConvexHull(np.array(points)).volume * UM * UM
 
 
-def path_signs(conductor, solution):
-    """+1 or -1 on each branch of the conductor's path from its first port to its second."""
+def conductor_signs(conductor):
+    """+1 or -1 on each segment and via of the conductor's path from its first port to its
+    second, 0 off the path."""
     links = {}
-    for branch, segment in enumerate(solution.segments):
-        links.setdefault(segment.nodes[0], []).append((segment.nodes[1], branch, 1))
-        links.setdefault(segment.nodes[1], []).append((segment.nodes[0], branch, -1))
-    for branch, via in zip(solution.via_branches, solution.vias):
-        links.setdefault(via[0], []).append((via[1], branch, 1))
-        links.setdefault(via[1], []).append((via[0], branch, -1))
-    start, end = conductor.ports
-    edges = len(conductor.segments) + len(conductor.vias)
-    if edges != len(conductor.nodes) - 1:
+    count = len(conductor.segments)
+    for k, link in enumerate([s.nodes for s in conductor.segments] + [v[:2] for v in conductor.vias]):
+        links.setdefault(link[0], []).append((link[1], k, 1))
+        links.setdefault(link[1], []).append((link[0], k, -1))
+    if count + len(conductor.vias) != len(conductor.nodes) - 1:
         raise ModelError(f"{conductor.name} has parallel paths (a loop of metal), which its "
                          f"sectioned model cannot write")
+    start, end = conductor.ports
     previous = {start: None}
     queue = [start]
     while queue:
         node = queue.pop(0)
-        for other, branch, sign in links.get(node, []):
+        for other, k, sign in links.get(node, []):
             if other not in previous:
-                previous[other] = (node, branch, sign)
+                previous[other] = (node, k, sign)
                 queue.append(other)
-    signs = np.zeros(solution.branch_count)
+    signs = np.zeros(count + len(conductor.vias))
     node = end
     while previous[node] is not None:
-        node, branch, sign = previous[node]
-        signs[branch] = sign
+        node, k, sign = previous[node]
+        signs[k] = sign
+    return signs[:count], signs[count:]
+
+
+def path_signs(part, solution):
+    """The conductor's path signs over every branch of the solution."""
+    segment_signs, via_signs = conductor_signs(part.conductor)
+    signs = np.zeros(solution.branch_count)
+    signs[part.branches] = segment_signs
+    for sign, via in zip(via_signs, part.conductor.vias):
+        signs[solution.via_branches[solution.vias.index(via)]] = sign
     return signs
 
 
@@ -1421,8 +1434,7 @@ def build_written(solution, routes, plans, bounds, signs_of_k):
     omegas = 2 * math.pi * FIT_HZ
     reference = 2 * math.pi * REFERENCE_HZ
     matrices = [selector.T @ solution.branch_impedance(w) @ selector for w in omegas]
-    coupling_omega = 2 * math.pi * MUTUAL_HZ
-    mutual = (selector.T @ solution.branch_impedance(coupling_omega) @ selector).imag / coupling_omega
+    mutual = (selector.T @ solution.branch_impedance(reference) @ selector).imag / reference
 
     circuit = Circuit()
     main = []
@@ -1568,13 +1580,15 @@ def couplings(loops):
     return inductance / np.outer(diagonal, diagonal)
 
 
-def direct_loops(traced, stackup, settings, omega):
-    """Loop impedances solved directly at one frequency, for a mesh too fine for its modes."""
+def loop_impedance(traced, stackup, settings, omega, log=report):
+    """Impedance of every conductor's path from port to port, shunts left out, solved directly
+    at one frequency; this serves meshes too fine for the modes of the full solution."""
     conductors = traced.conductors
-    blocks = []
+    blocks, signs = [], []
     for conductor in conductors:
         segments = conductor.segments
-        filaments = mesh(segments, stackup, settings["width"], settings["thickness"], settings["ratio"])
+        filaments = mesh(segments, stackup, settings["width"], settings["thickness"],
+                         settings["ratio"])
         centres = mesh(segments, stackup, 1, 1)
         matrix = inductance_matrix(segments, filaments, centres, stackup, settings["near"])
         incidence = np.zeros((len(filaments), len(segments)))
@@ -1582,36 +1596,26 @@ def direct_loops(traced, stackup, settings, omega):
         impedance = np.diag(filaments.resistance) + 1j * omega * matrix
         admittance = incidence.T @ scipy.linalg.solve(impedance, incidence, assume_a="sym")
         blocks.append(np.linalg.inv(admittance))
-        report(f"{conductor.name}: fine mesh of {len(filaments)} filaments solved at "
-               f"{omega / 2 / math.pi / 1e9:.0f} GHz")
-    sizes = [len(c.segments) for c in conductors]
-    offsets = np.cumsum([0] + sizes)
-    impedance = np.zeros((offsets[-1], offsets[-1]), dtype=complex)
-    for k, block in enumerate(blocks):
-        impedance[offsets[k]:offsets[k + 1], offsets[k]:offsets[k + 1]] = block
-    for i in range(len(conductors)):
+        signs.append(conductor_signs(conductor))
+        log(f"{conductor.name}: {len(filaments)} filaments solved at "
+            f"{omega / 2 / math.pi / 1e9:.3g} GHz")
+    loops = np.zeros((len(conductors), len(conductors)), dtype=complex)
+    for i, conductor in enumerate(conductors):
+        segment_signs, via_signs = signs[i]
+        loops[i, i] = segment_signs @ blocks[i] @ segment_signs + sum(
+            abs(sign) * stackup.via_resistance / via[2]
+            for sign, via in zip(via_signs, conductor.vias))
         for j in range(i + 1, len(conductors)):
-            block = 1j * omega * mutual_between(conductors[i].segments, conductors[j].segments,
-                                                stackup, settings)
-            impedance[offsets[i]:offsets[i + 1], offsets[j]:offsets[j + 1]] = block
-            impedance[offsets[j]:offsets[j + 1], offsets[i]:offsets[i + 1]] = block.T
-    return impedance, offsets
+            mutual = mutual_between(conductor.segments, conductors[j].segments, stackup, settings)
+            loops[i, j] = loops[j, i] = 1j * omega * segment_signs @ mutual @ signs[j][0]
+    return loops
 
 
 def coupling_bounds(solution, traced, stackup):
     """Richardson bound of each pair's coupling from the change to the fine mesh."""
     omega = 2 * math.pi * REFERENCE_HZ
     standard = couplings(solution.loops(omega))
-    impedance, offsets = direct_loops(traced, stackup, FINE_MESH, omega)
-    signs = np.zeros((offsets[-1], len(traced.conductors)))
-    for k, part in enumerate(solution.parts):
-        signs[offsets[k]:offsets[k + 1], k] = part.path[part.branches]
-    vias = np.zeros(len(traced.conductors))
-    for branch, via in zip(solution.via_branches, solution.vias):
-        for k, part in enumerate(solution.parts):
-            if part.path[branch]:
-                vias[k] += stackup.via_resistance / via[2]
-    fine = couplings(signs.T @ impedance @ signs + np.diag(vias))
+    fine = couplings(loop_impedance(traced, stackup, FINE_MESH, omega))
     pitch = min(FINE_MESH["width"] / STANDARD_MESH["width"],
                 FINE_MESH["thickness"] / STANDARD_MESH["thickness"])
     factor = pitch / (pitch - 1)
@@ -1662,6 +1666,16 @@ def compare(solution, circuit, frequencies=CHECK_HZ):
                          "error_db": 20 * math.log10(abs(b) / abs(a)),
                          "error_degrees": math.degrees(np.angle(b / a))})
     return rows
+
+
+def misses(rows):
+    """Check rows whose S21 error lies beyond the limit in magnitude or in phase."""
+    return [row for row in rows if abs(row["error_db"]) > S21_LIMIT_DB
+            or abs(row["error_degrees"]) > S21_LIMIT_DEGREES]
+
+
+def largest_couplings(pairs, count=COUPLING_PRINTED):
+    return sorted(pairs, key=lambda pair: -abs(pair["k"]))[:count]
 
 
 def two_port(solution, omega, conductor):
@@ -1878,9 +1892,8 @@ def build_model(gds, stackup_path, cell=CELL, inductors=INDUCTORS, required=tupl
         counts = grown
     _, written, counts = best
     rows = compare(solution, written.circuit)
-    misses = [row for row in rows if abs(row["error_db"]) > S21_LIMIT_DB
-              or abs(row["error_degrees"]) > S21_LIMIT_DEGREES]
-    for row in misses:
+    missed = misses(rows)
+    for row in missed:
         log(f"check missed: {row['inductor']} at {row['frequency_ghz']:.0f} GHz, written model "
             f"{row['error_db']:+.3f} dB and {row['error_degrees']:+.2f} degrees from the full "
             f"solution (limit {S21_LIMIT_DB} dB, {S21_LIMIT_DEGREES} degrees)")
@@ -1908,10 +1921,33 @@ def build_model(gds, stackup_path, cell=CELL, inductors=INDUCTORS, required=tupl
                       "parameter": DISTURBED.get((first, second))})
     return {
         "solution": solution, "written": written, "figures": figures, "pairs": pairs,
-        "check": rows, "misses": misses, "factor": factor,
+        "check": rows, "misses": missed, "factor": factor,
         "seconds": time.process_time() - started,
         "drawing": drawing, "stackup": stackup,
     }
+
+
+def refinement(result):
+    """S21 of the full solution with segments and panels of half the length, against the
+    standard one, VSS grounded."""
+    report("solving again with segments and panels of half the length")
+    settings = dict(STANDARD_MESH, segment_um=STANDARD_MESH["segment_um"] / 2,
+                    panel_um=STANDARD_MESH["panel_um"] / 2)
+    inductors = [(p.conductor.name, *p.conductor.port_names) for p in result["solution"].parts]
+    traced = trace(result["drawing"], inductors, settings["segment_um"])
+    finer = Solution(traced, result["stackup"], settings)
+    rows = []
+    for frequency in CHECK_HZ:
+        omega = 2 * math.pi * frequency
+        pins, standard = result["solution"].terminals(omega, grounded=(GROUND,))
+        _, refined = finer.terminals(omega, grounded=(GROUND,))
+        for part, other in zip(result["solution"].parts, finer.parts):
+            a = transmission(np.linalg.inv(standard), pins, part.conductor)
+            b = transmission(np.linalg.inv(refined), pins, other.conductor)
+            rows.append({"inductor": part.conductor.name, "frequency_ghz": frequency / 1e9,
+                         "error_db": 20 * math.log10(abs(b) / abs(a)),
+                         "error_degrees": math.degrees(np.angle(b / a))})
+    return rows
 
 
 def plain(row):
@@ -1937,6 +1973,9 @@ def summary(result, gds, stackup_path):
         "check_limit": {"db": S21_LIMIT_DB, "degrees": S21_LIMIT_DEGREES},
         "check_python": [plain(row) for row in result["check"]],
         "check_ngspice": [plain(row) for row in result.get("ngspice", [])],
+        "refinement": result.get("refinement"),
+        "stackup_sources": {f"{group}.{name}": source
+                            for (group, name), source in result["stackup"].sources.items()},
     }
 
 
@@ -1946,6 +1985,9 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="output folder")
     parser.add_argument("--stackup", type=Path, default=Path(__file__).with_name("stackup.toml"))
     parser.add_argument("--cell", default=CELL, help=f"cell to read (default {CELL})")
+    parser.add_argument("--refine", action="store_true",
+                        help="also solve with segments and panels of half the length, and print "
+                             "how far S21 of the full solution moves")
     args = parser.parse_args(argv)
     try:
         result = build_model(args.gds, args.stackup, args.cell)
@@ -1964,8 +2006,9 @@ def main(argv=None):
     except (ModelError, OSError) as error:
         print(f"inductors: error: {error}", file=sys.stderr)
         return 1
-    misses = [row for row in result["ngspice"] if abs(row["error_db"]) > S21_LIMIT_DB
-              or abs(row["error_degrees"]) > S21_LIMIT_DEGREES]
+    missed = misses(result["ngspice"])
+    if args.refine:
+        result["refinement"] = refinement(result)
     figures = args.out / "inductors.json"
     figures.write_text(json.dumps(summary(result, args.gds, args.stackup), indent=2) + "\n")
 
@@ -1976,17 +2019,20 @@ def main(argv=None):
         report(f"  {name:<4} L {item['l_28ghz_ph']:7.1f} pH  Q {item['q_28ghz']:5.1f}  "
                f"self-resonance {resonance}  sections {item['sections']}")
     report("largest couplings (computed, bound, written)")
-    for pair in sorted(result["pairs"], key=lambda p: -abs(p["k"]))[:COUPLING_PRINTED]:
+    for pair in largest_couplings(result["pairs"]):
         report(f"  {pair['pair'][0]}-{pair['pair'][1]:<4} {pair['k']:+.5f}  "
                f"{pair['bound']:.5f}  {pair['written']:+.5f}")
     report("written model in ngspice against the full solution, S21 (dB, degrees)")
     for row in result["ngspice"]:
         report(f"  {row['inductor']:<4} {row['frequency_ghz']:3.0f} GHz  |S21| "
                f"{abs(row['full']):.4f}  {row['error_db']:+.3f}  {row['error_degrees']:+.2f}")
+    for row in result.get("refinement", []):
+        report(f"  refined {row['inductor']:<4} {row['frequency_ghz']:3.0f} GHz  "
+               f"{row['error_db']:+.3f} dB  {row['error_degrees']:+.2f} degrees")
     report(f"wrote {spice} and {figures} in {result['seconds']:.1f} s of CPU")
-    if misses:
+    if missed:
         report(f"error: the written model misses the full solution by more than "
-               f"{S21_LIMIT_DB} dB or {S21_LIMIT_DEGREES} degrees in {len(misses)} checks")
+               f"{S21_LIMIT_DB} dB or {S21_LIMIT_DEGREES} degrees in {len(missed)} checks")
         return 1
     return 0
 

@@ -1,8 +1,12 @@
 """Shared test set-up"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
+
+# Keep BLAS to one thread, since the machine's cores are shared; numpy reads this on import
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 CASES = Path(__file__).resolve().parent / "cases"
 
