@@ -227,6 +227,11 @@ below is from the model, made by the test or run named beside it.
      - 5 %
      - +0.00987 and -0.00987
      - test_coupling_parameter_adds_to_the_written_coupling
+   * - DC resistance of the written Lb2 (TopMetal2 only) at 27 and 85 C in
+       ngspice
+     - 2 % of the full solution; 3800 ppm/K
+     - 0.6466 and 0.7891 ohm, a ratio of 1.2204
+     - test_written_resistors_follow_temperature
    * - Missing layer, open spiral, missing label, three ports joined, outside
        IND, garbled stack-up figures
      - a clear error

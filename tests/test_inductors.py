@@ -547,3 +547,44 @@ def test_coupling_parameter_adds_to_the_written_coupling(standin, tmp_path):
     assert coupling["minus"] - coupling["lb"] == pytest.approx(-0.01, rel=0.05)
     written = next(p for p in figures["couplings"] if p["pair"] == ["Lb", "Lc2"])["written"]
     assert coupling["lb"] == pytest.approx(written, abs=0.1 * abs(written) + 2e-4)
+
+
+TEMPERATURE_DECK = """DC resistance of Lb2 from the written subcircuit
+
+.include {spice}
+X1 {pins} radka28_inductors
+Idrive 0 feed2 dc 1
+{opens}
+.control
+set num_threads=1
+op
+print v(feed2)
+set temp=85
+op
+print v(feed2)
+.endc
+.end
+"""
+
+
+def test_written_resistors_follow_temperature(standin, tmp_path):
+    folder, _, figures = standin
+
+    # Lb2 of the stand-in is one turn of TopMetal2 without vias
+    pins = {pin: ("0" if pin in ("base2", "VSS") else pin) for pin in inductors.PORTS}
+    opens = "\n".join(f"R{pin} {pin} 0 1e9" for pin in inductors.PORTS if pins[pin] != "0")
+    deck = tmp_path / "temperature.cir"
+    deck.write_text(TEMPERATURE_DECK.format(spice=folder / "radka28_inductors_em.spice",
+                                            pins=" ".join(pins[p] for p in inductors.PORTS),
+                                            opens=opens))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+              if line.strip().startswith("v(feed2) =")]
+    assert len(values) == 2, result.stdout
+    cold, hot = values
+    print(f"Lb2 DC resistance: {cold:.4f} ohm at 27 C, {hot:.4f} ohm at 85 C")
+    assert cold == pytest.approx(figures["inductors"]["Lb2"]["dc_resistance_ohm"], rel=0.02)
+    coefficient = stackup().metals["TopMetal2"].temperature_coefficient
+    assert hot / cold == pytest.approx(1 + coefficient * (85 - 27), rel=0.002)
