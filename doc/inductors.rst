@@ -39,8 +39,8 @@ exits with status 1 when any comparison misses its limit.
        k_lb_lc1=0 k_lb_lc2=0 k_lb_lo=0``, generated, never edited
    * - ``inductors.json``
      - For each inductor L and Q at 28 GHz, self-resonance, DC resistance,
-       line length and sections; the coupling of every pair with its bound
-       and its written value; the checks against the full solution
+       line length and sections, then the coupling of every pair with its
+       bound and its written value, and the checks against the full solution
    * - ``ngspice/``
      - The deck and raw files of the ngspice check
 
@@ -110,7 +110,7 @@ series resistor and parallel R-L branches, fitted to the section's impedance
 from 0.3 to 140 GHz with fixed time constants (poles from 2 to 400 GHz). Each
 via is a resistor. The shunts sit at the section nodes in the share of the
 nodes they replace, and the couplings between nodes are projected onto the
-section nodes; some projected capacitors are negative, while the projected
+section nodes. Some projected capacitors are negative, while the projected
 matrix stays positive semidefinite. Every pair of line sections, within one
 inductor and between two, gets its K element from the mutual inductance at
 28 GHz. Sections are added to the inductors that miss the full solution at 28,
@@ -145,9 +145,9 @@ between conductors), solved directly at 28 GHz. The bound is the change of k
 times r / (r - 1) with r = 1.4, the ratio of the filament counts across, which
 is the Richardson estimate of the standard mesh's error for a first-order
 convergence. The written coupling is the computed one with its magnitude
-raised by the bound. The bound covers the filament mesh only; the model's
-other approximations (no eddy currents in the silicon, centreline corners) are
-not part of it.
+raised by the bound. The bound covers the filament mesh only. The model's other
+approximations (no eddy currents in the silicon, centreline corners) are not
+part of it.
 
 Assumptions and limits
 ----------------------
@@ -157,9 +157,9 @@ Assumptions and limits
 * The substrate is lumped: a vertical epitaxial layer under each node and one
   bulk node for each inductor. Lateral currents in the silicon, eddy currents
   and the substrate ties around the coils are not modelled.
-* One dielectric of relative permittivity 4.1 surrounds the metal; the
+* One dielectric of relative permittivity 4.1 surrounds the metal. The
   passivation and the air above are not modelled.
-* Vias are resistors without inductance; their 2.8 um height is left out.
+* Vias are resistors without inductance, and their 2.8 um height is left out.
 * Each conductor must be a single path from port to port with stubs.
 
 Checks and results
@@ -221,7 +221,8 @@ below is from the model, made by the test or run named beside it.
    * - Written stand-in model in ngspice against the full solution, S21
        between 50 ohm ports
      - 0.2 dB, 2 degrees
-     - 28 GHz: 0.006 dB, 0.04 degrees; 90 GHz: 0.169 dB, 0.94 degrees
+     - at most 0.006 dB and 0.04 degrees at 28 GHz, 0.169 dB and 0.94
+       degrees at 90 GHz
      - test_written_model_matches_the_full_solution_in_ngspice
    * - k_lb_lc2 of +0.01 and -0.01 in ngspice at 10 GHz
      - 5 %
@@ -229,7 +230,7 @@ below is from the model, made by the test or run named beside it.
      - test_coupling_parameter_adds_to_the_written_coupling
    * - DC resistance of the written Lb2 (TopMetal2 only) at 27 and 85 C in
        ngspice
-     - 2 % of the full solution; 3800 ppm/K
+     - 2 % of the full solution, and 3800 ppm/K
      - 0.6466 and 0.7891 ohm, a ratio of 1.2204
      - test_written_resistors_follow_temperature
    * - Missing layer, open spiral, missing label, three ports joined, outside
@@ -267,9 +268,10 @@ The stand-in
 ------------
 
 ``make inductors-standin`` gave the figures below, in 29 s of CPU on one core
-(33 s in all with the drawing and the ngspice check). The stand-in places the six PCells in a row above the core's edge with
-straight feeds; its sizes are near the lumped values, and its couplings say
-nothing about the real floor plan. L and Q are those of the series branch of
+(33 s in all with the drawing and the ngspice check). The stand-in places the
+six PCells in a row above the core's edge with straight feeds. Its sizes are
+near the lumped values, and its couplings say nothing about the real floor
+plan. L and Q are those of the series branch of
 the pi equivalent, Z = -1/Y21 with the pins as ports over the ground and the
 other pins open: L = Im(Z)/omega and Q = Im(Z)/Re(Z). The self-resonance is the
 lowest frequency where Im(1/Y11) crosses zero with the far pin grounded.
