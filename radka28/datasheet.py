@@ -31,6 +31,11 @@ MODEL = "model"
 SCHEMATIC = "schematic"
 EXTRACTED_CORE = "extracted core, schematic DAC"
 EXTRACTED = "extracted layout"
+INDUCTOR_CELL = "radka28_inductors"
+LUMPED_INDUCTORS = "lumped inductors"
+DRAWN_INDUCTORS = "drawn inductors (quasi-static model)"
+BLOCK_HEADINGS = {"radka28_core": "Drawn core", "radka28_dac": "Drawn DAC",
+                  "radka28_inductors": "Drawn inductors"}
 MODEL_BENCHES = ("model", "yield")
 
 # Band values in values.csv are printed to 0.001 dB
@@ -73,6 +78,7 @@ class Config:
     benches: dict
     drawn: set
     library: list
+    kind: str = "models"
 
     def typical_corner(self):
         for name, corner in self.corners.items():
@@ -95,10 +101,18 @@ class Config:
         if isinstance(cells, str):
             cells = [cells]
         if not self.drawn.intersection(cells):
-            return SCHEMATIC
+            return self.with_inductors(SCHEMATIC)
         if netlists <= {"layout", "configured"}:
-            return EXTRACTED
-        return EXTRACTED_CORE
+            return self.with_inductors(EXTRACTED)
+        return self.with_inductors(EXTRACTED_CORE)
+
+    def with_inductors(self, source):
+        """A whole-macro source, with the inductors that its configuration simulates."""
+        if self.kind != "models":
+            return source
+        if INDUCTOR_CELL in self.library:
+            return f"{source}, {DRAWN_INDUCTORS}"
+        return f"{source}, {LUMPED_INDUCTORS}"
 
 
 def read_toml(path):
@@ -111,7 +125,7 @@ def read_toml(path):
 
 
 def load_config(path, root):
-    corners, rows, benches, cells, library = {}, [], {}, [], {}
+    corners, rows, benches, cells, library, kinds = {}, [], {}, [], {}, []
 
     # Read included files ahead of their includer
     def gather(file):
@@ -126,6 +140,8 @@ def load_config(path, root):
             benches[bench["name"]] = bench
         cells.extend(data.get("cell", []))
         library.update(data.get("library", {}))
+        if "kind" in data:
+            kinds.append(data["kind"])
 
     gather(path)
     if not corners or not rows:
@@ -134,7 +150,8 @@ def load_config(path, root):
     drawn = {cell["name"] for cell in cells if cell.get("layout")}
     if library.get("layout"):
         drawn.update(names)
-    return Config(Path(path), corners, rows, benches, drawn, names)
+    return Config(Path(path), corners, rows, benches, drawn, names,
+                  kinds[0] if kinds else "models")
 
 
 # Run folder and its commit
@@ -384,6 +401,27 @@ def read_model(run, corner, setting):
     return model
 
 
+# Other configurations
+
+@dataclass
+class Block:
+    """The sign-off run of a configuration other than the macro's: a drawn block, or the
+    macro on its drawn inductors."""
+    run: Path
+    report: dict
+    config: Config
+    values: dict
+    netlists: dict
+
+    @classmethod
+    def read(cls, run, root):
+        report = read_report(run)
+        check_inputs(report, run, root)
+        config = load_config(root / "signoff" / f"{report['name']}.toml", root)
+        values, netlists = read_values(run / "spec" / "values.csv", config)
+        return cls(run, report, config, values, netlists)
+
+
 # Tables
 
 def number(value, unit):
@@ -464,6 +502,75 @@ def figure_table(group, config, values, netlists, curves, label):
     return list_table(title, header, lines)
 
 
+INDUCTOR_KEYS = ("ports", "l_28ghz_ph", "q_28ghz", "self_resonance_ghz", "dc_resistance_ohm")
+LARGEST_COUPLINGS = 2
+
+
+def read_inductors(path):
+    """The inductor model's figures of each inductor and each pair."""
+    figures = read_json(path, ("model", "inductors", "couplings"))
+    if not figures["inductors"]:
+        raise DatasheetError(f"{path}: no inductors")
+    for name, inductor in figures["inductors"].items():
+        missing = [key for key in INDUCTOR_KEYS if key not in inductor]
+        if missing:
+            raise DatasheetError(f"{path}: {name} has no {', '.join(missing)}")
+    for coupling in figures["couplings"]:
+        if "pair" not in coupling or "written" not in coupling:
+            raise DatasheetError(f"{path}: a coupling has no pair or written value")
+        unknown = set(coupling["pair"]) - set(figures["inductors"])
+        if unknown:
+            raise DatasheetError(f"{path}: a coupling names {', '.join(sorted(unknown))}, "
+                                 f"which is no inductor")
+    return figures
+
+
+def inductor_table(figures, label):
+    """L, Q and self-resonance of each drawn inductor, with its largest couplings."""
+    lines = []
+    for name, inductor in figures["inductors"].items():
+        own = [coupling for coupling in figures["couplings"] if name in coupling["pair"]]
+        own.sort(key=lambda coupling: -abs(coupling["written"]))
+        largest = ", ".join(f"{next(other for other in coupling['pair'] if other != name)} "
+                            f"{coupling['written']:+.4f}" for coupling in own[:LARGEST_COUPLINGS])
+        lines.append([name, " to ".join(inductor["ports"]), f"{inductor['l_28ghz_ph']:.1f}",
+                      f"{inductor['q_28ghz']:.1f}", f"{inductor['self_resonance_ghz']:.0f}",
+                      f"{inductor['dc_resistance_ohm']:.2f}", largest])
+    header = ["Inductor", "Pins", "L at 28 GHz, pH", "Q at 28 GHz", "Self-resonance, GHz",
+              "DC resistance, ohm", "Largest couplings, k with its error"]
+    return list_table(f"Drawn inductors from their quasi-static model (inductor model, {label})",
+                      header, lines)
+
+
+def drawn_beside_lumped(group, config, values, em, label):
+    """One figure of the macro on its drawn inductors beside the same figure on the lumped
+    ones, worst values at each corner."""
+    first = group[0]
+    bench = first["figure"].split(".", 1)[0]
+    unit = first.get("unit", "")
+    lumped = next((row for row in config.rows if row["figure"] == first["figure"]
+                   and not row.get("corners") and not row.get("samples")), None)
+    title = f"{first.get('about', first['name'])}, lumped and drawn inductors"
+    title += f", {unit} ({bench}, {label})" if unit else f" ({bench}, {label})"
+
+    lines = []
+    for corner in em.config.corners:
+        applying = [row for row in group if corner in em.config.row_corners(row)]
+        if not applying:
+            continue
+        drawn = em.values[applying[0]["name"]][corner]
+        if lumped is not None and corner in values.get(lumped["name"], {}):
+            low, high = min(values[lumped["name"]][corner]), max(values[lumped["name"]][corner])
+            lumped_cells = [number(low, unit), number(high, unit)]
+        else:
+            lumped_cells = ["", ""]
+        lines.append([corner, *lumped_cells, number(min(drawn), unit), number(max(drawn), unit),
+                      " and ".join(limit_text(row) for row in applying)])
+    header = ["Corner", "Lumped, least", "Lumped, greatest", "Drawn, least", "Drawn, greatest",
+              "Limit"]
+    return list_table(title, header, lines)
+
+
 def trim_table(trims, source, label):
     lines = [[corner, f"{record['slope_ma_per_code']:.4f}", str(record["code"]),
               f"{record['idd_ma']:.3f}", f"{record['idd_error_pct']:.2f}",
@@ -486,7 +593,7 @@ def model_table(models, rows, label):
                       lines)
 
 
-def core_table(report, config, label):
+def block_table(report, config, label):
     checks = report["checks"]
     lines = []
     for check, name in (("drc", "DRC, the kit's KLayout deck"), ("lvs", "LVS, netgen"),
@@ -500,7 +607,8 @@ def core_table(report, config, label):
         raise DatasheetError(f"the report of {report['name']} holds no single area_um2 figure")
     lines.append([f"Area of {areas[0][0].split('.')[0]}", "", f"{areas[0][1]:.0f} um2"])
     lines.append(["Verdict", report["verdict"], f"signoff run signoff/{config.path.name}"])
-    return list_table(f"Drawn core ({report['name']}, {label})", ["Check", "Status", "Result"],
+    heading = BLOCK_HEADINGS.get(report["name"], f"Drawn {report['name']}")
+    return list_table(f"{heading} ({report['name']}, {label})", ["Check", "Status", "Result"],
                       lines)
 
 
@@ -631,6 +739,12 @@ def parse_args(argv):
     parser.add_argument("--run", type=Path, required=True, help="the macro's sign-off run folder")
     parser.add_argument("--core-run", type=Path, required=True,
                         help="the drawn core's sign-off run folder")
+    parser.add_argument("--block-run", type=Path, action="append", default=[],
+                        help="the sign-off run folder of another drawn block (repeat for each)")
+    parser.add_argument("--em-run", type=Path,
+                        help="the sign-off run folder of the macro on its drawn inductors")
+    parser.add_argument("--inductors", type=Path,
+                        help="the inductor model's figures (inductors.json), with --em-run")
     parser.add_argument("--root", type=Path,
                         help="project root that made the runs (default: three levels above --run)")
     parser.add_argument("--commit", help="the runs' commit, where the root is no git clone")
@@ -640,22 +754,26 @@ def parse_args(argv):
 
 
 def build(args, argv):
-    run, core_run = args.run, args.core_run
+    run = args.run
     root = args.root or run.resolve().parents[2]
-    report, core_report = read_report(run), read_report(core_run)
+    if (args.em_run is None) != (args.inductors is None):
+        raise DatasheetError("--em-run and --inductors go together")
+    report = read_report(run)
     check_inputs(report, run, root)
-    check_inputs(core_report, core_run, root)
+    blocks = [Block.read(folder, root) for folder in [args.core_run, *args.block_run]]
+    em = Block.read(args.em_run, root) if args.em_run else None
     commit = args.commit or commit_of(root)
     run_name = f"sign-off run of commit {commit}"
     label = f"sign-off run of {commit}"
-    print(f"datasheet: {run} ({report['name']}, {report['verdict']}) and {core_run} "
-          f"({core_report['name']}, {core_report['verdict']}), commit {commit}")
+    others = [block for block in [*blocks, em] if block]
+    runs = " and ".join([f"{run} ({report['name']}, {report['verdict']})",
+                         *(f"{block.run} ({block.report['name']}, {block.report['verdict']})"
+                           for block in others)])
+    print(f"datasheet: {runs}, commit {commit}")
 
-    # Read the configurations and values.csv
+    # Read the configuration and values.csv
     config = load_config(root / "signoff" / f"{report['name']}.toml", root)
-    core_config = load_config(root / "signoff" / f"{core_report['name']}.toml", root)
     values, netlists = read_values(run / "spec" / "values.csv", config)
-    core_values, core_netlists = read_values(core_run / "spec" / "values.csv", core_config)
     print(f"datasheet: {len(values)} rows of {config.path.name} at {len(config.corners)} corners")
     sources = {bench: config.source(bench, bench_netlists(config, netlists, bench))
                for bench in ("sp", "noise", "trim", "startup")}
@@ -672,13 +790,16 @@ def build(args, argv):
     # Write the heading of the tables
     command = " ".join([COMMAND, *argv])
     text = [f".. Generated by radka28/datasheet.py, do not edit. Command: {command}",
-            f".. Runs: {run} ({report['name']}, {report['verdict']}) and {core_run} "
-            f"({core_report['name']}, {core_report['verdict']}), commit {commit}", ""]
+            f".. Runs: {runs}, commit {commit}", ""]
+    configurations = [f"``signoff/{report['name']}.toml`` (SIGNOFF {report['verdict']})",
+                      *(f"``signoff/{block.report['name']}.toml`` "
+                        f"(SIGNOFF {block.report['verdict']})" for block in others)]
     text += [f"These tables and plots were made by ``{command}`` from the sign-off runs of "
-             f"``signoff/{report['name']}.toml`` (SIGNOFF {report['verdict']}) and "
-             f"``signoff/{core_report['name']}.toml`` (SIGNOFF {core_report['verdict']}) on "
-             f"commit {commit}.", ""]
-    failed = failed_items(report) + failed_items(core_report)
+             f"{', '.join(configurations[:-1])} and {configurations[-1]} on commit {commit}.",
+             ""]
+    failed = failed_items(report)
+    for block in others:
+        failed += failed_items(block.report)
     if failed:
         text += ["These items of the runs failed:", ""]
         text += [f"* {escaped(item)}" for item in failed] + [""]
@@ -699,10 +820,18 @@ def build(args, argv):
             text += trim_table(trims, sources["trim"], label)
         if heading == "Model":
             text += model_table(models, config.rows, label)
-    text += ["Drawn core", "~" * len("Drawn core"), ""]
-    text += core_table(core_report, core_config, label)
-    for group in group_rows(core_config):
-        text += figure_table(group, core_config, core_values, core_netlists, {}, label)
+    if em:
+        heading = "Drawn inductors in the macro"
+        text += [heading, "~" * len(heading), ""]
+        text += inductor_table(read_inductors(args.inductors), label)
+        for group in group_rows(em.config):
+            text += drawn_beside_lumped(group, config, values, em, label)
+    for block in blocks:
+        heading = BLOCK_HEADINGS.get(block.report["name"], f"Drawn {block.report['name']}")
+        text += [heading, "~" * len(heading), ""]
+        text += block_table(block.report, block.config, label)
+        for group in group_rows(block.config):
+            text += figure_table(group, block.config, block.values, block.netlists, {}, label)
 
     # Draw the plots
     figures = args.output / FIGURES

@@ -363,10 +363,9 @@ def table(text, title):
 def test_gain_table_holds_minimum_typical_maximum(project):
     rows = table(generate(project), "Gain, every point")
     assert rows[0] == ["Corner", "Minimum", "Typical", "Maximum", "Limit", "Source"]
-    assert rows[1] == ["tt", "17.50", "18.00", "18.50", "at least 13 and 14 to 19",
-                       "extracted core, schematic DAC"]
-    assert rows[2] == ["ss_hot", "14.50", "15.00", "15.50", "at least 13",
-                       "extracted core, schematic DAC"]
+    source = "extracted core, schematic DAC, lumped inductors"
+    assert rows[1] == ["tt", "17.50", "18.00", "18.50", "at least 13 and 14 to 19", source]
+    assert rows[2] == ["ss_hot", "14.50", "15.00", "15.50", "at least 13", source]
 
 
 def test_noise_figure_is_referred_to_290_k(project):
@@ -386,14 +385,14 @@ def test_s11_and_pairs_pick_both_orders(project):
     assert table(text, r"Stability determinant \|delta\|")[2][:4] == ["ss_hot", "0.60", "",
                                                                      "0.80"]
     assert table(text, "Phase margin")[1] == ["tt", "60.0", "", "80.0", "at least 45",
-                                              "schematic"]
+                                              "schematic, lumped inductors"]
     assert table(text, "Phase margin")[2][:4] == ["ss_hot", "55.0", "", "70.0"]
 
 
 def test_single_values_and_sources(project):
     text = generate(project)
-    assert table(text, "Supply current error")[1] == ["tt", "", "0.33", "", "at most 4",
-                                                      "extracted core, schematic DAC"]
+    assert table(text, "Supply current error")[1] == [
+        "tt", "", "0.33", "", "at most 4", "extracted core, schematic DAC, lumped inductors"]
     assert table(text, "Model against")[2] == ["ss_hot", "", "0.20", "", "at most 0.7", "model"]
     assert table(text, "Trim yield")[1:] == [["tt", "", "75.00", "", "reported", "model"]]
     assert table(text, "Core supply current")[1] == ["tt", "", "9.46", "", "7.5 to 10.5",

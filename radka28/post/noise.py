@@ -7,14 +7,16 @@ from radka28.post import corner_kelvin, figure, run_folder
 
 SOURCE_OHMS = 50.0
 
-# Inductors and the source keep their names; the core's devices are found by their nets
+# Inductors and the source keep their names; the core's devices are found by their nets.
+# Each inductor is one resistor in the lumped models, and a group of resistors named after
+# it in the drawn inductors' model.
 NAMED = {
     "source": ["rsrc"],
-    "lb": ["r.xdut.xind.rb"],
-    "le": ["r.xdut.xind.re"],
-    "stage1_load": ["r.xdut.xind.rc1"],
-    "stage2": ["r.xdut.xind.rb2", "r.xdut.xind.rc2"],
-    "output": ["r.xdut.xind.ro"],
+    "lb": ["r.xdut.xind.rb", "r.xdut.xind.rlb_*"],
+    "le": ["r.xdut.xind.re", "r.xdut.xind.rle_*"],
+    "stage1_load": ["r.xdut.xind.rc1", "r.xdut.xind.rlc1_*"],
+    "stage2": ["r.xdut.xind.rb2", "r.xdut.xind.rc2", "r.xdut.xind.rlb2_*", "r.xdut.xind.rlc2_*"],
+    "output": ["r.xdut.xind.ro", "r.xdut.xind.rlo_*"],
 }
 CORE = ("xdut", "xcore")
 FEEDS = "feeds"
