@@ -199,5 +199,6 @@ X3 VDD gate cap_cmim l=40u w=40u
 """
     groups = budget_groups(cells.read_text() + flat)
     assert groups["q1"] == ["q.xdut.xcore.x127.qnpn13g2"]
-    assert groups["stage1_load"] == ["r.xdut.xind.rc1", "n.xdut.xcore.x90.nr1"]
+    assert groups["stage1_load"] == ["r.xdut.xind.rc1", "r.xdut.xind.rlc1_*",
+                                     "n.xdut.xcore.x90.nr1"]
     assert groups["feeds"] == ["n.xdut.xcore.x29.nr1"]
