@@ -4,7 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap
+CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap radka28_inductors
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SYSTEM_PYTHON ?= python3
@@ -43,6 +43,13 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) --netlist_filename $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# The inductor cell's schematic takes its sizes from the layout's sizes file
+build/netlist/radka28_inductors.spice: build/netlist/radka28_inductor_sizes.spice
+
+build/netlist/radka28_inductor_sizes.spice: layout/radka28_inductor_sizes.toml layout/inductor_floorplan.py
+	@mkdir -p $(@D)
+	$(SYSTEM_PYTHON) layout/inductor_floorplan.py $< $@
 
 # Join the core's level with the leaves inside it, the schematic that LVS reads
 CORE_LEAVES := radka28_bias radka28_stage1 radka28_stage2 radka28_decap

@@ -250,3 +250,35 @@ Model noise figure 0.16 dB under .noise
    as ngspice places it, the model agrees within 0.02 dB at tt (see *Model*).
    The model is not changed, and the fault is one to report to ngspice.
 
+
+Drawn inductors
+---------------
+
+Feeds longer than three inductors' values
+   The core's inductor pins lie 60 to 180 um inside its east edge, and node
+   N's pin lies above its VDD bar, so the feeds of Le, Lo and Lb2 alone come
+   to 88, 221 and 324 pH by hand estimate, against 53.6, 45.8 and 131.9 pH.
+   Their coils are already the PCell's least. Not fixed: the core's pins, or
+   the values of the circuit around them, must move (see *Drawn inductors*).
+
+Lb and Lc1 coupled by 0.066
+   Lc1's supply and collector pins lie on either side of Lb's pins, so Lc1's
+   collector feed ran alone down the channel beside Lb's pair. Lb's two feeds
+   now change tracks once, and Lc1's supply feed crosses the channel low, so
+   that the two feeds run together for longer. The hand estimate fell to
+   0.018, about half of it from the lanes beside the core's pins.
+
+Lb2 coupled to Lc2 by 0.12
+   Lb2's base feed climbed the stage column beside Lc2's two feeds. It now
+   climbs 35 um further east, which leaves 0.081, and moves Lb2 nearer the
+   output feed, to -0.085. Not fixed beyond that: both are single runs with no
+   return beside them, the output's and node N's.
+
+TopMetal2 space of 1.995 um to the RF input pad
+   The pads' edges were taken to two decimals, and the RF input pad ends at
+   83.865 um, not 83.86 um. The pads are now read from the GDS in full.
+
+LVS found the inductors' substrate on a net of its own
+   The schematic tied the substrate terminals to VSS, but the cell has no
+   substrate tap. They now share the inner net sub, in the schematic as in
+   the layout.
