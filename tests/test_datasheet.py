@@ -542,3 +542,166 @@ def test_band_values_printed_once_still_match_their_curve():
     print("a value from another run")
     assert not same_values(np.array([2.567, 2.539, 2.481]), computed)
     assert not same_values(np.array([2.567, 2.444]), computed)
+
+
+# Other drawn blocks and the drawn inductors
+
+DAC_CONFIG = """
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["radka28_dac"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[bench]]
+name = "dac"
+deck = "benches/dac.sp"
+
+[[spec]]
+name = "dac_step_error"
+figure = "dac.step_error_lsb"
+max = 0.5
+unit = "code"
+about = "Worst step error"
+"""
+
+EM_CONFIG = """
+kind = "models"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["radka28_core", "radka28_dac", "radka28_inductors"]
+schematic = "build/netlist/{cell}.spice"
+layout = ""
+
+[[cell]]
+name = "radka28_core"
+layout = "build/gds/radka28_core.gds"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[bench]]
+name = "sp"
+deck = "benches/sp.sp"
+
+[[spec]]
+name = "gain"
+figure = "sp.gain_db"
+min = 13.0
+unit = "dB"
+about = "Gain, drawn inductors"
+
+[[spec]]
+name = "k"
+figure = "sp.k_min"
+min = 1.0
+about = "Stability factor K, drawn inductors"
+"""
+
+INDUCTORS = {
+    "model": "quasi-static",
+    "inductors": {
+        "Lb": {"ports": ["lbin1", "base1"], "l_28ghz_ph": 356.04, "q_28ghz": 16.21,
+               "self_resonance_ghz": 82.4, "dc_resistance_ohm": 0.812},
+        "Lc2": {"ports": ["supply2", "collector2"], "l_28ghz_ph": 333.3, "q_28ghz": 17.0,
+                "self_resonance_ghz": 90.1, "dc_resistance_ohm": 0.75},
+        "Lo": {"ports": ["output2", "RFOUT"], "l_28ghz_ph": 61.0, "q_28ghz": 20.0,
+               "self_resonance_ghz": 300.0, "dc_resistance_ohm": 0.2},
+    },
+    "couplings": [{"pair": ["Lb", "Lc2"], "written": 0.0012},
+                  {"pair": ["Lb", "Lo"], "written": -0.0071},
+                  {"pair": ["Lc2", "Lo"], "written": 0.0154}],
+}
+
+
+def write_block(root, name, config, rows, checks_text):
+    (root / "signoff" / f"{name}.toml").write_text(config)
+    run = root / "build" / "signoff" / name
+    write_csv(run / "spec" / "values.csv", rows)
+    checks = {check: {"status": "pass", "items": [{"name": name, "status": "pass",
+                                                   "text": text}]}
+              for check, text in checks_text}
+    report = {"name": name, "verdict": "PASS", "checks": checks,
+              "figures": {f"{name}.area_um2": 13212.0}, "inputs": {}}
+    (run / "report.json").write_text(json.dumps(report))
+    return run
+
+
+@pytest.fixture
+def drawn(project):
+    root = project[0]
+    dac = write_block(root, "radka28_dac", DAC_CONFIG,
+                      [["dac_step_error", "tt", 0.027, "code", "layout"]],
+                      (("drc", "no violation"), ("lvs", "70 devices match"),
+                       ("pex", "120 fF of wiring")))
+    em_rows = [["gain", corner, value, "dB", "schematic"]
+               for corner, values in (("tt", (16.5, 16.9)), ("ss_hot", (13.8, 14.4)))
+               for value in values]
+    em_rows += [["k", "tt", 2.2, "", "schematic"], ["k", "ss_hot", 2.9, "", "schematic"]]
+    em = write_block(root, "radka28_em", EM_CONFIG, em_rows, ())
+    figures = root / "inductors.json"
+    figures.write_text(json.dumps(INDUCTORS))
+    return dac, em, figures
+
+
+def test_a_drawn_block_gets_its_own_section(project, drawn):
+    dac, _, _ = drawn
+    text = generate(project, "--block-run", str(dac))
+    assert table(text, "Drawn DAC (radka28_dac, sign-off run of abc1234)")[1] == [
+        "DRC, the kit's KLayout deck", "pass", "no violation"]
+    assert table(text, "Worst step error")[1] == ["tt", "", "0.027", "", "at most 0.5",
+                                                  "extracted layout"]
+
+
+def test_drawn_inductors_stand_beside_the_lumped_ones(project, drawn):
+    _, em, figures = drawn
+    text = generate(project, "--em-run", str(em), "--inductors", str(figures))
+    rows = table(text, "Gain, drawn inductors, lumped and drawn inductors")
+    assert rows[0] == ["Corner", "Lumped, least", "Lumped, greatest", "Drawn, least",
+                       "Drawn, greatest", "Limit"]
+    assert rows[1] == ["tt", "17.50", "18.50", "16.50", "16.90", "at least 13"]
+    assert rows[2] == ["ss_hot", "14.50", "15.50", "13.80", "14.40", "at least 13"]
+    assert table(text, "Stability factor K, drawn")[2] == ["ss_hot", "1.40", "3.00", "2.90",
+                                                           "2.90", "at least 1"]
+
+
+def test_inductor_table_lists_the_largest_couplings_of_each(project, drawn):
+    _, em, figures = drawn
+    rows = table(generate(project, "--em-run", str(em), "--inductors", str(figures)),
+                 "Drawn inductors from their quasi-static model")
+    assert rows[1] == ["Lb", "lbin1 to base1", "356.0", "16.2", "82", "0.81",
+                       "Lo -0.0071, Lc2 +0.0012"]
+    assert rows[3][-1] == "Lc2 +0.0154, Lb -0.0071"
+
+
+def test_em_run_needs_the_inductor_figures(project, drawn):
+    _, em, figures = drawn
+    with pytest.raises(SystemExit, match="go together"):
+        generate(project, "--em-run", str(em))
+    broken = dict(INDUCTORS)
+    broken["couplings"] = [{"pair": ["Lb", "Lx"], "written": 0.01}]
+    figures.write_text(json.dumps(broken))
+    with pytest.raises(SystemExit, match="Lx, which is no inductor"):
+        generate(project, "--em-run", str(em), "--inductors", str(figures))
+    del broken["couplings"]
+    figures.write_text(json.dumps(broken))
+    with pytest.raises(SystemExit, match="couplings"):
+        generate(project, "--em-run", str(em), "--inductors", str(figures))
