@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/radka28.toml
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_cold_rc_wcs
 
-.PHONY: all netlist venv sim test signoff datasheet common-return inductors inductors-standin clean
+.PHONY: all netlist venv sim test signoff datasheet touchstone common-return inductors inductors-standin clean
 
 include layout/layout.mk
 include crossings/crossings.mk
@@ -72,9 +72,23 @@ test: netlist venv
 signoff: netlist layout venv
 	signoff run $(CONFIG)
 
-# Tables and plots of the datasheet, from the last sign-off runs of the macro and the core
+# Tables and plots of the datasheet, from the last sign-off runs of every configuration and
+# the inductor model's figures
 datasheet: venv
-	$(PYTHON) -m radka28.datasheet --run build/signoff/radka28 --core-run build/signoff/radka28_core
+	$(PYTHON) -m radka28.datasheet --run build/signoff/radka28 --core-run build/signoff/radka28_core \
+	  --block-run build/signoff/radka28_dac --block-run build/signoff/radka28_inductors \
+	  --em-run build/signoff/radka28_em --inductors build/inductors/inductors.json
+
+# Touchstone files of the macro at every corner, on the lumped and on the drawn inductors,
+# from the last sign-off runs
+touchstone:
+	@mkdir -p build/touchstone
+	for corner in $(SWEEP_CORNERS); do \
+	  cp build/signoff/radka28/spec/sp/$$corner/sp_q15.s2p build/touchstone/radka28_$${corner}_lumped.s2p \
+	    && cp build/signoff/radka28_em/spec/sp/$$corner/sp_q15.s2p build/touchstone/radka28_$${corner}_drawn.s2p \
+	    || exit 1; \
+	done
+	@echo "Touchstone files of the macro: build/touchstone"
 
 # The common return at which K reaches 1 at each corner, outside CI; the table goes in doc/
 common-return: netlist layout venv
@@ -87,7 +101,6 @@ common-return: netlist layout venv
 	$(PYTHON) -m radka28.common_return $(SWEEP_CORNERS)
 
 # Quasi-static model of the drawn inductor cell, whose GDS make layout draws
-INDUCTOR_GDS := build/gds/radka28_inductors.gds
 INDUCTOR_MODEL := radka28/inductors.py radka28/stackup.toml
 
 inductors: build/inductors/radka28_inductors_em.spice
