@@ -14,7 +14,8 @@ PYTHON_EXE ?= python3
 
 layout: $(LAYOUT_GDS) $(LAYOUT_DAC) $(INDUCTOR_GDS) $(INDUCTOR_NETLIST)
 
-layout-png: build/layout/radka28_core.png build/layout/radka28_inductors_floorplan.png
+layout-png: build/layout/radka28_core.png build/layout/radka28_inductors_floorplan.png \
+  build/layout/radka28_floorplan.png
 
 # Generate the Nx = 8 npn13G2 from IHP's PCell, since the kit's GDS holds only Nx = 1
 $(LAYOUT_NPN): layout/npn13g2.py
@@ -72,3 +73,9 @@ build/layout/radka28_inductors_floorplan.png: $(INDUCTOR_GDS) build/gds/radka28_
 	klayout -zz -r layout/render.py -rd gds=$(CURDIR)/$(INDUCTOR_GDS) -rd with=$(CURDIR)/build/gds/radka28_core.gds \
 	  -rd png=$(CURDIR)/$@ -rd lyp=$(LAYOUT_KLAYOUT)/tech/sg13g2.lyp -rd height=560 \
 	  -rd layers=134/0,126/0,133/0,27/0
+
+# Picture of the floor plan: the core, the DAC under it and the inductor cell beside it
+build/layout/radka28_floorplan.png: build/gds/radka28_core.gds $(LAYOUT_DAC) $(INDUCTOR_GDS) layout/floorplan.py
+	klayout -zz -r layout/floorplan.py -rd core=$(CURDIR)/build/gds/radka28_core.gds \
+	  -rd dac=$(CURDIR)/$(LAYOUT_DAC) -rd inductors=$(CURDIR)/$(INDUCTOR_GDS) -rd png=$(CURDIR)/$@ \
+	  -rd lyp=$(LAYOUT_KLAYOUT)/tech/sg13g2.lyp
