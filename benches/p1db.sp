@@ -19,7 +19,9 @@ Rload rfout vss 50
 Vstep stepguard 0 pulse(0 1 0 0.5p 0.5p 0.5p 2p)
 Rstep stepguard 0 1k
 
-.options method=gear reltol=1e-4
+* A charge tolerance of 1e-15 C: the configuration's 1e-16 stops the -15 dBm tone with a time
+* step too small 3.5 ps after it starts, on the extracted DAC
+.options method=gear reltol=1e-4 chgtol=1e-15
 
 .control
 set filetype=ascii
