@@ -185,6 +185,13 @@ Compression sweep stops from -12 dBm
    about -13 dBm of input, where the gain is already 5 dB down. The sweep now
    ends at -15 dBm.
 
+Compression sweep stops at -15 dBm on the extracted DAC
+   Once the DAC was drawn and extracted, the p1db transient stopped with a
+   time step too small 3.5 ps into its last tone (-15 dBm), with the
+   configuration's charge tolerance of 1e-16 C. The deck now sets 1e-15 C,
+   and ``signoff sim`` of p1db at tt read -17.50 dBm, as before the DAC was
+   drawn (commit 35bfeff).
+
 Unreadable noise plot
    The PSP transistors and the rppd resistors repeat the names of their noise
    parts in the raw file. The reader can now drop every repeated name, and
