@@ -50,10 +50,10 @@ build/layout/radka28_core.png: build/gds/radka28_core.gds layout/render.py
 	  -rd lyp=$(LAYOUT_KLAYOUT)/tech/sg13g2.lyp
 
 # The six inductors from IHP's inductor2 PCell, with their feeds to the core's pins
-$(INDUCTOR_GDS): layout/radka28_inductors.py layout/inductor_floorplan.py $(INDUCTOR_SIZES)
+$(INDUCTOR_GDS): layout/radka28_inductors.py layout/inductor_floorplan.py $(INDUCTOR_SIZES) build/gds/radka28_core.gds
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT) klayout -zz -r layout/radka28_inductors.py \
-	  -rd sizes=$(CURDIR)/$(INDUCTOR_SIZES) -rd output=$(CURDIR)/$@
+	  -rd sizes=$(CURDIR)/$(INDUCTOR_SIZES) -rd core=$(CURDIR)/build/gds/radka28_core.gds -rd output=$(CURDIR)/$@
 
 # The project's own extraction of the inductor cell, which signoff takes because Magic reads no
 # inductor2: the kit's KLayout deck finds the coils, radka28.inductor_netlist adds the capacitance

@@ -5,7 +5,8 @@ import sys
 
 import pya
 
-# Run by klayout -zz with -rd sizes=PATH -rd output=PATH, and KLAYOUT_PATH on the kit's klayout folder
+# Run by klayout -zz with -rd sizes=PATH -rd core=PATH -rd output=PATH, and KLAYOUT_PATH on the
+# kit's klayout folder; core is the drawn core's GDS, whose shapes no marker may cover
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import inductor_floorplan as plan
 
@@ -16,8 +17,12 @@ PIN = (134, 2)
 IND = (27, 0)
 
 
+# KLayout ends with status 0 on SystemExit whatever its message, so a check must print its
+# reason and leave through sys.exit(1) to stop make
 def fail(message):
-    raise SystemExit(f"radka28_inductors: {message}")
+    sys.stderr.write(f"radka28_inductors: {message}\n")
+    sys.stderr.flush()
+    sys.exit(1)
 
 
 def region(cell, layer):
@@ -26,6 +31,13 @@ def region(cell, layer):
 
 def dbox(box):
     return pya.DBox(*box)
+
+
+def piece(shape):
+    """A feed's box, or its polygon when given as points, in database units."""
+    if isinstance(shape[0], tuple):
+        return pya.DPolygon([pya.DPoint(x, y) for x, y in shape]).to_itype(layout.dbu)
+    return dbox(shape).to_itype(layout.dbu)
 
 
 layout = pya.Layout()
@@ -60,7 +72,7 @@ for name in plan.NAMES:
 drawn = {layer: pya.Region() for layer in LAYERS}
 for conductor in conductors.values():
     for layer, box in conductor.shapes:
-        shape = pya.Region(dbox(box).to_itype(layout.dbu))
+        shape = pya.Region(piece(box))
         top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
         drawn[layer] += shape
     for text, x, y in conductor.labels:
@@ -70,12 +82,30 @@ for conductor in conductors.values():
         if not (spot - drawn["TopMetal2"]).is_empty():
             fail(f"label {text} at ({x}, {y}) is not on TopMetal2 of its feed")
 
+# Read every shape of the core, on every layer
+drawn_core = pya.Layout()
+try:
+    drawn_core.read(core)
+except RuntimeError as error:
+    fail(f"cannot read the core's GDS {core} ({error})")
+tops = drawn_core.top_cells()
+if len(tops) != 1 or tops[0].name != "radka28_core":
+    fail(f"{core} has top cells {', '.join(c.name for c in tops) or 'none'}, not radka28_core alone")
+core_shapes = pya.Region()
+for index in drawn_core.layer_indexes():
+    core_shapes += pya.Region(tops[0].begin_shapes_rec(index))
+if core_shapes.is_empty():
+    fail(f"{core} holds no shapes")
+core_shapes = core_shapes.transformed(pya.CplxTrans(drawn_core.dbu / layout.dbu)).merged()
+
 # Check the floor plan's own geometry before writing it
-core = pya.Region(dbox(plan.CORE).to_itype(layout.dbu))
 names = list(markers)
 for at, name in enumerate(names):
-    if not (markers[name] & core).is_empty():
-        fail(f"{name}'s marker overlaps the core's outline")
+    overlap = markers[name] & core_shapes
+    if not overlap.is_empty():
+        box = overlap.bbox().to_dtype(layout.dbu)
+        fail(f"{name}'s marker covers shapes of the core from ({box.left:.2f}, {box.bottom:.2f}) "
+             f"to ({box.right:.2f}, {box.top:.2f})")
     for other in names[at + 1:]:
         if not (markers[name] & markers[other]).is_empty():
             fail(f"the markers of {name} and {other} overlap")
@@ -91,10 +121,11 @@ for name in plan.NAMES:
     print(f"  {name}: w {spec['w']} s {spec['s']} d {spec['d']} nr_r {spec['nr_r']}, marker "
           f"{plan.marker_size(spec):.2f} um, terminals facing {spec['facing']} at ({spec['x']}, {spec['y']})")
 
-    # Report each feed by the long sides of its pieces, which overstates a corner by its width
-    for (port, _, _), feed in zip(conductors[name].labels, conductors[name].feeds):
-        pieces = [box for layer, box in feed if layer != "TopVia2"]
-        length = sum(max(x2 - x1, y2 - y1) for x1, y1, x2, y2 in pieces)
-        widths = sorted({round(min(x2 - x1, y2 - y1), 2) for x1, y1, x2, y2 in pieces if max(x2 - x1, y2 - y1) > 20})
+    # Report each feed by the centrelines of its runs and the long sides of its other pieces
+    conductor = conductors[name]
+    for (port, _, _), feed, length, bends in zip(conductor.labels, conductor.feeds, conductor.lengths, conductor.bends):
+        pieces = [box for layer, box in feed if layer != "TopVia2" and not isinstance(box[0], tuple)]
+        widths = sorted({round(min(x2 - x1, y2 - y1), 2) for x1, y1, x2, y2 in pieces
+                         if max(x2 - x1, y2 - y1) > 10} | {round(width, 2) for width in bends} or {0.0})
         span = f"{widths[0]:g}" if widths[0] == widths[-1] else f"{widths[0]:g} to {widths[-1]:g}"
         print(f"    feed from {port}: about {length:.0f} um, its runs {span} um wide")
