@@ -450,3 +450,37 @@ extracted and the DAC as its schematic.
        missed after three recorded attempts (*Stability*) and listed in
        ``signoff/pending``. Gain at least 14.36 dB at ss_hot and 16.98 dB at
        tt, under the first circuit's 14.7 and 17.5 dB.
+   * - X4
+     - The quasi-static inductor model was argued at 30 GHz while K is judged
+       to 90 GHz; the substrate is more than a resistor above a few GHz;
+       couplings of open spirals leave out the feeds, and 0.01 of coupling
+       moves K by 0.7 (W1).
+     - high
+     - The model writes as many pi sections as 90 GHz needs and checks each
+       written model in ngspice against its full filament solution at 28 and
+       90 GHz; oxide, epitaxial layer and substrate as R in parallel with C;
+       couplings computed with the feeds. The robust bench of the
+       drawn-inductor configuration adds its disturbances (+-0.01 between Lb
+       and Lc1, Lc2 or Lo, 5 pH of common return) to the computed couplings,
+       which are written with their bound added.
+     - ``tests/test_inductors.py``; ``make inductors``; robust rows of
+       ``signoff/radka28_em.toml``
+     - Model and cell of commit 627cfa7: written models within 0.080 dB and
+       1.34 degrees of S21; robust K at least 1.45 and delta at most 0.78 at
+       every corner (model inductors, extracted core and DAC). The gain at
+       ss_hot misses (11.81 dB against 13 dB) and stands in
+       ``signoff/pending`` (*Drawn inductors*).
+   * - X5
+     - inductor3 is the kit's centre-tapped coil, and short inductors drawn
+       as plain lines without the marker extract as wires (emitter1 to VSS,
+       output2 to RFOUT); the inductor cell had no configuration, so nothing
+       ran DRC or LVS on it.
+     - high
+     - All six are two-terminal inductor2 PCells inside the IND marker, the
+       short ones too; radka28_inductors has its own configuration of kind
+       analog, with LVS by the kit's KLayout deck and the project's own
+       extraction for simulation.
+     - DRC and LVS of ``signoff/radka28_inductors.toml``
+     - Cell of commit 627cfa7: DRC 0 and LVS match at tt, ss_hot and ff_cold.
+       Its row on the drawn inductances against the lumped values misses
+       (up to 294 %, Lo) and stands in ``signoff/pending``.

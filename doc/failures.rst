@@ -166,6 +166,31 @@ Tap implant below the cell's edge
    reaches 0.03 um past the tap, so the cell reached below y = 0. The rail
    now starts 0.05 um above the edge.
 
+Drawn inductors
+---------------
+
+First floor plan far from the lumped values
+   The first inductor floor plan was sized by hand estimate, with the feeds as
+   straight bars, before the filament model existed. The model then gave Le
+   96.6, Lb2 293.8 and Lo 224.8 pH against 53.6, 131.9 and 45.8 pH, and Lb,
+   a two-turn coil whose two ends ran side by side, had a transmission zero
+   near 90 GHz that its written model missed by 3.2 dB, so ``make inductors``
+   stopped CI. Cause: the core's inductor pins lie 30 to 90 um inside the
+   core and the markers were kept off the core's whole outline. Fix: one-turn
+   coils only, markers allowed over the core where it has no shape, and every
+   inductor fed as a pair (*Drawn inductors*, section *Floor-plan attempts*).
+   Le, Lb2 and Lo still stay above their values; that needs a revision of the
+   core's floor plan.
+
+TopMetal2 notches at Le's 45 degree feeds
+   Le's 45 degree lines were first drawn as polygons clipped to boxes, each
+   corner rounded to the grid on its own, and joined to boxes at their ends.
+   The merged DRC of the core and the cell found four TM2.b notches where
+   the polygons met the boxes, and four edges a grid step off 45 degrees
+   (topmetal2_drw_Angle45). Each bent feed is now one polygon whose sides lie
+   on grid lines of x, y or x +- y, so its corners fall on the grid exactly;
+   the merged DRC is clean.
+
 Simulation
 ----------
 
@@ -191,6 +216,16 @@ Compression sweep stops at -15 dBm on the extracted DAC
    configuration's charge tolerance of 1e-16 C. The deck now sets 1e-15 C,
    and ``signoff sim`` of p1db at tt read -17.50 dBm, as before the DAC was
    drawn (commit 35bfeff).
+
+Operating point lost at ss_hot on the drawn inductors
+   With the drawn inductors' model and the extracted DAC, the sp bench's
+   operating point at ss_hot failed: the first Newton iteration read a
+   not-a-number in the VBIC temperature limit, and gmin stepping, true gmin
+   stepping, source stepping and the transient start all failed. Every other
+   run of the project meets the same not-a-number and is saved by gmin
+   stepping. The drawn-inductor configuration now sets ``noopiter``, which
+   starts from gmin stepping and changes no element; ``signoff sim`` of sp at
+   ss_hot then converged (commit 627cfa7).
 
 Unreadable noise plot
    The PSP transistors and the rppd resistors repeat the names of their noise

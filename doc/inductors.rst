@@ -15,7 +15,7 @@ Running the model
 
 ``make inductors`` runs the model on ``build/gds/radka28_inductors.gds`` (top
 cell radka28_inductors), which ``make layout`` draws, and writes into
-``build/inductors``. Before the real cell exists, ``make inductors-standin``
+``build/inductors``. Without the drawn cell, ``make inductors-standin``
 draws a stand-in of six inductor2 PCells with feeds
 (``tests/cases/inductors/standin.py``) and runs the same model on it into
 ``build/inductors/standin``. You can also call the script directly::

@@ -1,8 +1,8 @@
 # radka28
 
-radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal through a high-pass interstage, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail, rising with temperature so that the gain varies less from -40 to 85 C. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The inductors are lumped models with a Q of 15 at 28 GHz and stay outside the drawn core.
+radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal through a high-pass interstage, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail, rising with temperature so that the gain varies less from -40 to 85 C. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The six inductors lie outside the core; the specification judges the macro with lumped models of a Q of 15 at 28 GHz, and they are also drawn, as the kit's inductor2 coils, with a quasi-static model of their own.
 
-Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and every whole-macro bench simulates its extraction. The DAC stays a schematic. A Python model, built from device equations with each npn13G2 fitted at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
+Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and the DAC as another, radka28_dac; every whole-macro bench simulates both extractions. The inductor cell, radka28_inductors, is drawn beside the core, and a quasi-static filament model computed from its polygons (no full-wave solver is used) stands in for the lumped inductors in a configuration of its own. A Python model, built from device equations with each npn13G2 fitted at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
 
 ## Block diagram
 
@@ -39,7 +39,20 @@ make sim     # the macro at typical: gain, S11, noise figure and supply current,
 make test    # netlists the cells and runs the tests
 ```
 
-`make layout` draws the core into `build/gds/radka28_core.gds`, `make common-return` sweeps the return common to the input and output at each corner and writes the table of the inductance at which K reaches 1 (outside CI), and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the core, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core, the DAC and the inductor cell into `build/gds/`, `make inductors` runs the inductor model on the drawn cell, `make common-return` sweeps the return common to the input and output at each corner and writes the table of the inductance at which K reaches 1 (outside CI), and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the layouts, runs the inductor model and `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+
+## Views that ship
+
+| View | Where | Made by |
+|---|---|---|
+| Schematics of the leaf cells | `xschem/` | hand; `make netlist` writes their SPICE into `build/netlist/` |
+| SPICE of the core, the top level, the lumped inductors and the fixture | `spice/` | hand |
+| Layout scripts: core, DAC, inductor cell | `layout/radka28_core.tcl`, `layout/radka28_dac.tcl`, `layout/radka28_inductors.py` | `make layout` (GDS into `build/gds/`, never committed) |
+| Inductor model: SPICE of the drawn inductors with their couplings, and their L, Q and self-resonance | `build/inductors/radka28_inductors_em.spice`, `build/inductors/inductors.json` | `make inductors` (`radka28/inductors.py`), quasi-static |
+| Touchstone files of the macro at each corner, with lumped and with drawn inductors | `build/touchstone/radka28_CORNER_lumped.s2p`, `radka28_CORNER_drawn.s2p` | `make touchstone`, from the last sign-off runs; extracted core and DAC |
+| Behavioural model | `radka28/model.py` | hand; see *Model* in the doc folder |
+| Trim procedure | `radka28/trim.py` | hand; see *Trim procedure* below |
+| Datasheet | `doc/datasheet.rst` with `doc/datasheet_tables.rst` and its plots | `make datasheet` (tables and plots generated, from the last sign-off runs) |
 
 ## Results
 
@@ -104,11 +117,11 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 |---|---|
 | `xschem/` | Leaf cells: radka28_dac, radka28_bias, radka28_stage1, radka28_stage2, radka28_decap |
 | `spice/` | The core and top levels, the inductors, and the test fixture |
-| `layout/` | The core's Magic script, its device and picture helpers, and make rules |
+| `layout/` | The Magic scripts of the core and the DAC, the inductor cell's KLayout script, its sizes and floor plan, the device and picture helpers, and make rules |
 | `benches/` | ngspice decks: sp, noise, tran, startup, p1db, ripple, robust, the common-return sweep and the core's own bench |
-| `radka28/` | Measurement code, post scripts, command benches, the model, the datasheet generator and the trim procedure |
+| `radka28/` | Measurement code, post scripts, command benches, the model, the inductor model and the inductor cell's extraction, the datasheet generator and the trim procedure |
 | `crossings/` | The configuration and make rules of the corner crossings |
 | `sweep/` | The configuration of the common-return sweep, kept out of CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the specification's limits and the open items |
-| `doc/` | Design review, stability, corners, design failures and CI notes |
+| `doc/` | Design review, stability, corners, drawn inductors and their model, design failures and CI notes |
