@@ -9,10 +9,14 @@ has the ``klayout`` module (a missing one fails the run). It installs
 ``python3-venv`` where Python's ``venv`` module is missing, builds the virtual
 environment ``build/venv`` with ``make venv`` from the dependencies that
 ``pyproject.toml`` names (numpy, scipy, scikit-rf, matplotlib and pytest), draws
-the core and the DAC with ``make layout``, and runs ``make test``, which netlists the leaf
-cells with xschem and runs the pytest suite. It then prints ``signoff/pending``
-and runs ``signoff run`` on each configuration in ``signoff/``. It passes with
-an empty HOME.
+the core, the DAC and the inductor cell with ``make layout``, runs the
+inductor model with ``make inductors`` (which fails when a written model misses
+its full solution), and runs ``make test``, which netlists the leaf cells with
+xschem and runs the pytest suite. It then prints ``signoff/pending`` and runs
+``signoff run`` on each configuration in ``signoff/``: the specification's
+configuration in one lane, because it takes the longest, and the others one
+after another in a second lane beside it. Each lane's output is printed whole,
+and CI fails when any run fails. It passes with an empty HOME.
 
 The models configuration simulates every bench at five corners (the four
 locked ones and the crossing ff_cold_rc_wcs) on the extracted core and the
@@ -20,10 +24,12 @@ extracted DAC, the trim bench also over 20 mismatch draws at three of them, the
 yield bench over 200 draws at tt, and both planted circuit faults, each rebuilt
 with ``make netlist layout``: the DAC's reference slip with the start-up bench,
 and the interstage capacitor slip with the S-parameter bench. The two analog
-configurations check the DRC, LVS and extraction of the drawn core and of the
-drawn DAC, each with its own row at three corners (the core's supply current,
-the DAC's step error), and the core's with the planted layout fault. CI aims at
-30 minutes on 8 cores.
+configurations of the core and the DAC check their DRC, LVS and extraction,
+each with its own row at three corners (the core's supply current, the DAC's
+step error), and the core's with the planted layout fault. The inductor cell's
+configuration checks its DRC and LVS and compares its modelled inductances with
+the lumped ones, and the drawn-inductor configuration runs sp, noise and robust
+at five corners on the inductor model. CI aims at 30 minutes on 8 cores.
 
 A fresh machine
 ---------------
@@ -44,25 +50,21 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit 93aae29, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 16 minutes
-41 seconds of wall time and exited 0. The 377 tests passed.
-``signoff/radka28.toml`` ended SIGNOFF PASS: its 25 spec items took 920 s and
-the two faults 22 s, with the robust and ripple benches at every corner and the
-trim reads 5.0 us after EN. ``signoff/radka28_core.toml`` ended SIGNOFF PASS.
-``signoff/pending`` held two own aims of the plan (the gain spread and the
-untrimmed spread at 5 sigma), the ngspice noise placement, and the drawn
-inductors and DAC that come next, and no row of the specification. Every
-figure was the same as in the run on commit 730df0b before it (16 minutes
-32 seconds), from which the datasheet's tables and plots were made; between
-the two, only readers were shared, the common-return table was regenerated
-and documents changed.
+The last run of ``.ci/run`` was on commit fe9e76e, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 21 minutes
+18 seconds of wall time and exited 0, with 486 tests passed and one listed
+miss (the kit's inductor estimate, expected to fail). ``signoff/radka28.toml``
+ended SIGNOFF PASS (25 of 25 spec items in 1092 s, both faults in 34 s),
+``signoff/radka28_core.toml`` and ``signoff/radka28_dac.toml`` SIGNOFF PASS,
+and ``signoff/radka28_inductors.toml`` and ``signoff/radka28_em.toml`` SIGNOFF
+OPEN, each with one row missed and listed in ``signoff/pending`` (the drawn
+inductances against the lumped ones, and the gain at ss_hot on the drawn
+inductors). The datasheet's tables and plots were made from that run. The
+commit after it changed the datasheet generator's source labels and captions,
+the datasheet, the README, this page and the figures of the untrimmed spread
+in ``signoff/pending``, and no circuit, bench or
+configuration, and CI was not run again on it.
 
-``make datasheet`` then stopped on that run: values.csv keeps a band value once
-where two points print alike (2.444 dB twice in the noise figure at tt), and the
-generator's check that the curves belong to the run compared lengths. It now
-compares the values as sets where the lengths differ, and the tables and plots
-were made from the same run.
-
-The run before that, on commit 3872503 with the first core, took 22 minutes
-30 seconds and exited 0 with 247 tests.
+The run on commit 93aae29, before the DAC and the inductors were drawn, took
+16 minutes 41 seconds with 377 tests, and the one on commit 3872503 with the
+first core 22 minutes 30 seconds with 247 tests.

@@ -19,8 +19,10 @@ production to 9 mA by a procedure that ships with the macro.
 
 You receive the drawn core radka28_core (both stages, both bias cells and the
 decoupling), the DAC radka28_dac and six inductors, which you place outside the
-core. Every figure in this datasheet was simulated with the inductors as lumped
-models with a Q of 15 at 28 GHz.
+core. Every figure judged against the specification was simulated with the
+inductors as lumped models with a Q of 15 at 28 GHz. The inductors are also
+drawn, and the figures of the macro on their quasi-static model stand beside
+the lumped ones, each table labelled by its source.
 
 Block diagram
 -------------
@@ -293,22 +295,25 @@ Performance
 The tables and curves below are generated from one sign-off run of
 ``signoff/radka28.toml`` and one of ``signoff/radka28_core.toml``, and the
 first lines of the tables name the commit, the command and the verdicts.
-``make datasheet`` remakes them from ``build/signoff/radka28`` and
-``build/signoff/radka28_core``. The generator stops with an error when a file
+``make datasheet`` remakes them from the sign-off runs in ``build/signoff/``
+(radka28, radka28_core, radka28_dac, radka28_inductors and radka28_em) and the
+inductor model's ``build/inductors/inductors.json``. The generator stops with an error when a file
 it needs is missing or garbled, when values.csv disagrees with the curves
 beside it, or when an input that the run recorded has changed since.
 
 The source column says what each figure was simulated on:
 
-* *extracted core, schematic DAC*. The whole-macro benches (sp, noise, tran,
-  startup, trim, supply and p1db) simulate radka28_core as extracted by Magic,
-  with capacitance only, together with radka28_dac as its schematic. The
-  netlist column of signoff's values.csv says "schematic" for these rows,
-  because the DAC stays a schematic while the core is the extracted layout.
-* *schematic*. The loop bench alone builds the core from the schematics of its
-  leaves, because Tian's probe sits inside the bias cell, where no bench can
-  reach the extracted core.
-* *extracted layout*. The drawn core alone, in its own configuration.
+* *extracted layout, lumped inductors*. The whole-macro benches (sp, noise,
+  tran, startup, trim, supply, p1db, ripple and robust) simulate radka28_core
+  and radka28_dac as extracted by Magic, with capacitance only, and the six
+  inductors as lumped models.
+* *extracted layout, drawn inductors*. The same benches (sp, noise and robust)
+  with the drawn inductors' quasi-static model and its couplings in place of
+  the lumped ones.
+* *schematic leaves, extracted radka28_dac*. The loop bench alone builds the
+  core from the schematics of its leaves, because Tian's probe sits inside the
+  bias cell, where no bench can reach the extracted core.
+* *extracted layout*. A drawn block alone, in its own configuration.
 * *model*. The Python model (see below).
 
 For a figure judged at every point of 26 to 30 GHz, the minimum and maximum
@@ -387,7 +392,7 @@ halves about RC and its rsil string beside them. Le's foot, stage 2's emitter
 and the output's return meet at one TopMetal2 block, and every inductor node
 is a labelled pin on TopMetal2.
 
-.. list-table:: Inductors, placed outside the core
+.. list-table:: Inductors, placed outside the core, lumped values
    :header-rows: 1
 
    * - Inductor
@@ -444,9 +449,12 @@ Limitations
 
 Note the following when you use these figures:
 
-* The inductors are lumped models with a fixed series resistance, and no
-  electromagnetic model of them was simulated. The resistance is that of
-  28 GHz at every frequency, DC included. Stage 1 runs a few percent below 16
+* The specification's figures use lumped inductors with a fixed series
+  resistance, that of 28 GHz at every frequency, DC included. The drawn
+  inductors differ from those values (Lo 179.8 against 45.8 pH, Le 75.3
+  against 53.6 pH, from their model), and with them the gain at ss_hot falls
+  to 11.81 dB, under 13 dB (*Drawn inductors*). Their model is quasi-static,
+  computed from the drawn polygons; no full-wave solver was run. Stage 1 runs a few percent below 16
   times its replica's current because of the emitter inductor's resistance, so
   its current depends a little on the real inductor, which the trim corrects.
 * Magic extracts capacitance only. Neither the wire resistance nor the
@@ -454,8 +462,8 @@ Note the following when you use these figures:
   Le's foot, stage 2's emitter and the output's return is estimated at about
   1 pH, and the path from the load inductors' decoupling to that point at 10
   to 20 pH, which no bench sees.
-* The DAC is simulated as its schematic in every whole-macro figure, and the
-  bias loops' phase margin is from the schematics of the core's leaves.
+* The bias loops' phase margin is from the schematics of the core's leaves,
+  with the extracted DAC.
 * The noise figure is from ngspice's small-signal .noise analysis, referred to
   a 290 K source.
 * Mismatch was drawn 20 times at tt, ss_cold and ff_cold in the trim bench,
@@ -469,8 +477,8 @@ Note the following when you use these figures:
 * The spread of in-band gain over the five corners is 6.6 dB (14.4 to
   20.9 dB), over the plan's aim of 5 dB. *Stability* gives the causes and the
   attempts.
-* The untrimmed supply current spreads by 3.8 % at tt and 4.9 % at ff_cold
-  (sigma/mean over 20 draws, trim bench), so 5 sigma reaches 19 to 24 %,
+* The untrimmed supply current spreads by 4.5 % at tt and 5.8 % at ff_cold
+  (sigma/mean over 20 draws, trim bench), so 5 sigma reaches 23 to 29 %,
   beyond the trim range of -16 to +15 %. A draw outside the range is refused
   by the trim, never shipped.
 * Of the crossings of the specification's ranges, only ff_cold_rc_wcs is a

@@ -31,6 +31,7 @@ MODEL = "model"
 SCHEMATIC = "schematic"
 EXTRACTED_CORE = "extracted core, schematic DAC"
 EXTRACTED = "extracted layout"
+CORE = "radka28_core"
 INDUCTOR_CELL = "radka28_inductors"
 LUMPED_INDUCTORS = "lumped inductors"
 DRAWN_INDUCTORS = "drawn inductors (quasi-static model)"
@@ -104,6 +105,9 @@ class Config:
             return self.with_inductors(SCHEMATIC)
         if netlists <= {"layout", "configured"}:
             return self.with_inductors(EXTRACTED)
+        if CORE not in cells:
+            blocks = ", ".join(sorted(self.drawn.intersection(cells)))
+            return self.with_inductors(f"{SCHEMATIC} leaves, extracted {blocks}")
         return self.with_inductors(EXTRACTED_CORE)
 
     def with_inductors(self, source):
@@ -550,7 +554,8 @@ def drawn_beside_lumped(group, config, values, em, label):
     unit = first.get("unit", "")
     lumped = next((row for row in config.rows if row["figure"] == first["figure"]
                    and not row.get("corners") and not row.get("samples")), None)
-    title = f"{first.get('about', first['name'])}, lumped and drawn inductors"
+    about = (lumped or first).get("about", first["name"])
+    title = f"{about}, lumped and drawn inductors"
     title += f", {unit} ({bench}, {label})" if unit else f" ({bench}, {label})"
 
     lines = []
@@ -822,7 +827,11 @@ def build(args, argv):
             text += model_table(models, config.rows, label)
     if em:
         heading = "Drawn inductors in the macro"
-        text += [heading, "~" * len(heading), ""]
+        text += [heading, "~" * len(heading), "",
+                 f"The drawn inductors' figures come from their quasi-static model, and the macro's "
+                 f"from ``signoff/{em.report['name']}.toml`` (SIGNOFF {em.report['verdict']}), which simulates the "
+                 f"extracted core and DAC with that model in place of the lumped inductors. The "
+                 f"lumped columns repeat the figures above.", ""]
         text += inductor_table(read_inductors(args.inductors), label)
         for group in group_rows(em.config):
             text += drawn_beside_lumped(group, config, values, em, label)

@@ -3,6 +3,7 @@
 import csv
 import hashlib
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -674,12 +675,12 @@ def test_a_drawn_block_gets_its_own_section(project, drawn):
 def test_drawn_inductors_stand_beside_the_lumped_ones(project, drawn):
     _, em, figures = drawn
     text = generate(project, "--em-run", str(em), "--inductors", str(figures))
-    rows = table(text, "Gain, drawn inductors, lumped and drawn inductors")
+    rows = table(text, "Gain, every point of 26 to 30 GHz, lumped and drawn inductors")
     assert rows[0] == ["Corner", "Lumped, least", "Lumped, greatest", "Drawn, least",
                        "Drawn, greatest", "Limit"]
     assert rows[1] == ["tt", "17.50", "18.50", "16.50", "16.90", "at least 13"]
     assert rows[2] == ["ss_hot", "14.50", "15.50", "13.80", "14.40", "at least 13"]
-    assert table(text, "Stability factor K, drawn")[2] == ["ss_hot", "1.40", "3.00", "2.90",
+    assert table(text, "Stability factor K, least from 1 to 90 GHz, lumped and drawn")[2] == ["ss_hot", "1.40", "3.00", "2.90",
                                                            "2.90", "at least 1"]
 
 
@@ -705,3 +706,11 @@ def test_em_run_needs_the_inductor_figures(project, drawn):
     figures.write_text(json.dumps(broken))
     with pytest.raises(SystemExit, match="couplings"):
         generate(project, "--em-run", str(em), "--inductors", str(figures))
+
+
+def test_a_bench_of_leaves_beside_a_drawn_block_names_both():
+    config = datasheet.Config(Path("radka28.toml"), {}, [], {"loop": {"cell": ["radka28_dac", "radka28_bias"]}},
+                              {"radka28_core", "radka28_dac"}, ["radka28_core", "radka28_dac"])
+    assert config.source("loop", {"schematic"}) == "schematic leaves, extracted radka28_dac, lumped inductors"
+    assert config.source("sp", {"schematic"}) == "extracted core, schematic DAC, lumped inductors"
+    assert config.source("sp", {"configured"}) == "extracted layout, lumped inductors"

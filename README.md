@@ -58,7 +58,7 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 730df0b. Every whole-macro figure simulates the extracted core (capacitance only, from Magic) with the DAC as its schematic; signoff prints these rows as "on the schematic" because the DAC is one. The loop bench alone builds the core from its leaves' schematics. Limits are the specification's unless marked as own rows, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit fe9e76e. Every whole-macro figure simulates the extracted core and the extracted DAC (capacitance only, from Magic) with the lumped inductors. The loop bench alone builds the core from its leaves' schematics, with the extracted DAC. Limits are the specification's unless marked as own rows, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
@@ -69,19 +69,19 @@ The figures below are from `signoff run signoff/radka28.toml` in the CI run of c
 | Delta greatest (sp) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
 | K least with one outside disturbance (robust, own row) | above 1 | 1.71 | 1.47 | 2.12 | 1.20 | 1.03 |
 | Delta greatest, same (robust, own row) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
-| Base-emitter ripple of both stages at 10 MHz, V/V (ripple, own row) | at most 0.020 | 0.0125 | 0.0128 | 0.0134 | 0.0166 | 0.0146 |
+| Base-emitter ripple of both stages at 10 MHz, V/V (ripple, own row) | at most 0.020 | 0.0124 | 0.0126 | 0.0134 | 0.0165 | 0.0145 |
 | Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 17.3 | 17.4 | 15.0 | 19.6 | 20.8 |
 | Stage 1 current shift over supply, % (supply) | at most 3 | 0.56 | 0.59 | 0.40 | 0.84 | 0.80 |
 | Stage 2 current shift over supply, % (supply) | at most 3 | 0.58 | 0.60 | 0.39 | 1.00 | 0.92 |
 | Current error after trim, % (trim) | at most 4 | 0.18 | 0.12 | 0.12 | 0.22 | 0.23 |
-| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.34 | 0.47 | | 0.44 | |
+| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.47 | 0.49 | | 0.44 | |
 | Supply current at code 16, mA (trim) | reported | 8.98 | 9.19 | 9.19 | 8.73 | 9.20 |
-| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 3.8 % | 2.9 % | | 4.9 % | |
+| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 4.5 % | 3.4 % | | 5.8 % | |
 | Supply power after trim, mW (trim) | at most 22 | 10.78 | | | | |
-| Settling after EN, us (startup) | at most 5 | 2.06 | 2.69 | 1.79 | 2.25 | 3.11 |
+| Settling after EN, us (startup) | at most 5 | 2.07 | 2.71 | 1.79 | 2.25 | 3.11 |
 | Supply current once started, mA (startup) | 7.5 to 10.5 | 8.98 | 8.03 | 10.13 | 7.70 | 8.08 |
 | IREF pin with EN low, V (startup, own row) | at most 1 | 0.41 | 0.46 | 0.45 | 0.38 | 0.38 |
-| Bias loop phase margin, degrees (loop, schematic) | at least 45 | 73.9 | 81.8 | 74.7 | 68.3 | 72.9 |
+| Bias loop phase margin, degrees (loop, schematic leaves, extracted DAC) | at least 45 | 73.9 | 81.8 | 74.7 | 68.3 | 72.9 |
 | Input P1dB, dBm (p1db, stretch) | at least -22 | -17.5 | | | | |
 | Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.007 | 0.008 | 0.023 | 0.020 | 0.024 |
 | Same at -40 C and at 85 C, dB (model, own rows) | at most 0.7 | 0.008, 0.005 | 0.008, 0.022 | 0.009, 0.023 | 0.020, 0.023 | 0.024, 0.025 |
@@ -89,9 +89,23 @@ The figures below are from `signoff run signoff/radka28.toml` in the CI run of c
 | AM sidebands of a 20 mV, 10 MHz ripple, dBc (model, stretch) | at most -40 | -64.0 | -62.7 | -71.0 | -57.2 | -59.2 |
 | Share of 200 draws trimmed within 4 %, by transistor read (yield, stretch) | reported | 1.00 | | | | |
 
-The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The gain spreads 6.6 dB over the corners, over the plan's aim of 5 dB, and the untrimmed spread reaches 4.9 % at ff_cold, so 5 sigma lies beyond the trim range; both aims stand in `signoff/pending`, and *Stability* in the doc folder records the attempts on the first. The inductance common to the input pad's ground and the output line's return must stay under 5 pH (see the datasheet's *Integration in the receiver*).
+The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The gain spreads 6.6 dB over the corners, over the plan's aim of 5 dB, and the untrimmed spread reaches 5.8 % at ff_cold, so 5 sigma lies beyond the trim range; both aims stand in `signoff/pending`, and *Stability* in the doc folder records the attempts on the first. The inductance common to the input pad's ground and the output line's return must stay under 5 pH (see the datasheet's *Integration in the receiver*).
 
-The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS (99 devices, 17 ports) and draws 9.20 mA at tt, 10.41 mA at ss_hot and 7.85 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). Its last line is SIGNOFF PASS. The CI run took 16 minutes 32 seconds on 8 cores.
+The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS and draws 9.20 mA at tt, 10.41 mA at ss_hot and 7.85 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). The drawn DAC, in `signoff/radka28_dac.toml`, has zero DRC errors, matches in LVS, and its worst step error over the 32 codes is 0.019 to 0.034 code at tt, ss_hot and ff_cold against its own row of 0.5 code (extracted). Both end in SIGNOFF PASS.
+
+### On the drawn inductors
+
+The drawn inductor cell, in `signoff/radka28_inductors.toml`, has zero DRC errors and matches in LVS. Its quasi-static model gives L of 75.3 to 335.2 pH and Q of 7.0 to 16.3 at 28 GHz, and the drawn values differ from the lumped ones by up to 294 % (Lo), so its own row on that difference is missed and the run ends SIGNOFF OPEN. In `signoff/radka28_em.toml` the macro on the drawn inductors' model (extracted core and DAC) gives these figures in the same CI run; the gain at ss_hot is missed and stands in `signoff/pending`, and *Drawn inductors* in the doc folder records the three floor plans tried and why the core's floor plan must change.
+
+| Figure (bench), drawn inductors | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
+|---|---|---|---|---|---|---|
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 14.16 to 14.88 | 14.40 to 15.43 | 11.81 to 12.93 (missed) | 16.71 to 17.11 | 17.64 to 18.08 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.76 to 2.86 | 2.32 to 2.41 | 3.79 to 3.85 | 1.82 to 1.95 | 1.72 to 1.80 |
+| S11 worst, dB (sp) | at most -8 | -12.2 | -12.4 | -13.4 | -10.3 | -10.2 |
+| K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.48 | 2.33 | 2.72 | 2.12 | 1.57 |
+| K least with one outside disturbance on top (robust, own row) | above 1 | 2.40 | 2.25 | 2.56 | 2.02 | 1.45 |
+
+The CI run took 21 minutes 18 seconds on 8 cores (see *Continuous integration*).
 
 ## Sign-off
 
