@@ -38,11 +38,13 @@ The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
 it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
 benches' commands and post scripts) runs through ``build/venv/bin/python``,
 which ``make venv`` builds on first use. The two commands of the README were
-tried as a new user would, last in a fresh clone of commit 93aae29 with an empty
+tried as a new user would, last in a fresh clone of commit c14d1c0 with an empty
 HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
 and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
-the netlists and the layout and ran the sp, noise and tran benches at tt in
-55 seconds, exit 0. ``make test`` then passed its 377 tests in 20 seconds.
+the netlists and the layouts and ran the sp, noise and tran benches at tt on
+the extracted core and DAC in 95 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
+figure 2.44 to 2.57 dB). ``make test`` then passed its 487 tests, with the one
+listed miss, in 70 seconds.
 Before the Makefile set the default first, ``make sim`` stopped at the first
 netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
 could not import scikit-rf.
