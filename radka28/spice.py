@@ -20,6 +20,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interr
                      r"undefined parameter|unable to open|cannot open|can't find|failed!|"
                      r"is not a valid|too (few|many) parameters", re.IGNORECASE)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+TEMPERATURE_OPTION = re.compile(r"options?\b.*\btemp\s*=\s*(\S+)", re.IGNORECASE)
+ANALYSES = ("op", "ac", "dc", "tran", "noise", "sp", "tf", "pz")
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 
@@ -140,6 +142,48 @@ def analysis_temperature(log, expected):
     wrong = [value for value in found if abs(value - expected) > 1e-6]
     if wrong:
         raise SimulationError(f"analysis ran at {wrong[0]:g} C, not {expected:g} C")
+
+
+def deck_temperatures(text, initial):
+    """The temperature (C) of each analysis that a deck's control section runs, in order.
+
+    Every analysis runs at initial, the header's temperature, until an option sets another.
+    """
+    temperatures, current, control = [], float(initial), False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command == ".control":
+            control = True
+        elif command == ".endc":
+            control = False
+        elif control and command in ("option", "options"):
+            match = TEMPERATURE_OPTION.match(line.strip())
+            if match:
+                try:
+                    current = float(match.group(1))
+                except ValueError:
+                    raise SimulationError(f"the deck sets temp to {match.group(1)!r}, "
+                                          f"not a number") from None
+        elif control and command in ANALYSES:
+            temperatures.append(current)
+    return temperatures
+
+
+def analysis_temperatures(log, expected):
+    """Check each analysis of a log, in order, against the temperature (C) set for it."""
+    found = [float(value) for value in TEMPERATURE.findall(log)]
+    if not expected:
+        raise SimulationError("the deck runs no analysis whose temperature could be checked")
+    if len(found) != len(expected):
+        raise SimulationError(f"the log names {len(found)} analysis temperatures for "
+                              f"{len(expected)} analyses in the deck")
+    for number, (value, wanted) in enumerate(zip(found, expected), 1):
+        if abs(value - wanted) > 1e-6:
+            raise SimulationError(f"analysis {number} of {len(expected)} ran at {value:g} C, "
+                                  f"not {wanted:g} C")
 
 
 def printed(log, block, required):

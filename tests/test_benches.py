@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from radka28.benches import deck, loop
+from radka28.benches import model as model_bench
 from radka28.benches.supply import shift_pct
 from radka28.post.p1db import CompressionError, available_dbm, compression_point
 
@@ -212,6 +213,93 @@ def test_analysis_temperature_is_checked():
         deck.analysis_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.0", 27)
     with pytest.raises(deck.SimulationError, match="no analysis"):
         deck.analysis_temperature("Circuit: radka28", 27)
+
+
+# Analysis temperatures that a deck sets
+
+TEMPERATURE_DECK = """\
+temperature check
+.op
+.control
+op
+option temp=-40
+ac lin 1 1e6 1e6
+options reltol=1e-4
+noise v(out) Vsrc lin 1 1e6 1e6 1
+option temp = 85
+echo op at 85
+sp lin 9 26e9 30e9
+.endc
+.end
+"""
+
+
+def doing(*temperatures):
+    return "\n".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000"
+                      for value in temperatures)
+
+
+def test_deck_temperatures_follow_each_option():
+    # The .op card and the echoed word are no analyses of the control section
+    assert deck.deck_temperatures(TEMPERATURE_DECK, 27) == [27.0, -40.0, -40.0, 85.0]
+    assert deck.deck_temperatures(TEMPERATURE_DECK, -40) == [-40.0, -40.0, -40.0, 85.0]
+    with pytest.raises(deck.SimulationError, match="not a number"):
+        deck.deck_temperatures(".control\noption temp={t}\nop\n.endc\n", 27)
+
+
+def test_analysis_temperatures_are_compared_in_order():
+    deck.analysis_temperatures(doing(27, -40, -40, 85), [27, -40, -40, 85])
+    with pytest.raises(deck.SimulationError, match="analysis 2 of 4 ran at 27 C, not -40 C"):
+        deck.analysis_temperatures(doing(27, 27, -40, 85), [27, -40, -40, 85])
+    with pytest.raises(deck.SimulationError, match="analysis 4 of 4 ran at -40 C, not 85 C"):
+        deck.analysis_temperatures(doing(27, -40, -40, -40), [27, -40, -40, 85])
+    with pytest.raises(deck.SimulationError, match="3 analysis temperatures for 4 analyses"):
+        deck.analysis_temperatures(doing(27, -40, -40), [27, -40, -40, 85])
+    with pytest.raises(deck.SimulationError, match="no analysis"):
+        deck.analysis_temperatures("", [])
+
+
+@pytest.fixture
+def model_setup(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n.param vdd=1.08\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(CELL.read_text())
+    return deck.Setup(header=header, netlist=netlist, folder=tmp_path, corner="ss_cold",
+                      vdd=1.08, temperature=-40.0, seed="")
+
+
+def written_log(temperature_of):
+    """A stand-in for deck.run whose log gives each analysis of the deck a temperature."""
+    def run(folder, name, text, minutes=deck.RUN_MINUTES):
+        expected = deck.deck_temperatures(text, -40.0)
+        return doing(*(temperature_of(number, value) for number, value in enumerate(expected)))
+    return run
+
+
+def test_model_bench_accepts_the_temperatures_its_decks_set(model_setup, monkeypatch):
+    monkeypatch.setattr(deck, "run", written_log(lambda number, value: value))
+    text = model_bench.dac_deck(model_setup)
+    assert model_bench.run(model_setup, "dac", text).count("Doing analysis") == 288
+    text = model_bench.macro_sp_deck(model_setup, [-40.0, 27.0, 85.0])
+    assert deck.deck_temperatures(text, -40.0) == [-40.0, -40.0, 27.0, 85.0]
+    model_bench.run(model_setup, "macro", text)
+
+
+def test_model_bench_fails_when_the_option_takes_no_effect(model_setup, monkeypatch):
+    # Every analysis at the header's -40 C: the first 32 codes match, the 33rd is at 27 C
+    monkeypatch.setattr(deck, "run", written_log(lambda number, value: -40.0))
+    with pytest.raises(deck.SimulationError, match="analysis 33 of 288 ran at -40 C, not 27 C"):
+        model_bench.run(model_setup, "dac", model_bench.dac_deck(model_setup))
+
+
+def test_model_bench_fails_on_one_wrong_temperature(model_setup, monkeypatch):
+    # The sp run at 85 C of the macro deck logged at 27 C
+    monkeypatch.setattr(deck, "run",
+                        written_log(lambda number, value: 27.0 if number == 3 else value))
+    with pytest.raises(deck.SimulationError, match="analysis 4 of 4 ran at 27 C, not 85 C"):
+        model_bench.run(model_setup, "macro",
+                        model_bench.macro_sp_deck(model_setup, [-40.0, 27.0, 85.0]))
 
 
 # Compression

@@ -8,8 +8,9 @@ from radka28.netlist import (DRAWN, DUT, MOS, TOP_CELL, Instance, NetlistError, 
                              cards, collector_probes, drawn_parameters, kit_devices, levels_text,
                              replace_instances, split_gate, subcircuits, top_level)
 from radka28.spice import (FAILURE, ROOT, RUN_MINUTES, SPICE, TEMPERATURE, TOO_SMALL,
-                           SimulationError, analysis_temperature, includes, print_block, printed,
-                           run, write_spiceinit)
+                           SimulationError, analysis_temperature, analysis_temperatures,
+                           deck_temperatures, includes, print_block, printed, run,
+                           write_spiceinit)
 
 
 class Setup(spice.Setup):

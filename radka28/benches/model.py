@@ -134,6 +134,18 @@ def bench_top(netlist_text):
     return deck.Subcircuit(top.name, top.ports, top.parameters, tuple(body))
 
 
+def run(setup, name, text):
+    """Run a deck in the bench's folder and return its log.
+
+    Each analysis's temperature in the log is compared with the one its deck set, because
+    an option that stopped taking effect would leave every run at the header's temperature
+    and the fit would absorb it.
+    """
+    log = deck.run(setup.folder, name, text)
+    deck.analysis_temperatures(log, deck.deck_temperatures(text, setup.temperature))
+    return log
+
+
 def block_includes(setup, *extra):
     for path in (setup.header, setup.netlist):
         if not Path(path).is_file():
@@ -531,9 +543,8 @@ def build(setup, elements, temperatures, pool):
     # DAC and passives side by side
     print("DAC and passive blocks", flush=True)
     passive_text, keys = passive_deck(elements, temperatures)
-    dac_job = pool.submit(deck.run, folder, "dac", dac_deck(setup))
-    passive_job = pool.submit(deck.run, folder, "passives",
-                              passive_text.replace("{includes}", includes))
+    dac_job = pool.submit(run, setup, "dac", dac_deck(setup))
+    passive_job = pool.submit(run, setup, "passives", passive_text.replace("{includes}", includes))
     dac = read_dac(dac_job.result())
     passives = read_passives(passive_job.result(), keys, temperatures)
     print(f"{len(keys)} passive sizes measured", flush=True)
@@ -552,8 +563,8 @@ def build(setup, elements, temperatures, pool):
     low, high = ITRIM_STEPS
     points = [(itrim1, itrim2), (itrim1 * low, itrim2), (itrim1 * high, itrim2),
               (itrim1, itrim2 * low), (itrim1, itrim2 * high)]
-    bias = read_bias(deck.run(folder, "bias", bias_deck(setup, devices, points)),
-                     setup, devices, points)
+    bias = read_bias(run(setup, "bias", bias_deck(setup, devices, points)), setup, devices,
+                     points)
     for name, ic, vce in zip(bias["devices"], bias["points"][0]["ic"], bias["points"][0]["vce"]):
         print(f"{name}: Ic {1e3 * ic:.4f} mA, Vce {vce:.3f} V", flush=True)
 
@@ -563,8 +574,7 @@ def build(setup, elements, temperatures, pool):
     for degrees in temperatures:
         current, vce = reference_bias(bias, devices, setup, degrees)
         conditions.append((degrees, vce, [current * step for step in CURRENT_STEPS]))
-    device_log = deck.run(folder, "device", device_deck(conditions).replace("{includes}",
-                                                                             includes))
+    device_log = run(setup, "device", device_deck(conditions).replace("{includes}", includes))
     transistors = fit_devices(setup, device_log, conditions)
 
     parameters = {"corner": setup.corner, "vdd": setup.vdd, "temperature": setup.temperature,
@@ -588,8 +598,8 @@ def main():
 
             # The macro on transistors, only to compare
             print("macro on transistors", flush=True)
-            sp_job = pool.submit(deck.run, folder, "macro", macro_sp_deck(setup, temperatures))
-            noise_job = pool.submit(deck.run, folder, "macro_noise", macro_noise_deck(setup))
+            sp_job = pool.submit(run, setup, "macro", macro_sp_deck(setup, temperatures))
+            noise_job = pool.submit(run, setup, "macro_noise", macro_noise_deck(setup))
 
             # Model
             predicted = model.Model(parameters, elements)

@@ -89,12 +89,11 @@ def predicted_gain(setup, elements, devices, points):
 
     The transistor and passive blocks run at the corner as in the model bench.
     """
-    folder = Path(setup.folder)
     includes = model_bench.block_includes(setup)
     temperatures = [setup.temperature]
     passive_text, keys = model_bench.passive_deck(elements, temperatures)
     passives = model_bench.read_passives(
-        deck.run(folder, "passives", passive_text.replace("{includes}", includes)),
+        model_bench.run(setup, "passives", passive_text.replace("{includes}", includes)),
         keys, temperatures)
     currents = np.array([points[device.name][0] * hbt.REFERENCE_NX
                          / float(device.parameters.get("nx", 1)) for device in devices])
@@ -103,8 +102,8 @@ def predicted_gain(setup, elements, devices, points):
     reference = float(np.average(currents, weights=weights))
     conditions = [(setup.temperature, vce,
                    [reference * step for step in model_bench.CURRENT_STEPS])]
-    log = deck.run(folder, "device",
-                   model_bench.device_deck(conditions).replace("{includes}", includes))
+    log = model_bench.run(setup, "device",
+                          model_bench.device_deck(conditions).replace("{includes}", includes))
     fits = [hbt.Fit(record["temperature"], record["vce"], record["currents"],
                     record["shared"], record["per_current"], record["fixed"], record["error"])
             for record in model_bench.fit_devices(setup, log, conditions)]
