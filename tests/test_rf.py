@@ -224,9 +224,10 @@ def post_folder(tmp_path, edits=None):
     return tmp_path
 
 
-def run_post(folder, monkeypatch, capsys):
+def run_post(folder, monkeypatch, capsys, script=sp):
+    """Run a post script's main on folder and return its figures, each in print order."""
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    sp.main()
+    script.main()
     out = capsys.readouterr().out
     print(out)
     figures = {}
@@ -237,9 +238,9 @@ def run_post(folder, monkeypatch, capsys):
     return figures
 
 
-def refused_post(folder, monkeypatch, capsys):
+def refused_post(folder, monkeypatch, capsys, script=sp):
     with pytest.raises(SystemExit) as stop:
-        run_post(folder, monkeypatch, capsys)
+        run_post(folder, monkeypatch, capsys, script)
     message = str(stop.value)
     print(message)
     assert " = " not in capsys.readouterr().out

@@ -2,7 +2,8 @@
 
 from radka28 import rf
 from radka28.post import figure, run_folder
-from radka28.post.robust import QUALITY, sweep
+from radka28.post.robust import QUALITY
+from radka28.post.sp import read_sweep
 
 # The steps of benches/common_return.sp
 STEPS_PH = (0, 2, 4, 6, 8, 10, 12, 15, 20, 25, 30, 40)
@@ -27,7 +28,7 @@ def main():
     for q in QUALITY:
         values = []
         for ph in STEPS_PH:
-            network = sweep(folder / f"common_{ph}ph_q{q}.s2p")
+            network = read_sweep(folder / f"common_{ph}ph_q{q}.s2p")
             k, k_hz = rf.worst_min(rf.stability_k(network), network.f)
             print(f"Q of {q}, {ph} pH common: least K {k:.3f} at {k_hz / 1e9:g} GHz")
             values.append(k)
