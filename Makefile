@@ -90,7 +90,8 @@ touchstone:
 	done
 	@echo "Touchstone files of the macro: build/touchstone"
 
-# The common return at which K reaches 1 at each corner, outside CI; the table goes in doc/
+# The common return at which K, S11 and gain leave their limits at each corner, outside CI;
+# the table goes in doc/
 common-return: netlist layout venv
 	@mkdir -p build/common_return
 	for corner in $(SWEEP_CORNERS); do \

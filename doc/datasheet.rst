@@ -423,7 +423,8 @@ The robust bench judges the macro with one outside disturbance at a time: 5 pH
 common to the input pad's ground and the output line's return, and a coupling
 of +0.01 or -0.01 between Lb and each of Lc1, Lc2 and Lo. K stays above 1 at
 every corner in every case, at 1.03 at ff_cold_rc_wcs (robust bench,
-extracted core). The common return was also swept until K reached 1:
+extracted core). The common return was also swept, and the table gives the
+return at which each figure first leaves its limit:
 
 .. include:: common_return_table.rst
 

@@ -204,16 +204,24 @@ node N, which C_N (38 pF) holds at VSS. The gain now peaks at 28 GHz, and from
 currents rise with temperature, which narrows the gain's spread over the
 corners.
 
-The common return at which K reaches 1 was swept at each corner with ``make
-common-return``, which runs ``benches/common_return.sp`` through
-``sweep/radka28_common_return.toml``, a configuration kept out of CI. The
-table is written by that target.
+The common return was swept at each corner with ``make common-return``, which
+runs ``benches/common_return.sp`` through ``sweep/radka28_common_return.toml``,
+a configuration kept out of CI. At each step the post script reads the least K
+from 1 to 90 GHz at a Q of 15 and of 30, and the worst S11 and the least and
+greatest gain from 26 to 30 GHz at a Q of 15, as the sp bench judges them. It
+interpolates the return at which each figure first leaves its limit, and a
+figure that stays within its limit over the whole sweep is reported as such.
+The table is written by that target, with the least of the returns in each
+row as the integration rule.
 
 .. include:: common_return_table.rst
 
 The datasheet states the least of these as an integration rule: the
 inductance common to the input pad's ground and the output line's return must
-stay under 5 pH.
+stay under 5 pH. That rule was set by K alone, from a sweep that judged no
+other figure, and it must be checked against the S11 and gain columns when the
+sweep is run again. The robust bench also prints the worst S11 from 26 to
+30 GHz of each case, the 5 pH common return included.
 
 Gain spread over the corners
 ----------------------------

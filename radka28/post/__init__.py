@@ -12,6 +12,14 @@ def run_folder():
     return Path(folder)
 
 
+def corner_name():
+    """Name of the run's corner, from signoff's environment."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SystemExit("SIGNOFF_CORNER is not set; run this through signoff")
+    return name
+
+
 def corner_kelvin():
     """Circuit temperature of the run in kelvin, from signoff's environment."""
     celsius = os.environ.get("SIGNOFF_TEMP")

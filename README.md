@@ -39,7 +39,7 @@ make sim     # the macro at typical: gain, S11, noise figure and supply current,
 make test    # netlists the cells and runs the tests
 ```
 
-`make layout` draws the core, the DAC and the inductor cell into `build/gds/`, `make inductors` runs the inductor model on the drawn cell, `make common-return` sweeps the return common to the input and output at each corner and writes the table of the inductance at which K reaches 1 (outside CI), and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the layouts, runs the inductor model and `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`make layout` draws the core, the DAC and the inductor cell into `build/gds/`, `make inductors` runs the inductor model on the drawn cell, `make common-return` sweeps the return common to the input and output at each corner and writes the table of the inductance at which each of K, S11 and gain first leaves its limit, with the least of them as the integration rule (outside CI), and `make crossings` runs the blocks' short benches at the crossings of the specification's ranges (see *Corner crossings* in the doc folder). `.ci/run` installs the Python packages into a virtual environment, draws the layouts, runs the inductor model and `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Views that ship
 
