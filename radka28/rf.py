@@ -54,6 +54,16 @@ def stability_k(network):
         return numerator / (2 * transfer)
 
 
+def pi_equivalent(network):
+    """Series impedance and the shunt admittances at port 1 and port 2 of a reciprocal
+    two-port's pi equivalent, at every frequency."""
+    two_port(network)
+    y = network.y
+    with np.errstate(divide="ignore", invalid="ignore"):
+        series = -1 / y[:, 1, 0]
+    return series, y[:, 0, 0] + y[:, 1, 0], y[:, 1, 1] + y[:, 0, 1]
+
+
 def band_mask(frequency, low_hz=BAND_HZ[0], high_hz=BAND_HZ[1]):
     """Select low_hz to high_hz, both edges included; the sweep must reach both."""
     frequency = np.asarray(frequency, dtype=float)

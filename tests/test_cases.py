@@ -12,7 +12,8 @@ from radka28.ngspice import read_touchstone
 CASES = Path(__file__).resolve().parent / "cases"
 # Raw files are simulated again at the start of every session (conftest.py), so only
 # the Touchstone outputs are kept and compared against a fresh run.
-OUTPUTS = ["pad6db/pad6db.s2p", "negative_resistor/negative_resistor.s2p"]
+OUTPUTS = ["pad6db/pad6db.s2p", "negative_resistor/negative_resistor.s2p",
+           "switch/switch_on.s2p", "switch/switch_off.s2p"]
 
 
 @pytest.fixture(scope="module")

@@ -20,6 +20,7 @@ RUNS = [
     ("sp_post", "sp.cir", ["sp_q15.s2p", "sp_q30.s2p"]),
     ("two_pole_loop", "loop.cir", ["two_pole_loop.raw"]),
     ("dac", "ramp.cir", ["dac.raw"]),
+    ("switch", "switch.cir", ["switch_on.s2p", "switch_off.s2p"]),
 ]
 
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
