@@ -118,10 +118,10 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 | `xschem/` | Leaf cells: radka28_dac, radka28_bias, radka28_stage1, radka28_stage2, radka28_decap |
 | `spice/` | The core and top levels, the inductors, and the test fixture |
 | `layout/` | The Magic scripts of the core and the DAC, the inductor cell's KLayout script, its sizes and floor plan, the device and picture helpers, and make rules |
-| `benches/` | ngspice decks: sp, noise, tran, startup, p1db, ripple, robust, the common-return sweep and the core's own bench |
+| `benches/` | ngspice decks: sp, noise, tran, startup, p1db, ripple, robust, the bypass switch device, the common-return sweep and the core's own bench |
 | `radka28/` | Measurement code, post scripts, command benches, the model, the inductor model and the inductor cell's extraction, the datasheet generator and the trim procedure |
 | `crossings/` | The configuration and make rules of the corner crossings |
 | `sweep/` | The configuration of the common-return sweep, kept out of CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the specification's limits and the open items |
-| `doc/` | Design review, stability, corners, drawn inductors and their model, design failures and CI notes |
+| `doc/` | Design review, stability, corners, drawn inductors and their model, the bypass switch device, design failures and CI notes |
