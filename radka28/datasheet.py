@@ -39,6 +39,9 @@ BLOCK_HEADINGS = {"radka28_core": "Drawn core", "radka28_dac": "Drawn DAC",
                   "radka28_inductors": "Drawn inductors"}
 MODEL_BENCHES = ("model", "yield")
 
+# Benches of one device alone, outside the macro
+DEVICE_BENCHES = {"switch": "schematic, one sg13_lv NMOS"}
+
 # Band values in values.csv are printed to 0.001 dB
 AGREEMENT_DB = 0.002
 TYPICAL_HZ = 28e9
@@ -98,6 +101,8 @@ class Config:
         """Model, schematic or extracted, from the cells that the bench simulates."""
         if bench in MODEL_BENCHES:
             return MODEL
+        if bench in DEVICE_BENCHES:
+            return DEVICE_BENCHES[bench]
         cells = self.benches.get(bench, {}).get("cell", self.library)
         if isinstance(cells, str):
             cells = [cells]

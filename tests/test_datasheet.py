@@ -714,3 +714,4 @@ def test_a_bench_of_leaves_beside_a_drawn_block_names_both():
     assert config.source("loop", {"schematic"}) == "schematic leaves, extracted radka28_dac, lumped inductors"
     assert config.source("sp", {"schematic"}) == "extracted core, schematic DAC, lumped inductors"
     assert config.source("sp", {"configured"}) == "extracted layout, lumped inductors"
+    assert config.source("switch", {"configured"}) == "schematic, one sg13_lv NMOS"
