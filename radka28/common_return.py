@@ -54,8 +54,8 @@ def commit():
 
 
 def table(rows, revision):
-    title = (f"Common return at which each figure first leaves its limit, extracted core, "
-             f"schematic DAC (signoff sim of sweep/radka28_common_return.toml at {revision})")
+    title = (f"Common return at which each figure first leaves its limit, extracted core and "
+             f"DAC, lumped inductors (signoff sim of sweep/radka28_common_return.toml at {revision})")
     lines = [[corner, *(cell(values[key]) for key in COLUMNS)] for corner, values in rows.items()]
     note = ("K is judged from 1 to 90 GHz at a Q of 15 and of 30, and S11 and gain from 26 to "
             "30 GHz at a Q of 15, against the limits of the sp bench. The rule is the least "
