@@ -434,7 +434,9 @@ return at which each figure first leaves its limit:
 .. include:: common_return_table.rst
 
 You must therefore keep the inductance common to the input pad's ground and
-the output line's return under 5 pH, which is about 10 um of ground strap, and
+the output line's return under 5 pH, which is about 10 um of ground strap (the
+least return in the table is 5.1 pH, set by S11 at ff_cold_rc_wcs, so the input
+match is at its limit there at 5 pH), and
 the coupling between Lb and each of Lc1, Lc2 and Lo at 0.01 or less. Join the
 pad's ground and the line's return to VSS at the macro, not at a shared point
 beyond it.

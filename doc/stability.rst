@@ -218,10 +218,13 @@ row as the integration rule.
 
 The datasheet states the least of these as an integration rule: the
 inductance common to the input pad's ground and the output line's return must
-stay under 5 pH. That rule was set by K alone, from a sweep that judged no
-other figure, and it must be checked against the S11 and gain columns when the
-sweep is run again. The robust bench also prints the worst S11 from 26 to
-30 GHz of each case, the 5 pH common return included.
+stay under 5 pH. In the sweep of commit 6c261cb (extracted core and DAC,
+lumped inductors) the least return is 5.1 pH, at ff_cold_rc_wcs, where S11
+leaves -8 dB just before K at a Q of 30 (5.2 pH) reaches 1. The rule therefore
+holds, with no margin on S11: at 5 pH the input match sits at about -8 dB
+there, against the plan's aim of -10 dB, which stands in ``signoff/pending``.
+The robust bench also prints the worst S11 from 26 to 30 GHz of each case, the
+5 pH common return included.
 
 Gain spread over the corners
 ----------------------------
