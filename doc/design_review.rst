@@ -484,3 +484,131 @@ extracted and the DAC as its schematic.
      - Cell of commit 627cfa7: DRC 0 and LVS match at tt, ss_hot and ff_cold.
        Its row on the drawn inductances against the lumped values misses
        (up to 294 %, Lo) and stands in ``signoff/pending``.
+
+Review of the revised core
+--------------------------
+
+Findings Y1 to Y8 were read from the revised core and its CI run; Z1 to Z5 from
+the plan of the bypass gain step, which is not built yet. Unless a row says
+otherwise, the last results are from ``make test`` on commit e882d1c (549 tests
+passed, one listed miss) or from the CI run named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Last result
+   * - Y1
+     - Nothing tested the robustness post script: a least-K pick turned into
+       the greatest, or the Q-of-30 files dropped, passed every test.
+     - medium
+     - Tests write the fourteen sweeps with one unstable network first and
+       then last, with unequal values, and refuse a missing and a two-row file.
+     - ``tests/test_robust.py``
+     - Passed in ``make test``.
+   * - Y2
+     - The robustness post script checked only a sweep's two ends.
+     - medium
+     - Each sweep goes through the sp post script's own sweep check (span,
+       step, no gaps) and is refused by file name.
+     - ``tests/test_robust.py``
+     - Passed in ``make test``.
+   * - Y3
+     - Nothing bounded what the macro draws with EN low, which the trim
+       subtracts from every read.
+     - medium
+     - An own row on the start-up bench, idd_en_low, of at most 0.005 mA.
+       The bound in bypass comes with the bypass mode.
+     - startup (``idd_en_low``)
+     - 0.0000 mA at every corner in the CI run of fe9e76e (printed before the
+       row existed); the row is judged from the next CI run on.
+   * - Y4
+     - The model's documentation and the datasheet misstated where the
+       model's operating points and ripple transfer come from.
+     - low
+     - Both now say what is simulated for what (*Model*).
+     - read at the next review
+     - Rewritten; see *Model*.
+   * - Y5
+     - The model bench never checked the analysis temperature in the
+       simulator's log.
+     - medium
+     - Each analysis temperature in the log is compared with the deck's, in
+       order and count, and a difference fails the bench (model and yield).
+     - ``tests/test_benches.py``
+     - Passed in ``make test``; the check runs inside the model bench from
+       the next CI run on.
+   * - Y6
+     - The integration rule of 5 pH was set by K alone, while S11 is at its
+       limit there.
+     - medium
+     - The common-return sweep reports where each of K, S11 and gain leaves
+       its limit, with the least as the rule; the robust bench prints each
+       case's worst S11.
+     - ``make common-return``; robust; ``tests/test_robust.py``
+     - Sweep of 6c261cb (extracted core and DAC): least return 5.1 pH, set by
+       S11 at ff_cold_rc_wcs, so the 5 pH rule holds with no margin. The aim
+       of S11 at -10 dB with 5 pH is missed and stands in
+       ``signoff/pending``.
+   * - Y7
+     - +0.02 between Lb and Lc2 takes K to 0.68 at ff_cold_rc_wcs, so the
+       floor plan must keep k(Lb, Lc2) at or under 0.01 with its error.
+     - high
+     - The drawn floor plan keeps Lb south of the core, away from Lc2 and
+       Lo. The drawn-inductor configuration's robust rows run on the computed
+       couplings plus their error, with the +-0.01 disturbances on top.
+     - robust rows of ``signoff/radka28_em.toml``
+     - Model of commit 627cfa7: k(Lb, Lc2) -0.003, bound 0.00005; robust K at
+       least 1.45 at every corner (CI run of fe9e76e, model inductors,
+       extracted core and DAC).
+   * - Y8
+     - Tables of values in the documents gave superseded figures as the
+       design's (the inductor table in *Stability*).
+     - low
+     - Every table names the commit and run it was read at, and a
+       superseded one is marked.
+     - read at the next review
+     - Tables marked or replaced (see *Stability* and the other documents).
+   * - Z1
+     - Switch channels biased at VDD never turn on.
+     - high
+     - Channels at 0 V, gates at VDD for on and 0 for off through about
+       10 kohm; a block bench of one device gives Ron and Coff.
+     - switch (block bench); bypass and mode, not built
+     - Switch bench at every corner (schematic of one 40 um device, commit
+       82af906): Ron 17.1 to 23.1 ohm at a gate of 1.08 V, Coff 7.1 to
+       7.9 fF (*Bypass switch device*). The path is not built.
+   * - Z2
+     - One open series switch cannot isolate stage 2's output network in
+       bypass.
+     - high
+     - An inductor across the output series switch resonates its off
+       capacitance.
+     - bypass, not built
+     - Not built; in ``signoff/pending`` (bypass).
+   * - Z3
+     - The path's shunt capacitance was never resonated.
+     - high
+     - Each shunt capacitance gets a named resonator, or the path is a lumped
+       50 ohm line.
+     - bypass, not built
+     - Not built; in ``signoff/pending`` (bypass).
+   * - Z4
+     - High-gain isolation assumed an ideal ground under the shunt arms.
+     - high
+     - Each shunt arm returns into a ground plane; each drawn return's
+       computed inductance stands in series with its arm in every bench.
+     - robust with the bypass present, not built
+     - Not built; in ``signoff/pending`` (bypass).
+   * - Z5
+     - A mode bench that reads a 28 GHz tone takes hours a corner.
+     - medium
+     - A coarse transient of currents and gates; each mode's gain from the
+       sp benches.
+     - mode, not built
+     - Not built; in ``signoff/pending`` (bypass).
