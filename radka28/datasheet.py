@@ -20,6 +20,7 @@ from matplotlib.figure import Figure
 from radka28 import ngspice, noise, rf
 from radka28.post.noise import SOURCE_OHMS
 from radka28.post.startup import ENABLE_AT
+from radka28.trim import READ_WINDOW_US
 
 COMMAND = "python3 -m radka28.datasheet"
 TABLES = "datasheet_tables.rst"
@@ -737,7 +738,8 @@ def plot_startup(path, config, curves, run_name, source):
     for corner, curve in curves.items():
         plot.axes.plot(curve.startup_us, curve.startup_ma, color=plot.colour[corner],
                        label=corner)
-    plot.axes.set_xlim(-0.5, 3)
+    plot.axes.axvspan(*READ_WINDOW_US, color="0.85", label="trim read")
+    plot.axes.set_xlim(-0.5, 6)
     plot.save(path, f"Start-up at code 16, {source}", "Time from EN rising (us)",
               "Supply current (mA)")
 
