@@ -370,15 +370,22 @@ at every process corner, so ss_cold and ss_hot trim alike.
 The model
 ---------
 
-The Python model, written with numpy and scipy, predicts gain, noise figure
-and stage currents against supply, temperature, trim code and mismatch. Its
-parameters come from block simulations that CI runs at the same corner, and
-its gain at 28 GHz must agree with the transistors within 0.7 dB at every
-corner (the agreement tables above). The model also gives the trim yield over
-200 mismatch draws, each judged by its transistor read at the code that the
-model chose, and the AM sidebands that a 20 mV, 10 MHz supply ripple causes.
-Both are stretch rows, reported and not gating. *Model* in the doc folder gives its
-blocks and equations.
+The Python model, written with numpy and scipy, computes gain and noise
+figure from a hybrid-pi fit of one npn13G2, simulated alone, and the netlist's
+other elements. It does not predict the stage currents. Each transistor's
+operating point and the supply current come from DC runs of the whole macro's
+bias network on transistors (both stages with their bias cells, the DAC
+replaced by bench sources), and the 10 MHz transfer from the supply to each
+collector current from an AC run of the same circuit. The model interpolates
+these over supply, temperature and trim code. CI runs every block at the same
+corner. The model's gain at 28 GHz must agree with the transistors within
+0.7 dB at every corner (the agreement tables above), which checks the
+small-signal model and not the currents. The model also gives the trim yield
+over 200 mismatch draws, each trimmed on currents from DC runs of that draw's
+whole macro and judged by its transistor read at the chosen code, and the AM
+sidebands that a 20 mV, 10 MHz supply ripple causes. Both are stretch rows,
+reported and not gating. *Model* in the doc folder gives its blocks and
+equations.
 
 Layout
 ------
@@ -417,9 +424,12 @@ is a labelled pin on TopMetal2.
      - output2 and RFOUT
      - 45.8
 
-Each inductor was simulated as its inductance in series with the resistance
-that gives a Q of 15 at 28 GHz. The sp bench also judges K and delta at a Q of
-30.
+The values are those of the lumped inductor netlist,
+``spice/radka28_inductors.spice``, at commit 267ef74, where they stand
+unchanged since commit b2128d4 tuned them on the extracted core. They are
+design values read from that file, not the figures of a run. Each inductor was
+simulated as its inductance in series with the resistance that gives a Q of 15
+at 28 GHz. The sp bench also judges K and delta at a Q of 30.
 
 Integration in the receiver
 ---------------------------

@@ -4,11 +4,18 @@ Model
 The model of radka28 (``radka28/model.py``) is a small-signal circuit of the
 whole macro in its test fixture. numpy solves it node by node. Each npn13G2 is
 a hybrid-pi whose parameters come from a block simulation of one transistor,
-and every other element keeps its size from the netlist. The model gives the
-gain, S11 and noise figure from 26 to 30 GHz, every transistor's operating
-point and the supply current against the trim code, the supply and the
-temperature. The block benches never simulate the amplifier, so the model's
-agreement with the macro on transistors is a real check.
+and every other element keeps its size from the netlist. The model computes
+the gain, S11 and noise figure from 26 to 30 GHz.
+
+The model does not compute the operating points. Every transistor's Ic, Ib and
+Vce and the supply current come from DC runs of the whole macro's bias network
+on transistors: both bias cells with both stages, their inductors and the
+fixture, with the DAC replaced by bench sources. The model interpolates them
+over the trim code, the supply and the temperature. The 10 MHz transfer from
+the supply to each collector current comes from an AC run of the same
+circuit. The agreement of gain and noise figure with the macro on transistors
+therefore checks the small-signal model, and not the currents, which both
+sides take from DC solutions of the same netlist.
 
 The circuit
 -----------
@@ -113,10 +120,12 @@ name.
      - For each output, its fixed leg and its five binary weights, and the
        DAC's own supply current.
    * - Bias
-     - The macro at DC with the DAC replaced by bench sources, with an
-       ammeter in each npn13G2's collector. Operating points at the code-16
-       itrim and at 0.84 and 1.16 of it for each itrim, then over the
-       supply and temperature grid. An AC run at 10 MHz from the supply.
+     - The whole macro at DC in the sp bench's fixture, both stages
+       included, with the DAC replaced by bench sources and an ammeter in
+       each npn13G2's collector. Operating points at the code-16 itrim and
+       at 0.84 and 1.16 of it for each itrim, then over the supply and
+       temperature grid. An AC run of the same circuit at 10 MHz from the
+       supply.
      - Each device's Ic and Ib as a plane in both itrims, scaled by the grid,
        and its Vce from the grid. The core's supply current. Each device's
        10 MHz collector current per volt of supply.
@@ -145,7 +154,7 @@ trades against n through gm re, and a free fit lands on n of 1.4 with re of
 
 Temperature enters through VT, the junction temperature and the fitted
 change of tauF, beta, n and rb. Supply, trim code and mismatch enter through
-each device's current.
+each device's current, as the bias block's runs give it.
 
 Noise
 -----
@@ -165,11 +174,12 @@ bench prints each element's share at 28 GHz.
 Agreement
 ---------
 
-The figures come from ``signoff sim signoff/radka28.toml model`` at each
-corner on commit a55af59, extracted core and DAC schematic. The tt row was
-also run on the schematic (``--schematic``). The transistor side is the whole
-macro's S-parameters at code 16, at the corner's process and supply and at
-each temperature, and its ``.noise`` at 28 GHz, both referred to 290 K.
+The table below describes the first core and is superseded. Its figures come
+from ``signoff sim signoff/radka28.toml model`` at each corner on commit
+a55af59, extracted core and DAC schematic. The tt row was also run on the
+schematic (``--schematic``). The transistor side is the whole macro's
+S-parameters at code 16, at the corner's process and supply and at each
+temperature, and its ``.noise`` at 28 GHz, both referred to 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -231,27 +241,30 @@ remains is then 0.02 dB, and each device's parts (2qIc, 2qIb, rbi, re, rc)
 agree with ngspice's within a few percent.
 
 The model's supply current at code 16 is 9.285 mA against 9.242 mA on
-transistors at tt.
+transistors at tt. Both come from DC runs of the macro, the model's from runs
+with bench sources in place of the DAC plus the DAC block's own current, so
+the comparison checks that substitution and predicts nothing.
 
-The table above was run on the first core. On the revised core, with its
-high-pass interstage, node N and stage currents that rise with temperature,
-the same runs (``signoff sim`` of the model bench at each corner on commit
-b2128d4, extracted core) give gain errors of 0.007 to 0.024 dB at the corner
-and at both temperature ends, and noise figure errors of 0.08 to 0.24 dB
-(0.14 dB at tt). The model needed no change for the new topology, because it
+On the revised core, with its high-pass interstage, node N and stage currents
+that rise with temperature, the same runs (``signoff sim`` of the model bench
+at each corner on commit b2128d4, extracted core, DAC schematic) give gain
+errors of 0.007 to 0.024 dB at the corner and at both temperature ends, and
+noise figure errors of 0.08 to 0.24 dB (0.14 dB at tt). The datasheet's model
+tables give the figures of the sign-off run of commit fe9e76e, with the DAC
+extracted too. The model needed no change for the new topology, because it
 reads the elements from the netlist it is handed.
 
 Supply current of a mismatch draw
 ---------------------------------
 
-The yield bench (``python3 -m radka28.benches.trim_yield``) reads one
-mismatch draw of every device at 27 C and 1.2 V. DC operating points at codes
-0, 1, 2, 4, 8 and 16 give the draw's DAC weights, each stage's line in its
-itrim and the rest of the supply current. The model's supply current stands
-in for the tester's reads, and the shipped trim procedure picks the code.
-The bench then reads the draw on transistors at that code. ``trim_pass`` is
-1 where that transistor read lies within 4 % of 9 mA, and
-``idd_model_error_pct`` gives the model's error against it. The transistor
+The yield bench (``python3 -m radka28.benches.trim_yield``) reads one mismatch
+draw of every device at 27 C and 1.2 V. DC operating points of the whole macro
+with that draw, at codes 0, 1, 2, 4, 8 and 16, give the draw's DAC weights,
+each stage's line in its itrim and the rest of the supply current. The model's
+supply current stands in for the tester's reads, and the shipped trim
+procedure picks the code. The bench then reads the draw on transistors at that
+code. ``trim_pass`` is 1 where that transistor read lies within 4 % of 9 mA,
+and ``idd_model_error_pct`` gives the model's error against it. The transistor
 and passive blocks then run at the corner, and the model prints the draw's
 gain at 28 GHz (``gain_28g_model_db``) from the draw's own operating points.
 Every read prints the drawn device parameters, and the bench stops if two
@@ -261,7 +274,8 @@ AM sidebands
 ------------
 
 The ripple moves each device's collector current by its 10 MHz transfer from
-the supply, and the model takes the gain's slope against each current alone.
+the supply, read from the bias block's AC run of the whole macro, and the
+model takes the gain's slope against each current alone.
 The sidebands are those of the complex gain, so the phase part counts too.
 The collector voltage's own ripple, through Cmu and go, is left out.
 
