@@ -96,13 +96,14 @@ Note the following when you read the results:
 Results
 -------
 
-All figures are from the schematic, on the design of commit d185d3a. They were
-made by ``make crossings``, that is ``signoff sim crossings/radka28.toml BENCH
---corner CROSSING`` with ``--samples 0`` for trim, and they agree exactly with
-an earlier set of the same runs. Each row is met or missed as signoff printed
-it against the specification's limits. The sp figures are the worst over 26 to
-30 GHz for gain and S11, and over 1 to 90 GHz at both inductor Q values for K
-and delta. The loop figure is the worse of the two bias loops.
+All figures are from the schematic, on the design of commit d185d3a, and they
+are superseded (see *After the core was drawn*). They were made by ``make
+crossings``, that is ``signoff sim crossings/radka28.toml BENCH --corner
+CROSSING`` with ``--samples 0`` for trim, and they agree exactly with an
+earlier set of the same runs. Each row is met or missed as signoff printed it
+against the specification's limits. The sp figures are the worst over 26 to 30
+GHz for gain and S11, and over 1 to 90 GHz at both inductor Q values for K and
+delta. The loop figure is the worse of the two bias loops.
 
 .. list-table::
    :header-rows: 1
@@ -256,11 +257,13 @@ both loops still meet their rows.
 After the core was drawn
 ------------------------
 
-The tables on this page are from the schematic, before the core was drawn and
-its inductors retuned on the extraction. ff_cold_rc_wcs is now a corner of the
+The results on this page are from the schematic of commit d185d3a, before the
+core was drawn and its inductors retuned on the extraction, and before the
+core was revised in commit d7cf95b. They no longer describe the design and are
+kept as the record of those runs. ff_cold_rc_wcs is now a corner of the
 sign-off configuration, so every bench runs there on the extracted core in CI,
 and its figures are in the README's table of results. The other crossings were
-not rerun on the extracted core.
+not rerun on the extracted core or on the revised core.
 
 Locked corners
 --------------
@@ -269,7 +272,8 @@ For comparison, the same benches were run once at tt, ss_hot and ff_cold with
 ``signoff sim crossings/radka28.toml BENCH --corner NAME`` (``--samples 0`` for
 trim). These corners are the ones of ``signoff/radka28.toml``, included
 unchanged. ss_cold is in the table above. ``make crossings`` does not rerun
-these three corners. All figures are from the schematic, on the same design.
+these three corners. All figures are from the schematic, on the same design
+(commit d185d3a), and they are superseded in the same way.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,10 @@ taken (or why there is none), the bench or test that covers it and the last
 result. Unless a row says otherwise, the last results come from ``signoff run
 signoff/radka28.toml`` in the CI run of commit 3872503, with the drawn core extracted and the
 DAC as its schematic, and the worst over the five corners of that
-configuration is given.
+configuration is given. That run describes the first core, so the last results
+of the first review, the second review and the review of the first circuit
+are superseded: commit d7cf95b revised the core, and the datasheet gives its
+figures.
 
 Severity is *high* where a specification row fails without the fix, *medium*
 where a row loses its margin, and *low* where only a measurement or a record is
@@ -226,7 +229,8 @@ every corner. V4 to V8 came from a review of the revised plan.
      - supply (``ic1_supply``, ``ic2_supply``) at every corner and at the
        crossings
      - 0.83 % and 0.91 % at ff_cold, at most 0.72 % at the fast, hot,
-       low-supply crossing (met).
+       low-supply crossing (met; the crossing on the schematic of commit
+       d185d3a, *Corner crossings*).
    * - V2
      - The noise figure read 3.6 to 3.9 dB at tt with no breakdown.
      - medium
@@ -362,7 +366,8 @@ extracted and the DAC as its schematic.
      - Least K 1.03 at ff_cold_rc_wcs (29.5 GHz, Q of 30), 1.20 to 2.12 at
        the other corners; delta at most 0.68 (met; the aim of 1.2 is missed
        at ff_cold_rc_wcs). K reaches 1 at 5.2 pH of common return at
-       ff_cold_rc_wcs and 10.6 pH at tt.
+       ff_cold_rc_wcs and 10.6 pH at tt (common-return sweep on commit
+       b5f4647).
    * - W2
      - Supply ripple. Cc carried stage 1's collector ripple onto stage 2's
        base at 0.58 V/V, and the sidebands read -17 to -26 dBc against -40.

@@ -124,9 +124,11 @@ couplings stay small (k of -0.003 and +0.019 in the model, below).
      - (720.0, 138.55)
      - 209, 0
 
-The feed lengths are those that ``make layout`` printed for this cell, along
-the lines' centres. The cell spans x = 548.7 to 867.0 um and y = -200.0 to
-395.0 um.
+The sizes and placements are those of the sizes file at commit 267ef74,
+unchanged since commit 627cfa7. The feed lengths are those that ``make
+layout`` printed for the drawn cell of commit 627cfa7, along the lines'
+centres. Which run of it printed them is not recorded. The cell spans x =
+548.7 to 867.0 um and y = -200.0 to 395.0 um.
 
 The inductors from their model
 ------------------------------

@@ -166,7 +166,9 @@ Checks and results
 ------------------
 
 The tests are ``tests/test_inductors.py`` (run by ``make test``). Each result
-below is from the model, made by the test or run named beside it.
+below is from the model, made by the test or run named beside it. The results
+were written here at commit bcb1c9a, the written resistors' row at commit
+dea6b68. The run of each test that printed them is not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +269,8 @@ limit at any section count.
 The stand-in
 ------------
 
-``make inductors-standin`` gave the figures below, in 29 s of CPU on one core
+``make inductors-standin`` gave the figures below (model, stand-in cell),
+which were written here at commit bcb1c9a, in 29 s of CPU on one core
 (33 s in all with the drawing and the ngspice check). The stand-in places the
 six PCells in a row above the core's edge with straight feeds. Its sizes are
 near the lumped values, and its couplings say nothing about the real floor

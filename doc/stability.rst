@@ -35,7 +35,10 @@ The first circuit on the corrected fixture
 Before the circuit was changed, the first circuit's sp bench was run with only
 port 2 returned to VSS, at every corner, to put the fixture's own effect on
 record. The runs were ``signoff sim signoff/radka28.toml sp --corner CORNER``
-on the schematic.
+on the schematic. The figures were written here at commit 942c908, and they
+describe the first circuit with its load returned to VSS, which only commit
+dd37ecc holds. The commit the runs were made on is not recorded otherwise.
+They no longer describe the design.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +79,10 @@ own feedback through their base-collector capacitance.
 The redesigned RF path
 ----------------------
 
-The RF path was redesigned on the corrected fixture, with these means of
-stability in place of the two lossy elements:
+This section describes the first redesign, which the revised core (see
+*Stability in the receiver* below) has since replaced. The RF path was
+redesigned on the corrected fixture, with these means of stability in place
+of the two lossy elements:
 
 * Each stage's collector is fed through an rppd (37 ohm for stage 1, 74 ohm
   for stage 2) to a 2 pF cap_cmim at the foot of its load inductor. The
@@ -105,7 +110,7 @@ corners of the sign-off configuration. A first retune left K at 0.99 near
 14 GHz at ff_cold_rc_wcs with a Q of 30, where the input is almost lossless,
 and the final values trade a little in-band tilt for K there.
 
-.. list-table:: Inductors, lumped with the Q of the bench
+.. list-table:: Inductors of the first redesign, superseded
    :header-rows: 1
 
    * - Inductor
@@ -122,6 +127,30 @@ and the final values trade a little in-band tilt for K there.
      - 62.3
      - 260.4
      - 29.2
+
+These were the lumped values of ``spice/radka28_inductors.spice`` from commit
+1336010, which retuned them on the extracted core, until commit d7cf95b
+revised the core. They no longer describe the design. Commit b2128d4 tuned the
+inductors again on the revised core's extraction, and the file holds these
+values at commit 267ef74 (design values, read from the file):
+
+.. list-table:: Inductors of the revised core, lumped with the Q of the bench
+   :header-rows: 1
+
+   * - Inductor
+     - Lb
+     - Le
+     - Lc1
+     - Lb2
+     - Lc2
+     - Lo
+   * - Value (pH)
+     - 355.6
+     - 53.6
+     - 327.8
+     - 131.9
+     - 333.1
+     - 45.8
 
 Results
 -------
@@ -176,6 +205,10 @@ the DAC as its schematic. K and delta are the least and greatest over 1 to
      - 0.68
      - 20.42 to 20.94
      - -10.1
+
+The sign-off run of commit fe9e76e, with the DAC extracted as well, gives the
+same gain, K and delta at every corner as printed here, and S11 of -10.15 dB
+at ff_cold_rc_wcs (see the datasheet's tables).
 
 The isolated K stays above 1.5 at every corner. Every robust case keeps K
 above 1 (own row ``k_robust``), and the least K now lies in the band, where
