@@ -2,7 +2,7 @@
 
 radka28 is a 26 to 30 GHz low-noise amplifier hard macro for the receive path of a point-to-point radio, on the IHP SG13G2 open PDK. Two common-emitter npn13G2 stages amplify the signal through a high-pass interstage, and each stage has a replica-tracked bias cell that holds its collector current to a 20 uA reference rather than to the 1.2 V rail, rising with temperature so that the gain varies less from -40 to 85 C. A 5-bit current DAC scales the reference over 0.84 to 1.15 of nominal, so a production tester can trim the supply current to 9 mA with the procedure that ships here. The six inductors lie outside the core; the specification judges the macro with lumped models of a Q of 15 at 28 GHz, and they are also drawn, as the kit's inductor2 coils, with a quasi-static model of their own.
 
-Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and the DAC as another, radka28_dac; every whole-macro bench simulates both extractions. The inductor cell, radka28_inductors, is drawn beside the core, and a quasi-static filament model computed from its polygons (no full-wave solver is used) stands in for the lumped inductors in a configuration of its own. A Python model, built from device equations with each npn13G2 fitted at each corner, predicts gain, noise figure and currents, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
+Both stages, their bias cells and the decoupling are drawn as one cell, radka28_core, and the DAC as another, radka28_dac; every whole-macro bench simulates both extractions. The inductor cell, radka28_inductors, is drawn beside the core, and a quasi-static filament model computed from its polygons (no full-wave solver is used) stands in for the lumped inductors in a configuration of its own. A Python model, built from device equations with each npn13G2 fitted at each corner, computes gain, S11 and noise figure from the operating points of a DC run of the macro's bias network, and the *radka28 datasheet* in the doc folder is the user guide. `signoff/pending` lists what is open.
 
 ## Block diagram
 
@@ -117,7 +117,7 @@ The CI run took 21 minutes 18 seconds on 8 cores (see *Continuous integration*).
 
 ## Model
 
-`radka28/model.py` predicts gain, S11 and noise figure over the band, the stage currents and the supply current against code, supply, temperature and mismatch. It solves the macro's netlist by nodal analysis, with each npn13G2 as a hybrid-pi fitted from a block bench of one Nx = 8 device at three currents and three temperatures, the passives by their sizes and the extraction's capacitances kept; the DAC and the bias cells give the currents. The whole macro on transistors is run only to compare. The yield bench trims 200 mismatch draws with the model and judges each by its transistor read. *Model* in the doc folder gives the equations and the agreement with the transistors.
+`radka28/model.py` computes gain, S11 and noise figure over the band against code, supply, temperature and mismatch. It solves the macro's netlist by nodal analysis, with each npn13G2 as a hybrid-pi fitted from a block bench of one Nx = 8 device at three currents and three temperatures, and the passives by their sizes with the extraction's capacitances kept. The operating points (each transistor's currents and voltages, and the supply current) and the 10 MHz ripple transfer are not computed by the model: they come from DC and AC runs of the whole macro's bias network, stages included, with the DAC replaced by current sources, and the model interpolates them over code, supply and temperature. The whole macro on transistors is run only to compare. The yield bench trims 200 mismatch draws with the model and judges each by its transistor read. *Model* in the doc folder gives the equations and the agreement with the transistors.
 
 ## Drawn core
 
