@@ -52,21 +52,23 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit fe9e76e, in a clean clone with the
-locked files beside it and an empty HOME, alone on 8 cores. It took 21 minutes
-18 seconds of wall time and exited 0, with 486 tests passed and one listed
+The last run of ``.ci/run`` was on commit e01593d, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 22 minutes
+30 seconds of wall time and exited 0, with 549 tests passed and one listed
 miss (the kit's inductor estimate, expected to fail). ``signoff/radka28.toml``
-ended SIGNOFF PASS (25 of 25 spec items in 1092 s, both faults in 34 s),
+ended SIGNOFF PASS (27 of 27 spec items in 1160 s, both faults in 36 s),
 ``signoff/radka28_core.toml`` and ``signoff/radka28_dac.toml`` SIGNOFF PASS,
 and ``signoff/radka28_inductors.toml`` and ``signoff/radka28_em.toml`` SIGNOFF
 OPEN, each with one row missed and listed in ``signoff/pending`` (the drawn
 inductances against the lumped ones, and the gain at ss_hot on the drawn
 inductors). The datasheet's tables and plots were made from that run. The
-commit after it changed the datasheet generator's source labels and captions,
-the datasheet, the README, this page and the figures of the untrimmed spread
-in ``signoff/pending``, and no circuit, bench or
-configuration, and CI was not run again on it.
+commit after it changed only the datasheet, its plots, the README, the design
+review, the design failures and this page.
 
-The run on commit 93aae29, before the DAC and the inductors were drawn, took
-16 minutes 41 seconds with 377 tests, and the one on commit 3872503 with the
-first core 22 minutes 30 seconds with 247 tests.
+The run before it, on commit 694833b, exited 1 after 24 minutes 44 seconds:
+the whole run refused the switch bench's rows (see *Design failures*). The run
+on commit fe9e76e, with the drawn inductors and DAC but before the switch bench
+and the review's repairs, took 21 minutes 18 seconds with 486 tests. The run on
+commit 93aae29, before the DAC and the inductors were drawn, took 16 minutes
+41 seconds with 377 tests, and the one on commit 3872503 with the first core
+22 minutes 30 seconds with 247 tests.

@@ -495,8 +495,8 @@ Review of the revised core
 
 Findings Y1 to Y8 were read from the revised core and its CI run; Z1 to Z5 from
 the plan of the bypass gain step, which is not built yet. Unless a row says
-otherwise, the last results are from ``make test`` on commit e882d1c (549 tests
-passed, one listed miss) or from the CI run named in the row.
+otherwise, the last results are from ``make test`` in the CI run of commit
+e01593d (549 tests passed, one listed miss) or from the run named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -530,8 +530,7 @@ passed, one listed miss) or from the CI run named in the row.
      - An own row on the start-up bench, idd_en_low, of at most 0.005 mA.
        The bound in bypass comes with the bypass mode.
      - startup (``idd_en_low``)
-     - 0.0000 mA at every corner in the CI run of fe9e76e (printed before the
-       row existed); the row is judged from the next CI run on.
+     - 0.0000 mA at every corner (met) in the CI run of e01593d.
    * - Y4
      - The model's documentation and the datasheet misstated where the
        model's operating points and ripple transfer come from.
@@ -546,8 +545,8 @@ passed, one listed miss) or from the CI run named in the row.
      - Each analysis temperature in the log is compared with the deck's, in
        order and count, and a difference fails the bench (model and yield).
      - ``tests/test_benches.py``
-     - Passed in ``make test``; the check runs inside the model bench from
-       the next CI run on.
+     - Passed in ``make test``; the model and yield benches met their rows
+       with the check in place in the CI run of e01593d.
    * - Y6
      - The integration rule of 5 pH was set by K alone, while S11 is at its
        limit there.

@@ -227,6 +227,14 @@ Operating point lost at ss_hot on the drawn inductors
    starts from gmin stepping and changes no element; ``signoff sim`` of sp at
    ss_hot then converged (commit 627cfa7).
 
+Switch rows void in the whole run
+   The switch bench holds its one device's gate at 1.08 V at every corner
+   and has no supply, so its deck never uses ``{vdd}``. ``signoff sim`` of
+   the bench ran at every corner, but the whole ``signoff run`` of the CI run
+   on commit 694833b refused every switch row for it and ended SIGNOFF FAIL.
+   Each switch row now says in its reason that the deck has no supply of its
+   own.
+
 Unreadable noise plot
    The PSP transistors and the rppd resistors repeat the names of their noise
    parts in the raw file. The reader can now drop every repeated name, and

@@ -105,7 +105,7 @@ The drawn inductor cell, in `signoff/radka28_inductors.toml`, has zero DRC error
 | K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.48 | 2.33 | 2.72 | 2.12 | 1.57 |
 | K least with one outside disturbance on top (robust, own row) | above 1 | 2.40 | 2.25 | 2.56 | 2.02 | 1.45 |
 
-The CI run took 21 minutes 18 seconds on 8 cores (see *Continuous integration*).
+That CI run took 21 minutes 18 seconds on 8 cores; the last one, on commit e01593d with the switch bench and the review's repairs, took 22 minutes 30 seconds and gave the same figures for every row above (see *Continuous integration*).
 
 ## Sign-off
 
