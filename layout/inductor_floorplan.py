@@ -246,7 +246,7 @@ class Conductor:
     def lead(self, terminal, toward):
         """Join a terminal of the PCell to the end of a feed at the point toward, outside the marker.
 
-        A two-turn inductor2 has its leads on TopMetal1; the feed then meets the lead there and
+        A two-turn inductor2 has its leads on TopMetal1; the feed then meets that TopMetal1 end and
         also covers it on TopMetal2 with vias, because the kit's LVS deck joins an inductor's
         port to TopMetal2 alone.
         """
