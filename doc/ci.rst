@@ -62,8 +62,9 @@ and ``signoff/radka28_inductors.toml`` and ``signoff/radka28_em.toml`` SIGNOFF
 OPEN, each with one row missed and listed in ``signoff/pending`` (the drawn
 inductances against the lumped ones, and the gain at ss_hot on the drawn
 inductors). The datasheet's tables and plots were made from that run. The
-commit after it changed only the datasheet, its plots, the README, the design
-review, the design failures and this page.
+commits after it changed only the datasheet, its plots, the README, the design
+review, the design failures, this page and one docstring of the inductor floor
+plan, and CI was not run again on them.
 
 The run before it, on commit 694833b, exited 1 after 24 minutes 44 seconds:
 the whole run refused the switch bench's rows (see *Design failures*). The run
