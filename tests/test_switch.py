@@ -14,6 +14,9 @@ from radka28 import rf
 from radka28.ngspice import read_touchstone
 from radka28.post import switch
 
+from test_rf import refused_post as shared_refused_post
+from test_rf import run_post as shared_run_post
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "switch"
 SWEEP_HZ = np.linspace(26e9, 30e9, 5)
@@ -42,26 +45,15 @@ def run_folder(tmp_path, edits=None, log=None):
 
 
 def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    switch.main()
-    out = capsys.readouterr().out
-    print(out)
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert name not in figures
-            figures[name] = float(value)
-    return figures
+    """The switch post script's figures, each printed exactly once."""
+    figures = shared_run_post(folder, monkeypatch, capsys, switch)
+    assert all(len(values) == 1 for values in figures.values())
+    return {name: values[0] for name, values in figures.items()}
 
 
 def refused_post(folder, monkeypatch, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run_post(folder, monkeypatch, capsys)
-    message = str(stop.value)
-    print(message)
+    message = shared_refused_post(folder, monkeypatch, capsys, switch)
     assert message.startswith("switch post script: ")
-    assert " = " not in capsys.readouterr().out
     return message
 
 
