@@ -1,14 +1,12 @@
-"""Command bench and compression tests"""
+"""Command bench tests"""
 
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from radka28.benches import deck, loop
 from radka28.benches import model as model_bench
 from radka28.benches.supply import shift_pct
-from radka28.post.p1db import CompressionError, available_dbm, compression_point
 
 CELL = Path(__file__).resolve().parent / "cases" / "trim" / "bias_cell.spice"
 
@@ -77,11 +75,12 @@ def test_split_gate_refuses_an_output_device_off_the_net():
 def test_probed_top_breaks_both_loops():
     text = loop.probed_top(CELL.read_text())
     cells = deck.subcircuits(text)
-    assert set(cells) == {"radka28_bias_tian", "radka28_core_tian", "radka28"}
+    assert set(cells) == {"radka28_bias_tian", "radka28_bias2_tian", "radka28_core_tian",
+                          "radka28"}
     core = cells["radka28_core_tian"]
     blocks = {instance.name: instance for instance in core.instances()}
-    for number, name in enumerate(loop.LOOPS, 1):
-        assert blocks[name].model == "radka28_bias_tian"
+    for number, (name, cell) in enumerate(zip(loop.LOOPS, ("radka28_bias", "radka28_bias2")), 1):
+        assert blocks[name].model == f"{cell}_tian"
         assert blocks[name].nodes[-2:] == (f"fwd{number}", f"ret{number}")
         assert f"vprobe{number} fwd{number} ret{number} dc 0 ac 0" in core.body
         assert f"iprobe{number} 0 fwd{number} dc 0 ac 0" in core.body
@@ -300,53 +299,6 @@ def test_model_bench_fails_on_one_wrong_temperature(model_setup, monkeypatch):
     with pytest.raises(deck.SimulationError, match="analysis 4 of 4 ran at 27 C, not 85 C"):
         model_bench.run(model_setup, "macro",
                         model_bench.macro_sp_deck(model_setup, [-40.0, 27.0, 85.0]))
-
-
-# Compression
-
-def bent_gain(power_dbm):
-    """13.4 dB flat up to -20 dBm, then 0.25 dB less for every dB more, so -1 dB at -16 dBm."""
-    power_dbm = np.asarray(power_dbm, dtype=float)
-    return 13.4 - 0.25 * np.clip(power_dbm + 20, 0, None)
-
-
-def test_available_power_of_the_tone():
-    assert available_dbm(6.32456e-3) == pytest.approx(-40.0, abs=1e-4)
-    assert available_dbm(2 * 6.32456e-3) == pytest.approx(-40.0 + 20 * np.log10(2), abs=1e-4)
-
-
-def test_compression_point_of_a_known_curve():
-    powers = np.arange(-40.3, -9, 1.5)
-    assert not np.any(np.isclose(powers, -16))
-    assert compression_point(powers, bent_gain(powers)) == pytest.approx(-16.0, abs=1e-9)
-
-
-def test_compression_takes_the_first_crossing():
-    # Expansion of 0.3 dB before the fall still reads against the lowest step
-    powers = np.arange(-40, -5, 2.0)
-    gains = bent_gain(powers) + 0.3 * np.exp(-((powers + 24) / 3) ** 2)
-    point = compression_point(powers, gains)
-    assert -17 < point < -15
-    assert compression_point(powers, bent_gain(powers), compression=0.5) == pytest.approx(-18.0)
-
-
-def test_uncompressed_sweep_fails():
-    powers = np.arange(-40, -26, 2.0)
-    with pytest.raises(CompressionError, match="falls at most"):
-        compression_point(powers, bent_gain(powers))
-
-
-def test_compression_input_faults():
-    powers = np.arange(-40, -9, 2.0)
-    gains = bent_gain(powers)
-    with pytest.raises(CompressionError, match="rise"):
-        compression_point(powers[::-1], gains[::-1])
-    with pytest.raises(CompressionError, match="NaN"):
-        compression_point(powers, np.where(powers == -30, np.nan, gains))
-    with pytest.raises(CompressionError, match="small-signal"):
-        compression_point(powers[5:], gains[5:] + np.where(powers[5:] == powers[5], 0.2, 0))
-    with pytest.raises(CompressionError, match="against"):
-        compression_point(powers, gains[:-1])
 
 
 # Runs stopped by the time step
