@@ -68,6 +68,10 @@ SECTIONS = (
 )
 PLOT_STYLE = {"font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
+# The ripple figures hold for an EN source without the rail's ripple; EN driven from logic on
+# the shared rail couples the ripple into both bias loops
+QUIET_EN_ROWS = ("ripple_vbe", "ripple_vbe1", "ripple_vbe2", "am_sideband")
+
 
 class DatasheetError(RuntimeError):
     """A run folder, configuration or file that the datasheet cannot be made from."""
@@ -477,6 +481,18 @@ def group_rows(config):
     return list(groups.values())
 
 
+def row_title(row, unit, bench, label):
+    """A table's title: the row's words, its draws and conditions, its unit and its source."""
+    title = row.get("about", row["name"])
+    if row.get("samples") and row.get("statistic"):
+        title += f", {row['statistic']} of {row['samples']} draws"
+    elif row.get("samples"):
+        title += f", {row['samples']} draws"
+    if row["name"] in QUIET_EN_ROWS:
+        title += ", with EN held at a quiet 1.2 V"
+    return title + (f", {unit} ({bench}, {label})" if unit else f" ({bench}, {label})")
+
+
 def figure_table(group, config, values, netlists, curves, label):
     first = group[0]
     bench = first["figure"].split(".", 1)[0]
@@ -485,12 +501,7 @@ def figure_table(group, config, values, netlists, curves, label):
     scale = 1.0
     if statistic in PERCENT_STATISTICS:
         unit, scale = "%", 100.0
-    title = first.get("about", first["name"])
-    if first.get("samples") and statistic:
-        title += f", {statistic} of {first['samples']} draws"
-    elif first.get("samples"):
-        title += f", {first['samples']} draws"
-    title += f", {unit} ({bench}, {label})" if unit else f" ({bench}, {label})"
+    title = row_title(first, unit, bench, label)
 
     lines = []
     for corner in config.corners:

@@ -22,7 +22,7 @@ Iref vr iref dc 20u
 Rref iref vr 1meg
 Cref iref vr 0.2p
 
-* Enable with a 1 ns edge, from a driver on the same supply
+* Enable with a 1 ns edge, from a quiet source referenced to the supply's return
 Ven en_drive vr dc {vdd*en0} pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+1n} {vdd})
 Ren en_drive en 200
 
