@@ -20,8 +20,8 @@ BOLTZMANN_VOLTS = 8.617333e-5
 LINEAR_DB = 0.05
 
 # Power steps: two small-signal references, the specification's input level, then 2 dB
-# steps away from it until the 1 dB point is bracketed. Node N already falls by 0.6 mV under
-# a continuous -40 dBm tone, so the references lie 10 dB lower.
+# steps away from it until the 1 dB point is bracketed. A continuous tone moves node N even
+# at -40 dBm, the more so the higher stage 2's feed resistance, so the references lie lower.
 REFERENCE_DBM = (-50.0, -46.0)
 ROW_DBM = -22.0
 STEP_DB = 2.0
