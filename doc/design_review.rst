@@ -616,3 +616,31 @@ e01593d (549 tests passed, one listed miss) or from the run named in the row.
        sp benches.
      - mode, not built
      - Not built; in ``signoff/pending`` (bypass).
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Last result
+   * - C1
+     - A held tone moved stage 2's bias through its 11.5 kohm feed: P1dB
+       -27.5 dBm.
+     - low
+     - Stage 2's feed 1.8 kohm; Rb1 5.5 kohm holds the untrimmed spread.
+     - p1db, tone_settled
+     - -19.8 dBm at tt (CI run of b73a700).
+   * - C2
+     - Ripple figures held only for a quiet EN; the strap had no limit.
+     - low
+     - The datasheet names the quiet EN, EN's ripple and a 50 pH strap
+       maximum.
+     - datasheet
+     - Documents only; AC and sp runs on copies at e4269d8.

@@ -98,6 +98,19 @@ Stage 1 ripple of 0.047 V/V at ss, 85 C
    output device too little drain voltage, so B followed the supply. Rf and
    Rb1 went from 6 and 3.9 kohm to 2.5 and 3.4 kohm.
 
+Input P1dB of -27.5 dBm under a continuous tone
+   Under a held tone stage 2's rectified base current crossed Rf and RN,
+   11.5 kohm together, and pulled node N down by 20 mV at -22 dBm, so the gain
+   fell by 2.5 dB there (``signoff sim`` of the continuous-tone p1db bench at
+   tt, commit 05869e8). The stepped bench had read -17.5 dBm, because node N
+   cannot move in a 0.58 ns tone. Stage 2's feed is now 1.8 kohm (Rf of
+   0.8 kohm in its own bias cell, RN of 1.0 kohm) and N falls by 6.5 mV:
+   -19.8 dBm (commit e4269d8). The feed's drop was stage 2's ballast against
+   the area error between stage and replica. Lowered alone, it raised the
+   untrimmed spread of the 20 draws at tt from 4.43 to 4.94 %, so Rb1 went
+   from 3.3 to 5.5 kohm, and stage 1's larger ballast brings it to 4.48 %
+   (operating points of edited copies of the extracted core).
+
 Ripple of 0.0189 V/V at ff_cold on the extraction
    The parametric copy gave 0.0138 V/V. The extraction added stage 1's share
    through B, whose 10 MHz ripple Rf and the 17 pF filter capacitor passed to
@@ -206,16 +219,17 @@ Start-up stops 0.28 us after EN at ff, -40 C with slow passives
    configuration.
 
 Compression sweep stops from -12 dBm
-   The p1db transient stops with a time step too small on the replica above
-   about -13 dBm of input, where the gain is already 5 dB down. The sweep now
-   ends at -15 dBm.
+   The first p1db bench's stepped tone stopped with a time step too small on
+   the replica above about -13 dBm of input, where the gain is already 5 dB
+   down, so its sweep ended at -15 dBm. The continuous-tone bench steps no
+   higher than -14 dBm.
 
 Compression sweep stops at -15 dBm on the extracted DAC
    Once the DAC was drawn and extracted, the p1db transient stopped with a
    time step too small 3.5 ps into its last tone (-15 dBm), with the
-   configuration's charge tolerance of 1e-16 C. The deck now sets 1e-15 C,
+   configuration's charge tolerance of 1e-16 C. Its deck then set 1e-15 C,
    and ``signoff sim`` of p1db at tt read -17.50 dBm, as before the DAC was
-   drawn (commit 35bfeff).
+   drawn (commit 35bfeff). The continuous-tone bench's runs set 1e-15 C too.
 
 Operating point lost at ss_hot on the drawn inductors
    With the drawn inductors' model and the extracted DAC, the sp bench's

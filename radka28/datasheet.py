@@ -52,7 +52,8 @@ TRIM_TOLERANCE = 0.04
 TRIM_CODES = 32
 CURVES = {"sp.gain_db": "gain", "sp.s11_db": "s11", "noise.nf_db": "nf"}
 PERCENT_STATISTICS = ("mean", "sigma/mean")
-DIGITS = {"dB": 2, "dBm": 1, "dBc": 1, "%": 2, "mA": 2, "mW": 2, "us": 2, "V": 2, "deg": 1, "": 2}
+DIGITS = {"dB": 2, "dBm": 1, "dBc": 1, "%": 2, "mA": 2, "mW": 2, "us": 2, "mV/us": 2, "V": 2, "deg": 1,
+          "": 2}
 MODEL_KEYS = ("corner", "vdd", "temperature", "frequency_hz", "gain_model_db", "nf_model_db",
               "gain_28g_model_db", "gain_28g_transistor_db", "trim_code", "idd_model_ma",
               "idd_model_trim_ma")
