@@ -4,7 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-CELLS := radka28_dac radka28_bias radka28_bias2 radka28_stage1 radka28_stage2 radka28_decap radka28_inductors
+CELLS := radka28_dac radka28_bias radka28_stage1 radka28_stage2 radka28_decap radka28_inductors
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SYSTEM_PYTHON ?= python3
@@ -52,7 +52,7 @@ build/netlist/radka28_inductor_sizes.spice: layout/radka28_inductor_sizes.toml l
 	$(SYSTEM_PYTHON) layout/inductor_floorplan.py $< $@
 
 # Join the core's level with the leaves inside it, the schematic that LVS reads
-CORE_LEAVES := radka28_bias radka28_bias2 radka28_stage1 radka28_stage2 radka28_decap
+CORE_LEAVES := radka28_bias radka28_stage1 radka28_stage2 radka28_decap
 
 build/netlist/radka28_core.spice: spice/radka28_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
 	cat $^ > $@

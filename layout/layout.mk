@@ -2,8 +2,7 @@
 
 LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_GDS := build/gds/radka28_bias.gds build/gds/radka28_bias2.gds build/gds/radka28_decap.gds \
-  build/gds/radka28_core.gds
+LAYOUT_GDS := build/gds/radka28_bias.gds build/gds/radka28_decap.gds build/gds/radka28_core.gds
 LAYOUT_NPN := build/layout/npn13g2_nx8.gds
 LAYOUT_DAC := build/gds/radka28_dac.gds
 INDUCTOR_GDS := build/gds/radka28_inductors.gds
@@ -27,12 +26,12 @@ $(LAYOUT_NPN): layout/npn13g2.py
 $(LAYOUT_GDS) &: layout/radka28_core.tcl layout/magic_helpers.tcl layout/radka28_sizes.tcl \
   layout/add_extblock.py $(LAYOUT_NPN)
 	@mkdir -p build/gds build/layout
-	@echo "magic: drawing radka28_bias, radka28_bias2, radka28_decap and radka28_core (log in build/layout/magic.log)"
+	@echo "magic: drawing radka28_bias, radka28_decap and radka28_core (log in build/layout/magic.log)"
 	@cd build/layout && RADKA28_GDS=$(CURDIR)/build/gds RADKA28_NPN=$(CURDIR)/$(LAYOUT_NPN) \
 	  magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
 	  $(CURDIR)/layout/radka28_core.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; rm -f $(LAYOUT_GDS:build/%=../%); exit 1; }
-	@grep '^radka28_[a-z0-9]*: \|^replica axes' build/layout/magic.log
+	@grep '^radka28_[a-z]*: \|^replica axes' build/layout/magic.log
 	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_GDS)
 
 # The trim DAC is a block of its own, drawn by its own script in a folder of its own

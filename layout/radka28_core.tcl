@@ -299,13 +299,9 @@ proc hbt {name x y flip} {
 # Device sizes in um, as in the schematics
 source [file join [file dirname [info script]] radka28_sizes.tcl]
 
-# The replica bias cell; its feed and replica resistors are those of stage 1 unless given
-proc draw_bias {prefix x0 y0 {rf_length ""} {rrep_length ""}} {
+# The replica bias cell
+proc draw_bias {prefix x0 y0} {
     set p $prefix
-    if {$rf_length eq ""} {
-        set rf_length $::rf_length
-        set rrep_length $::rrep_length
-    }
 
     # Place the bottom row: tail source, and the replica in the corner that will face its stage
     set margin 3.0
@@ -356,9 +352,9 @@ proc draw_bias {prefix x0 y0 {rf_length ""} {rrep_length ""}} {
     set x [expr {[right ${p}RC] + 1.0}]
     resistor ${p}RZB $x $yabove 2 $half
     set x [expr {[right ${p}RZB] + 1.4}]
-    resistor ${p}RF $x $yabove 0.5 $rf_length
+    resistor ${p}RF $x $yabove 0.5 $::rf_length
     set x [expr {[right ${p}RF] + 1.2}]
-    foreach string {RREP RPD} length [list $rrep_length 354.2] {
+    foreach string {RREP RPD} length [list $::rrep_length 354.2] {
         for {set segment 1} {$segment <= 6} {incr segment} {
             resistor ${p}${string}$segment $x $yabove 0.5 [expr {$length / 6.0}]
             set x [expr {[right ${p}${string}$segment] + 0.8}]
@@ -642,9 +638,8 @@ proc draw_stage2 {prefix x0 a} {
     keep collector1 {$xc - 3.0} {$yc - 3.0} {$xc + 3.0} {$yc + 3.0}
 
     # Feed the bias to node N through RN, which stands above the base pad's tab; its upper head
-    # leaves on Metal5 for the decoupled row above the core, and must lie clear above CC, whose
-    # bottom plate is base2's
-    resistor ${p}RN [expr {$x0 + 49.0}] [expr {$a + 18.62 - $::rn_length}] 0.5 $::rn_length
+    # leaves on Metal5 for the decoupled row above the core
+    resistor ${p}RN [expr {$x0 + 49.0}] [expr {$a + 1.0}] 0.5 $::rn_length
     set ::vbias2 [head_stack ${p}RN R2 0.5 0.9 1 4]
     lassign [head_stack ${p}RN R1 0.5 0.9 1 5] x1 y1 x2 y2
     set ::feed2 [list $x1 $y1 $x2 $y2]
@@ -690,25 +685,25 @@ proc draw_stage2 {prefix x0 a} {
 }
 
 # Write one block as a cell of its own
-proc write_block {cell block args} {
+proc write_block {cell block} {
     set ::cell $cell
     load $cell -force
-    draw_$block "" 0 0 {*}$args
+    draw_$block "" 0 0
     label_$block 0 0
     select top cell
     puts "$cell: [box values] um"
     gds write $::gds_dir/$cell.gds
 }
 
-# Place a copy of an unlabelled bias cell with its lower edge at y, upside down when flip is
+# Place a copy of the unlabelled bias cell with its lower edge at y, upside down when flip is
 # 1, and return the map from the cell's y to the core's as {offset sign}
-proc place_bias {name cell x y flip} {
+proc place_bias {name x y flip} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     if {$flip} {
-        getcell $cell v
+        getcell radka28_core_bias v
         set map [list [expr {$y + $::bias_top}] -1]
     } else {
-        getcell $cell
+        getcell radka28_core_bias
         set map [list [expr {$y - $::bias_bottom}] 1]
     }
     identify $name
@@ -724,25 +719,16 @@ proc mapped {map y} {
 # other, and the stages in a column on their right around one VSS point
 proc write_core {} {
 
-    # Draw each stage's bias cell, without labels, and keep where the tracks and plates lie.
-    # The two differ only in their feed and replica resistors, so their outlines must agree.
-    # Their devices need names of their own, since generator cells are found by instance name.
-    set ::cell radka28_core_bias2
-    load radka28_core_bias2 -force
-    draw_bias B2_ 0 0 $::rf2_length $::rrep2_length
-    select top cell
-    set bias2_box [box values]
-    set ::cell radka28_core_bias1
-    load radka28_core_bias1 -force
+    # Draw the bias cell once, without labels, and keep where its tracks and plates lie. Its
+    # devices need names of their own, since generator cells are found by instance name.
+    set ::cell radka28_core_bias
+    load radka28_core_bias -force
     draw_bias B_ 0 0
     array set tracks [array get ::track]
     set qrep_axis [lindex $::origin(B_QREP) 1]
     set bias_cc $::outline(B_CC)
     select top cell
     lassign [box values] bias_left ::bias_bottom bias_right ::bias_top
-    if {[box values] ne $bias2_box} {
-        error "the bias cells' outlines differ: [box values] and $bias2_box"
-    }
 
     set ::cell radka28_core
     load radka28_core -force
@@ -754,14 +740,14 @@ proc write_core {} {
     # just above it, placed so that the two replica axes, and the two stages' rows, are 12 um
     # apart and the stages' grounds can meet in one block.
     set xb [expr {$decap_right + 5.0}]
-    set map1 [place_bias B1 radka28_core_bias1 $xb $::bias_bottom 1]
+    set map1 [place_bias B1 $xb $::bias_bottom 1]
     set axis1 [mapped $map1 $qrep_axis]
     set gap_bottom [mapped $map1 $::bias_bottom]
     set gap_top [expr {$axis1 + 12.0 - $qrep_axis + $::bias_bottom}]
     if {$gap_top < $gap_bottom + 4.0} {
         error "the bias cells would be [expr {$gap_top - $gap_bottom}] um apart"
     }
-    set map2 [place_bias B2 radka28_core_bias2 $xb $gap_top 0]
+    set map2 [place_bias B2 $xb $gap_top 0]
     set axis2 [mapped $map2 $qrep_axis]
     set xr [expr {$xb + $bias_right}]
     set x0 [expr {$xr + 3.0}]
@@ -926,7 +912,6 @@ proc write_core {} {
 # Build every block, and stop with a trace on the first fault
 if {[catch {
     write_block radka28_bias bias
-    write_block radka28_bias2 bias $::rf2_length $::rrep2_length
     write_block radka28_decap decap
     write_core
 }]} {

@@ -63,9 +63,10 @@ class Timing:
 ENABLE_AT = 100e-9
 
 # The read window is timed from EN's edge and must open after the slowest corner's
-# start-up has settled. The supply current settles to 0.02% within 2.9 us of the edge at
-# every corner of the start-up bench, ss at -40 C the slowest (extracted core). A read
-# taken while the current still moves fails.
+# start-up has settled. Node N charges through RN with a time constant of 0.35 us, and the
+# core settles to 0.02% at 27 C within 3.0 us of the edge on the tt, ss and ff process
+# corners and within 4.1 us with fast transistors and slow passives. A read taken while
+# the current still moves fails.
 READ_WINDOW_US = (5.0, 5.2)
 
 

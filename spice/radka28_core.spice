@@ -5,7 +5,7 @@
 
 * Replica bias loops
 xbias1 VDD VSS itrim1 nbias EN vbias1 radka28_bias
-xbias2 VDD VSS itrim2 nbias EN vbias2 radka28_bias2
+xbias2 VDD VSS itrim2 nbias EN vbias2 radka28_bias
 
 * Amplifier stages
 xstage1 VDD VSS rfin vbias1 lbin1 base1 emitter1 collector1 supply1 radka28_stage1

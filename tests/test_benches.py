@@ -75,12 +75,11 @@ def test_split_gate_refuses_an_output_device_off_the_net():
 def test_probed_top_breaks_both_loops():
     text = loop.probed_top(CELL.read_text())
     cells = deck.subcircuits(text)
-    assert set(cells) == {"radka28_bias_tian", "radka28_bias2_tian", "radka28_core_tian",
-                          "radka28"}
+    assert set(cells) == {"radka28_bias_tian", "radka28_core_tian", "radka28"}
     core = cells["radka28_core_tian"]
     blocks = {instance.name: instance for instance in core.instances()}
-    for number, (name, cell) in enumerate(zip(loop.LOOPS, ("radka28_bias", "radka28_bias2")), 1):
-        assert blocks[name].model == f"{cell}_tian"
+    for number, name in enumerate(loop.LOOPS, 1):
+        assert blocks[name].model == "radka28_bias_tian"
         assert blocks[name].nodes[-2:] == (f"fwd{number}", f"ret{number}")
         assert f"vprobe{number} fwd{number} ret{number} dc 0 ac 0" in core.body
         assert f"iprobe{number} 0 fwd{number} dc 0 ac 0" in core.body

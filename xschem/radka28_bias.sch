@@ -107,10 +107,10 @@ C {sg13g2_pr/rppd.sym} 2800 360 0 0 {name=RPD w=0.5e-6 l=354.2u model=rppd body=
 C {lab_pin.sym} 2800 330 0 1 {name=l36 lab=b}
 C {lab_pin.sym} 2800 390 0 1 {name=l37 lab=VSS}
 T {180 kohm, 5 uA. Discharges B and vbias when disabled} 2740 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 360 0 0 {name=RREP w=0.5e-6 l=248.77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 360 0 0 {name=RREP w=0.5e-6 l=181.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 330 0 1 {name=l38 lab=b}
 C {lab_pin.sym} 3500 390 0 1 {name=l39 lab=base}
-T {127 kohm = 16 (Rf + Rb1)} 3440 420 0 0 0.2 0.2 {}
+T {94.4 kohm = 16 (Rf + Rb1) = 8 (Rf + Rn)} 3440 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CREP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 690 0 1 {name=l40 lab=b}
 C {lab_pin.sym} 0 750 0 1 {name=l41 lab=base}
@@ -133,4 +133,4 @@ C {sg13g2_pr/cap_cmim.sym} 2100 720 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 
 C {lab_pin.sym} 2100 690 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 2100 750 0 1 {name=l47 lab=gate}
 T {2.4 pF dominant pole. Tied to VDD so that MO's gate follows supply ripple} 2040 780 0 0 0.2 0.2 {}
-T {radka28 replica bias cell, stage 1} -400 -500 0 0 0.3 0.3 {}
+T {radka28 replica bias cell} -400 -500 0 0 0.3 0.3 {}

@@ -19,10 +19,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=35.53e-6 l=35.53e-
 C {lab_pin.sym} 0 -30 0 1 {name=p10 lab=rfin}
 C {lab_pin.sym} 0 30 0 1 {name=p11 lab=lbin}
 T {1.9 pF, part of the input match with Lb and the pad} 20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB1 w=0.5e-6 l=10.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB1 w=0.5e-6 l=6.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=p12 lab=vbias}
 C {lab_pin.sym} 400 30 0 1 {name=p13 lab=lbin}
-T {5.5 kohm base feed. 16 (Rf + Rb1) equals the replica's 127 kohm. Its 40 mV drop ballasts the pair against its area error, which sets most of the untrimmed spread. Enters ahead of Lb to keep its noise off the base, and sets the base impedance that the collector ripple meets through Cmu} 420 50 0 0 0.2 0.2 {}
+T {3.4 kohm base feed. 16 (Rf + Rb1) equals the replica's 94.4 kohm. Enters ahead of Lb to keep its noise off the base, and sets the base impedance that the collector ripple meets through Cmu} 420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 820 -30 0 1 {name=p14 lab=collector}
 C {lab_pin.sym} 780 0 0 0 {name=p15 lab=base}

@@ -19,10 +19,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=11.03e-6 l=11.03e-6
 C {lab_pin.sym} 0 -30 0 1 {name=p10 lab=input}
 C {lab_pin.sym} 0 30 0 1 {name=p11 lab=base}
 T {0.18 pF series arm of the high-pass interstage with Lb2. Small, so that C_N divides the supply ripple on the collector by 200} 20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=0.5e-6 l=1.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=0.5e-6 l=17.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=p12 lab=vbias}
 C {lab_pin.sym} 400 30 0 1 {name=p13 lab=feed}
-T {1.0 kohm feed of node N. 8 (Rf + RN) equals the replica's 14.4 kohm. Low, so that the base current that a strong tone rectifies moves N by a few mV and not tens; with C_N, 38 ns} 420 50 0 0 0.2 0.2 {}
+T {9.3 kohm feed of node N. 8 (Rf + Rn) equals the replica's 94.4 kohm; with C_N, 0.35 us} 420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 820 -30 0 1 {name=p14 lab=collector}
 C {lab_pin.sym} 780 0 0 0 {name=p15 lab=base}

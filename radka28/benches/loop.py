@@ -7,12 +7,10 @@ from radka28 import ngspice, supply
 from radka28.benches import deck
 from radka28.loop import LoopError, loop_gain, phase_margin
 
+BIAS_CELL = "radka28_bias"
 CORE_CELL = "radka28_core"
 CORE = "xcore"
 LOOPS = {"xbias1": "stage 1", "xbias2": "stage 2"}
-
-# Each stage's bias cell, which differ in their feed and replica resistors
-BIAS_CELLS = {"xbias1": "radka28_bias", "xbias2": "radka28_bias2"}
 SWEEP = "dec 20 1e3 10e9"
 ENABLE_AT = 100e-9
 STEPS = (5e-9, 2e-9)
@@ -32,11 +30,9 @@ MO_VALUES = ("vds", "vdss")
 def probed_top(netlist_text, top_text=None, core_text=None):
     """The core with each bias loop broken at its output gate, and a top level that uses it."""
     cells = deck.subcircuits(netlist_text)
-    probed = {}
-    for cell in BIAS_CELLS.values():
-        if cell not in cells:
-            raise deck.NetlistError(f"the netlist has no {cell}")
-        probed[cell] = deck.split_gate(cells[cell])
+    if BIAS_CELL not in cells:
+        raise deck.NetlistError(f"the netlist has no {BIAS_CELL}")
+    probed = deck.split_gate(cells[BIAS_CELL])
 
     core_text = (deck.SPICE / "radka28_core.spice").read_text() if core_text is None else core_text
     cores = deck.subcircuits(core_text)
@@ -44,15 +40,14 @@ def probed_top(netlist_text, top_text=None, core_text=None):
         raise deck.NetlistError(f"no subcircuit {CORE_CELL}")
     core = cores[CORE_CELL]
     models = {instance.name.lower(): instance.model.lower() for instance in core.instances()}
-    wrong = [name for name in LOOPS if models.get(name) != BIAS_CELLS[name]]
+    wrong = [name for name in LOOPS if models.get(name) != BIAS_CELL]
     if wrong:
-        raise deck.NetlistError(f"{core.name}: {', '.join(wrong)} is no "
-                                f"{', '.join(BIAS_CELLS[name] for name in wrong)}")
+        raise deck.NetlistError(f"{core.name}: {', '.join(wrong)} is no {BIAS_CELL}")
 
     # Put a probe pair in each loop, both idle
     replacements, probes = {}, []
     for number, name in enumerate(LOOPS, 1):
-        replacements[name] = (probed[BIAS_CELLS[name]].name, (f"fwd{number}", f"ret{number}"))
+        replacements[name] = (probed.name, (f"fwd{number}", f"ret{number}"))
         probes += [f"vprobe{number} fwd{number} ret{number} dc 0 ac 0",
                    f"iprobe{number} 0 fwd{number} dc 0 ac 0"]
     copy = deck.replace_instances(core, replacements, probes)
@@ -64,7 +59,7 @@ def probed_top(netlist_text, top_text=None, core_text=None):
     if [instance.name.lower() for instance in cores_used] != [CORE]:
         raise deck.NetlistError(f"{top.name} must hold {CORE_CELL} once, as {CORE}")
     top = deck.replace_instances(top, {CORE: (copy.name, ())})
-    return "\n".join([*(cell.text() for cell in probed.values()), copy.text(), top.text()])
+    return probed.text() + "\n" + copy.text() + "\n" + top.text()
 
 
 def control(vdd, step):

@@ -12,8 +12,8 @@ SUPPLIES = (1.08, 1.2, 1.32)
 NOMINAL_VDD = 1.2
 STAGES = {"ic1": "xdut.collector1", "ic2": "xdut.collector2"}
 
-# The supply current settles within 0.02% by 2.9 us after EN at the slowest corner, so these
-# reads run 7 us and read their last microsecond.
+# Node N charges through RN in 0.35 us, and fast transistors with slow passives take 4.1 us
+# after EN to settle within 0.02%, so these reads run 7 us.
 READ_TIMING = trim.Timing(enable_at=100e-9, stop=7e-6, window=(6e-6, 7e-6))
 
 
