@@ -98,18 +98,36 @@ Stage 1 ripple of 0.047 V/V at ss, 85 C
    output device too little drain voltage, so B followed the supply. Rf and
    Rb1 went from 6 and 3.9 kohm to 2.5 and 3.4 kohm.
 
-Input P1dB of -27.5 dBm under a continuous tone
-   Under a held tone stage 2's rectified base current crossed Rf and RN,
-   11.5 kohm together, and pulled node N down by 20 mV at -22 dBm, so the gain
-   fell by 2.5 dB there (``signoff sim`` of the continuous-tone p1db bench at
-   tt, commit 05869e8). The stepped bench had read -17.5 dBm, because node N
-   cannot move in a 0.58 ns tone. Stage 2's feed is now 1.8 kohm (Rf of
-   0.8 kohm in its own bias cell, RN of 1.0 kohm) and N falls by 6.5 mV:
-   -19.8 dBm (commit e4269d8). The feed's drop was stage 2's ballast against
-   the area error between stage and replica. Lowered alone, it raised the
-   untrimmed spread of the 20 draws at tt from 4.43 to 4.94 %, so Rb1 went
-   from 3.3 to 5.5 kohm, and stage 1's larger ballast brings it to 4.48 %
-   (operating points of edited copies of the extracted core).
+Input P1dB of -27.5 dBm under a continuous tone (unmet, three attempts)
+   Under a held tone stage 2's rectified base current crosses Rf and RN,
+   11.8 kohm together, and pulls node N down by 20 mV at -22 dBm, so the gain
+   falls by 2.5 dB there (``signoff sim`` of the continuous-tone p1db bench at
+   tt, commits 05869e8 and 8d78565: -27.5 dBm against the -22 dBm stretch
+   row). The stepped bench had read -17.5 dBm, because node N cannot move in a
+   0.58 ns tone. The feed's drop is also stage 2's ballast against the area
+   error between stage and replica, so whatever lowers it must not widen the
+   untrimmed spread, a listed miss, by more than a tenth. Attempts, each on
+   edited copies of the extracted core at tt:
+
+   1. Stage 2's feed lowered alone, to 3.1, 2.2, 1.8 and 0.9 kohm: -22.8 to
+      -18.3 dBm, and the untrimmed spread of the trim rows' 20 draws 8 to
+      14 % wider. Left out.
+   2. A one-sided MOS hold amplifier on N: -19.0 dBm, with the 20 draws' spread
+      2 % wider, which 20 draws cannot resolve. Its spread over more draws, its
+      corners, its loop's stability and its layout were not run. Left unbuilt.
+   3. Stage 2's feed at 1.8 kohm in a bias cell of its own, with Rb1 raised
+      from 3.4 to 5.5 kohm to carry the ballast in stage 1: -19.8 dBm, built
+      and signed off in commit e4269d8. Over 200 draws per corner, paired so
+      that each device drew the same deviate in both circuits (operating
+      points at code 16 on edited copies, outside the benches), its untrimmed
+      spread was 18 % wider at tt, 30 % at ss_cold, 9 % at ff_cold and 12 %
+      at ff_cold_rc_wcs, and 2 of 200 draws at ff_cold_rc_wcs computed a
+      trim code outside 0 to 31 against none before. Undone in commit 8d78565.
+
+   The third attempt landed because its check compared two spreads of 20
+   draws each, which resolve no change of a tenth. The spread rows now read
+   200 draws at every trim corner. The stretch row stays unmet at -27.5 dBm
+   and is listed among the open items.
 
 Ripple of 0.0189 V/V at ff_cold on the extraction
    The parametric copy gave 0.0138 V/V. The extraction added stage 1's share
