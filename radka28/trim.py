@@ -128,15 +128,23 @@ def check_slope(first, second, band=SLOPE_BAND_PCT):
     return pct
 
 
+def exact_code(first, second, target=TARGET_MA):
+    """Unrounded code at which the line through two (code, mA) reads meets the target.
+
+    Returns it with the slope in mA per code.
+    """
+    slope = line_slope(first, second)
+    first_code, first_ma = first
+    return first_code + (target - first_ma) / slope, slope
+
+
 def slope_code(first, second, target=TARGET_MA):
     """Code whose current the line through two (code, mA) reads puts nearest the target.
 
     Returns the code and the slope in mA per code. A code outside the trim
     range is refused, never clamped.
     """
-    slope = line_slope(first, second)
-    first_code, first_ma = first
-    exact = first_code + (target - first_ma) / slope
+    exact, slope = exact_code(first, second, target)
     code = math.floor(exact + 0.5)
     if code != clamp(code):
         raise Refusal(f"the slope reads put {target:g} mA at code {exact:.2f}, which rounds to "

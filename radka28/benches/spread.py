@@ -6,7 +6,6 @@ codes and code 16 from DC operating points of the same fixture instead, and comp
 the code that the trim would compute from them.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -17,21 +16,19 @@ from radka28.benches.trim_yield import STAGES, read_codes
 CODES = (trim.LOW_CODE, trim.UNTRIMMED_CODE, trim.HIGH_CODE)
 
 
-def computed_code(low_ma, high_ma, target=trim.TARGET_MA):
-    """Unrounded code whose current the line through the two slope reads puts at the target.
+def trim_code(low_ma, high_ma):
+    """The trim's unrounded code from the slope reads, and 1 when it rounds into 0 to 31.
 
     The rail current with EN low, which the trim takes from each read, is left out:
     the macro draws under 5 uA then (own row idd_en_low).
     """
     low, high = (trim.LOW_CODE, low_ma), (trim.HIGH_CODE, high_ma)
-    slope = trim.line_slope(low, high)
-    return trim.LOW_CODE + (target - low_ma) / slope
-
-
-def in_range(exact):
-    """1 when the trim's rounding keeps the code inside 0 to 31, else 0."""
-    code = math.floor(exact + 0.5)
-    return int(code == trim.clamp(code))
+    exact, _ = trim.exact_code(low, high)
+    try:
+        trim.slope_code(low, high)
+    except trim.Refusal:
+        return exact, 0
+    return exact, 1
 
 
 def main():
@@ -45,8 +42,8 @@ def main():
             print(f"code {code}: idd {1e3 * values['idd']:.4f} mA, stages "
                   f"{1e3 * values['ic1']:.4f} and {1e3 * values['ic2']:.4f} mA", flush=True)
         untrimmed = readings[trim.UNTRIMMED_CODE]
-        exact = computed_code(1e3 * readings[trim.LOW_CODE]["idd"],
-                              1e3 * readings[trim.HIGH_CODE]["idd"])
+        exact, inside = trim_code(1e3 * readings[trim.LOW_CODE]["idd"],
+                                  1e3 * readings[trim.HIGH_CODE]["idd"])
     except (trim.TrimError, deck.SimulationError, deck.NetlistError, ngspice.OutputError,
             ValueError, OSError) as error:
         print(f"spread bench failed: {error}", file=sys.stderr)
@@ -56,7 +53,7 @@ def main():
     print(f"ic1_untrimmed_ma = {1e3 * untrimmed['ic1']:.5f}")
     print(f"ic2_untrimmed_ma = {1e3 * untrimmed['ic2']:.5f}")
     print(f"code_exact = {exact:.3f}")
-    print(f"code_in_range = {in_range(exact)}")
+    print(f"code_in_range = {inside}")
     return 0
 
 
