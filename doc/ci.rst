@@ -20,8 +20,9 @@ and CI fails when any run fails. It passes with an empty HOME.
 
 The models configuration simulates every bench at five corners (the four
 locked ones and the crossing ff_cold_rc_wcs) on the extracted core and the
-extracted DAC, the trim bench also over 20 mismatch draws at three of them, the
-yield bench over 200 draws at tt, and both planted circuit faults, each rebuilt
+extracted DAC, the trim bench also over 20 mismatch draws at four of them, the
+spread bench over 200 draws at the same four, the yield bench over 200 draws at
+tt, and both planted circuit faults, each rebuilt
 with ``make netlist layout``: the DAC's reference slip with the start-up bench,
 and the interstage capacitor slip with the S-parameter bench. The two analog
 configurations of the core and the DAC check their DRC, LVS and extraction,
@@ -38,13 +39,13 @@ The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
 it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
 benches' commands and post scripts) runs through ``build/venv/bin/python``,
 which ``make venv`` builds on first use. The two commands of the README were
-tried as a new user would, last in a fresh clone of commit b73a700 with an empty
+tried as a new user would, last in a fresh clone of commit f87acf9 with an empty
 HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
 and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
 the netlists and the layouts and ran the sp, noise and tran benches at tt on
-the extracted core and DAC in 114 seconds, exit 0 (gain 17.08 to 17.46 dB, noise
-figure 2.42 to 2.54 dB). ``make test`` then passed its 572 tests, with the one
-listed miss, in 75 seconds.
+the extracted core and DAC in 107 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
+figure 2.44 to 2.57 dB). ``make test`` then passed its 583 tests, with the one
+listed miss, in 66 seconds.
 Before the Makefile set the default first, ``make sim`` stopped at the first
 netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
 could not import scikit-rf.
@@ -52,25 +53,26 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit b73a700, in a clean clone with the
-locked files beside it and an empty HOME, on 8 cores. It took 31 minutes 34
-seconds of wall time and exited 0, with 572 tests passed and one listed miss
-(the kit's inductor estimate, expected to fail). Three single-thread ngspice
-transients, which held a compression tone for 1 us to check the p1db bench,
-ran on three of the cores beside it, so the time is longer than the run alone
-would take. ``signoff/radka28.toml`` ended SIGNOFF PASS (28 of 28 spec items in
-1661 s, both faults in 41 s), ``signoff/radka28_core.toml`` and
+The last run of ``.ci/run`` was on commit f87acf9, in a clean clone with the
+locked files beside it and an empty HOME, alone on 8 cores. It took 33 minutes
+50 seconds of wall time and exited 0, with 583 tests passed and one listed miss
+(the kit's inductor estimate, expected to fail). ``signoff/radka28.toml`` ended
+SIGNOFF PASS (29 of 29 spec items in 1817 s, both faults in 46 s), with the
+stretch row of input P1dB printed as missed, ``signoff/radka28_core.toml`` and
 ``signoff/radka28_dac.toml`` SIGNOFF PASS, and
 ``signoff/radka28_inductors.toml`` and ``signoff/radka28_em.toml`` SIGNOFF
 OPEN, each with one row missed and listed in ``signoff/pending`` (the drawn
 inductances against the lumped ones, and the gain at ss_hot on the drawn
-inductors). The p1db bench, which settles the bias at each power of a
-continuous tone, took 6 minutes 43 seconds at tt alone in ``signoff sim``. The
-datasheet's tables and plots were made from that run. The commits after it
-changed the datasheet and its generator's digits for mV/us, the plots, the
-README, the design review, the design failures, the open items and this page,
-and CI was not run again on them.
+inductors). The spread bench reads 200 mismatch draws at each of four corners;
+its 800 runs of about 6 s each took about 20 minutes of the machine in
+``signoff sim`` alone, and they are most of the run's growth past the aim of 30
+minutes. The datasheet's tables and plots were made from that run. The commits
+after it changed only the README, the datasheet, its tables and plots, the
+design review, the design failures, the open items and this page, and CI was
+not run again on them.
 
+The run on commit b73a700, with stage 2's feed lowered, took 31 minutes 34
+seconds with 572 tests and three long transients of another check beside it.
 The run on commit e01593d, before the compression repair, took 22 minutes 30
 seconds alone on 8 cores with 549 tests.
 The run before it, on commit 694833b, exited 1 after 24 minutes 44 seconds:

@@ -12,10 +12,7 @@ which also keeps supply ripple off stage 2's base.
 Each stage has its own replica-tracked bias cell. An npn13G2 replica sits in
 an sg13_lv mirror loop, and the loop's base drive reaches the stage through an
 rppd and cap_cmim filter, so the collector current follows the 20 uA reference
-and not the rail. Stage 2's base is fed through 1.8 kohm at DC, so the base
-current that a strong tone rectifies moves its bias little, and stage 1's
-feed carries the larger drop that holds the stages' currents to their replicas
-against mismatch. The stage currents rise with temperature by about
+and not the rail. The stage currents rise with temperature by about
 1700 ppm/K, which narrows the gain's spread from -40 to 85 C. A 5-bit binary current DAC scales the reference from 0.84 to
 1.15 of nominal in steps of 1 %. The supply current is trimmed once in
 production to 9 mA by a procedure that ships with the macro.
@@ -35,7 +32,7 @@ Block diagram
                  VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
     IREF 20 uA ---+
     TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
-    EN -----------+               --itrim2--> radka28_bias2 -vbias2--RN--N (38 pF to VSS)--Lb2--+
+    EN -----------+               --itrim2--> radka28_bias --vbias2--RN--N (38 pF to VSS)--Lb2--+
                                   --nbias---> (both bias cells)                 |                 |
     RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc (0.18 pF)--+--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
     (pad 50 fF)                                                 |                                            |        |
@@ -140,7 +137,7 @@ The strap is part of the input match, and every row was judged with 50 pH. With
 a strap of 100 pH, S11 reads -7.7 dB at ss_hot and fails the specification's
 -8 dB row. With no strap it reads -8.1 dB at ff_cold_rc_wcs, within the row by
 0.1 dB. Both figures are from the sp bench on copies with the strap changed
-(commit e4269d8, extracted core and DAC, lumped inductors).
+(``signoff sim`` at commit eb9c1af, extracted core and DAC, lumped inductors).
 
 Operation
 ---------
@@ -340,11 +337,11 @@ drifting and each device sits at the temperature that its power gives it. The
 gain is read there. The references are -50 and -46 dBm, because node N already
 moves under a -40 dBm tone. A 10 ns hold of the -22 dBm tone from its settled
 bias shows node N's remaining drift (own row, tone_settled). The method was
-checked on the core as it stood before stage 2's feed was lowered (commit
-05869e8), where the tone moves the bias most: transients that held the tone
-for 1 us from the quiescent bias at -22, -24 and -26 dBm (1 ps steps, outside
-CI) ended with node N within 0.25 mV of the bench's settled value and the
-output's rms gain within 0.015 dB of the bench's settled run.
+checked on the circuit of commit 05869e8, which the macro has again:
+transients that held the tone for 1 us from the quiescent bias at -22, -24
+and -26 dBm (1 ps steps, outside CI) ended with node N within 0.25 mV of the
+bench's settled value and the output's rms gain within 0.015 dB of the
+bench's settled run.
 
 For a figure judged at every point of 26 to 30 GHz, the minimum and maximum
 are over the band and the typical value is the one at 28 GHz. Where a bench
@@ -467,8 +464,8 @@ Integration in the receiver
 The robust bench judges the macro with one outside disturbance at a time: 5 pH
 common to the input pad's ground and the output line's return, and a coupling
 of +0.01 or -0.01 between Lb and each of Lc1, Lc2 and Lo. K stays above 1 at
-every corner in every case, at 1.01 at ff_cold_rc_wcs (robust bench,
-extracted core, CI run of b73a700). The common return was also swept, and the table gives the
+every corner in every case, at 1.03 at ff_cold_rc_wcs (robust bench,
+extracted core, CI run of f87acf9). The common return was also swept, and the table gives the
 return at which each figure first leaves its limit:
 
 .. include:: common_return_table.rst
@@ -496,7 +493,7 @@ Note the following when you use these figures:
   resistance, that of 28 GHz at every frequency, DC included. The drawn
   inductors differ from those values (Lo 179.8 against 45.8 pH, Le 75.3
   against 53.6 pH, from their model), and with them the gain at ss_hot falls
-  to 11.88 dB, under 13 dB (*Drawn inductors*). Their model is quasi-static,
+  to 11.81 dB, under 13 dB (*Drawn inductors*). Their model is quasi-static,
   computed from the drawn polygons; no full-wave solver was run. Stage 1 runs a few percent below 16
   times its replica's current because of the emitter inductor's resistance, so
   its current depends a little on the real inductor, which the trim corrects.
@@ -509,38 +506,46 @@ Note the following when you use these figures:
   with the extracted DAC.
 * The noise figure is from ngspice's small-signal .noise analysis, referred to
   a 290 K source.
-* Mismatch was drawn 20 times at tt, ss_cold and ff_cold in the trim bench,
-  and 200 times at tt in the yield bench. The yield bench trims each draw with
-  the model and judges it by its transistor read at the chosen code. Input
-  P1dB was simulated at tt alone.
+* Mismatch was drawn 20 times at tt, ss_cold, ff_cold and ff_cold_rc_wcs in
+  the trim bench, 200 times at the same corners in the spread bench, from
+  operating points at 27 C and 1.2 V, and 200 times at tt in the yield bench.
+  The yield bench trims each draw with the model and judges it by its
+  transistor read at the chosen code. Input P1dB was simulated at tt alone.
+* Input P1dB under a continuous tone is -27.5 dBm at tt, under the -22 dBm
+  stretch row (p1db bench, CI run of f87acf9). A held tone makes stage 2's
+  base rectify current, which crosses its 11.5 kohm feed and pulls node N
+  down by 20 mV at -22 dBm. A lower feed reached -19.8 dBm but widened the
+  untrimmed spread, stage 2's ballast, by 9 to 30 %, so it was undone (see
+  *Design failures*).
 * The supply ripple figures are for EN held at a quiet 1.2 V. Then ripple at
-  10 MHz reaches the stages' base-emitter junctions at 0.011 to 0.018 V/V
-  (ripple bench, extracted core, CI run of b73a700), under the 0.020 V/V that
+  10 MHz reaches the stages' base-emitter junctions at 0.012 to 0.017 V/V
+  (ripple bench, extracted core, CI run of f87acf9), under the 0.020 V/V that
   AM sidebands of -40 dBc allow at -40 C. Stage 1's share comes through Cmu
   from its collector, which follows the supply, and through the bias cell's
   node B. EN driven high from logic on the shared rail carries the rail's
   ripple, and EN couples it into both bias loops. With EN's source carrying
-  the supply's ripple, the ripple bench read 0.0197 V/V at tt, 0.0203 at
-  ss_cold, 0.0151 at ss_hot, 0.0429 at ff_cold and 0.0306 at ff_cold_rc_wcs
-  (AC runs on a copy of the bench, commit e4269d8, extracted core and DAC), so
-  the project's row of 0.020 V/V fails at ss_cold, ff_cold and ff_cold_rc_wcs
-  and holds at tt by 0.0003. The model's AM sidebands assume a quiet EN too.
-  With EN on the rail they are higher, by up to about 7 dB at ff_cold if they
-  grow with the junction ripple; that is an estimate, and no transient was
-  run.
+  the supply's ripple, the ripple bench read 0.0206 V/V at tt, 0.0209 at
+  ss_cold, 0.0129 at ss_hot, 0.0390 at ff_cold and 0.0298 at ff_cold_rc_wcs
+  (``signoff sim`` of a copy of the bench at commit eb9c1af, extracted core
+  and DAC), so the project's row of 0.020 V/V fails at every corner but
+  ss_hot. The model's AM sidebands assume a quiet EN too. With EN on the rail
+  they are higher; two transients of that case stopped on a time step too
+  small, so no figure is given for it.
 * The spread of in-band gain over the five corners is 6.6 dB (14.4 to
-  21.0 dB), over the plan's aim of 5 dB. *Stability* gives the causes and the
+  20.9 dB), over the plan's aim of 5 dB. *Stability* gives the causes and the
   attempts.
-* The untrimmed supply current spreads by 4.6 % at tt and 5.7 % at ff_cold
-  (sigma/mean over 20 draws, trim bench), so 5 sigma reaches 23 to 29 %,
-  beyond the trim range of -16 to +15 %. A draw outside the range is refused
-  by the trim, never shipped.
+* The untrimmed supply current spreads by 4.5 % at tt, 3.4 % at ss_cold and
+  5.8 % at ff_cold (sigma/mean over 20 draws, trim bench), and by
+  4.2 % at tt, 3.2 % at ss_cold, 5.4 % at ff_cold and 5.0 % at
+  ff_cold_rc_wcs over 200 draws (spread bench, CI run of f87acf9), so 5 sigma
+  reaches 16 to 27 %, beyond the trim range of -16 to +15 %. One draw of 200
+  at ff_cold computes a code outside 0 to 31; a draw outside the range is
+  refused by the trim, never shipped.
 * Of the crossings of the specification's ranges, only ff_cold_rc_wcs is a
   sign-off corner. The others (ff_hot_low, ss_cold_rc_bcs and ss_hot_rc_bcs)
   were run on the schematic before the core was drawn, and not again on the
   extraction (see *Corner crossings*).
-* At ss_hot the output PMOS of stage 1's bias loop runs in triode, 60 mV short
-  of saturation, with node B 0.10 V below VDD, because stage 1's feed carries
-  the larger ballast drop (loop bench on the schematic leaves, CI run of
-  b73a700).
-  Both loops still meet their rows there.
+* At ss_hot the output PMOS of both bias loops sits at the edge of saturation,
+  with node B 0.15 V below VDD: stage 1's is 7 mV into triode and stage 2's
+  3 mV inside saturation (loop bench on the schematic leaves, CI run of
+  f87acf9). Both loops still meet their rows there.

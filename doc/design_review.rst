@@ -631,16 +631,17 @@ Findings after sign-off
      - Covered by
      - Last result
    * - C1
-     - A held tone moved stage 2's bias through its 11.5 kohm feed: P1dB
+     - A held tone moves stage 2's bias through its 11.5 kohm feed: P1dB
        -27.5 dBm.
      - low
-     - Stage 2's feed 1.8 kohm; Rb1 5.5 kohm holds the untrimmed spread.
-     - p1db, tone_settled
-     - -19.8 dBm at tt (CI run of b73a700).
+     - None: a lower feed widened the untrimmed spread past a tenth; undone
+       after three attempts, listed as unmet.
+     - p1db, tone_settled, spread rows
+     - -27.5 dBm at tt (CI run of f87acf9).
    * - C2
      - Ripple figures held only for a quiet EN; the strap had no limit.
      - low
      - The datasheet names the quiet EN, EN's ripple and a 50 pH strap
        maximum.
      - datasheet
-     - Documents only; AC and sp runs on copies at e4269d8.
+     - Documents only; AC and sp runs on copies at eb9c1af.

@@ -100,14 +100,14 @@ Stage 1 ripple of 0.047 V/V at ss, 85 C
 
 Input P1dB of -27.5 dBm under a continuous tone (unmet, three attempts)
    Under a held tone stage 2's rectified base current crosses Rf and RN,
-   11.8 kohm together, and pulls node N down by 20 mV at -22 dBm, so the gain
+   11.5 kohm together, and pulls node N down by 20 mV at -22 dBm, so the gain
    falls by 2.5 dB there (``signoff sim`` of the continuous-tone p1db bench at
-   tt, commits 05869e8 and 8d78565: -27.5 dBm against the -22 dBm stretch
-   row). The stepped bench had read -17.5 dBm, because node N cannot move in a
+   tt, commit 05869e8, and the CI run of f87acf9: -27.5 dBm against the
+   -22 dBm stretch row). The stepped bench had read -17.5 dBm, because node N cannot move in a
    0.58 ns tone. The feed's drop is also stage 2's ballast against the area
    error between stage and replica, so whatever lowers it must not widen the
-   untrimmed spread, a listed miss, by more than a tenth. Attempts, each on
-   edited copies of the extracted core at tt:
+   untrimmed spread, a listed miss, by more than a tenth. The attempts were
+   first run on edited copies of the extracted core at tt:
 
    1. Stage 2's feed lowered alone, to 3.1, 2.2, 1.8 and 0.9 kohm: -22.8 to
       -18.3 dBm, and the untrimmed spread of the trim rows' 20 draws 8 to
@@ -122,7 +122,7 @@ Input P1dB of -27.5 dBm under a continuous tone (unmet, three attempts)
       points at code 16 on edited copies, outside the benches), its untrimmed
       spread was 18 % wider at tt, 30 % at ss_cold, 9 % at ff_cold and 12 %
       at ff_cold_rc_wcs, and 2 of 200 draws at ff_cold_rc_wcs computed a
-      trim code outside 0 to 31 against none before. Undone in commit 8d78565.
+      trim code outside 0 to 31 against none before. Undone in commit eb9c1af.
 
    The third attempt landed because its check compared two spreads of 20
    draws each, which resolve no change of a tenth. The spread rows now read

@@ -10,7 +10,7 @@ Both stages, their bias cells and the decoupling are drawn as one cell, radka28_
               VDD (1.08-1.32 V behind 0.3 nH)          VSS (0.3 nH return; the one ground, 50 pH to the pad's ground)
  IREF 20 uA ---+
  TRIM4..0 -----+--> radka28_dac --itrim1--> radka28_bias --vbias1--Rb1-------+
- EN -----------+               --itrim2--> radka28_bias2 -vbias2--RN--N (38 pF to VSS)--Lb2--+
+ EN -----------+               --itrim2--> radka28_bias --vbias2--RN--N (38 pF to VSS)--Lb2--+
                                --nbias---> (both bias cells)                 |                 |
  RFIN --Cin--+--Lb--[stage 1: 2 x npn13G2 Nx=8, Le to VSS]--+--Cc (0.18 pF)--+--[stage 2: npn13G2 Nx=8]--+--Cout--+--Lo-- RFOUT
  (pad 50 fF)                                                 |                                            |        |
@@ -58,41 +58,43 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit b73a700. Every whole-macro figure simulates the extracted core and the extracted DAC (capacitance only, from Magic) with the lumped inductors. The loop bench alone builds the core from its leaves' schematics, with the extracted DAC. Limits are the specification's unless marked as own rows, and each row holds at every corner. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit f87acf9. Every whole-macro figure simulates the extracted core and the extracted DAC (capacitance only, from Magic) with the lumped inductors. The loop bench alone builds the core from its leaves' schematics, with the extracted DAC. Limits are the specification's unless marked as own rows, and each row holds at every corner except input P1dB, a stretch row missed at tt. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
-| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 17.08 to 17.46 | 16.84 to 17.63 | 14.43 to 15.30 | 18.88 to 19.93 | 20.50 to 21.02 |
-| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.42 to 2.54 | 2.13 to 2.23 | 3.40 to 3.46 | 1.60 to 1.75 | 1.49 to 1.57 |
-| S11 worst, dB (sp) | at most -8 | -14.2 | -10.9 | -10.1 | -10.9 | -10.1 |
-| K least, 1 to 90 GHz, Q of 15 and 30 (sp) | above 1 | 2.40 | 2.07 | 2.92 | 1.86 | 1.56 |
-| Delta greatest (sp) | below 1 | 0.66 | 0.68 | 0.67 | 0.65 | 0.68 |
-| K least with one outside disturbance (robust, own row) | above 1 | 1.68 | 1.46 | 2.09 | 1.19 | 1.01 |
-| Delta greatest, same (robust, own row) | below 1 | 0.66 | 0.68 | 0.67 | 0.65 | 0.68 |
-| Base-emitter ripple of both stages at 10 MHz, EN held at a quiet 1.2 V, V/V (ripple, own row) | at most 0.020 | 0.0112 | 0.0118 | 0.0154 | 0.0183 | 0.0149 |
-| Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 17.4 | 17.5 | 15.1 | 19.7 | 20.9 |
-| Stage 1 current shift over supply, % (supply) | at most 3 | 0.53 | 0.56 | 0.45 | 0.87 | 0.82 |
-| Stage 2 current shift over supply, % (supply) | at most 3 | 0.81 | 0.84 | 0.62 | 1.06 | 1.03 |
-| Current error after trim, % (trim) | at most 4 | 0.24 | 0.43 | 0.43 | 0.24 | 0.29 |
-| Same, worst of 20 mismatch draws, % (trim) | at most 4 | 0.47 | 0.48 | | 0.52 | |
-| Supply current at code 16, mA (trim) | reported | 9.02 | 9.22 | 9.22 | 8.77 | 9.25 |
-| Untrimmed spread over mismatch, sigma/mean (trim) | reported | 4.6 % | 3.7 % | | 5.7 % | |
-| Supply power after trim, mW (trim) | at most 22 | 10.83 | | | | |
-| Settling after EN, us (startup) | at most 5 | 0.80 | 1.30 | 0.87 | 0.75 | 0.91 |
-| Supply current once started, mA (startup) | 7.5 to 10.5 | 9.02 | 8.06 | 10.14 | 7.73 | 8.12 |
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 16.98 to 17.38 | 16.77 to 17.56 | 14.36 to 15.22 | 18.81 to 19.86 | 20.42 to 20.94 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.44 to 2.57 | 2.15 to 2.25 | 3.42 to 3.48 | 1.62 to 1.77 | 1.51 to 1.59 |
+| S11 worst, dB (sp) | at most -8 | -14.3 | -11.0 | -10.2 | -11.0 | -10.1 |
+| K least, 1 to 90 GHz, Q of 15 and 30 (sp) | above 1 | 2.43 | 2.10 | 2.96 | 1.88 | 1.58 |
+| Delta greatest (sp) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
+| K least with one outside disturbance (robust, own row) | above 1 | 1.71 | 1.47 | 2.12 | 1.20 | 1.03 |
+| Delta greatest, same (robust, own row) | below 1 | 0.66 | 0.67 | 0.66 | 0.65 | 0.68 |
+| Base-emitter ripple of both stages at 10 MHz, EN held at a quiet 1.2 V, V/V (ripple, own row) | at most 0.020 | 0.0124 | 0.0126 | 0.0134 | 0.0165 | 0.0145 |
+| Gain of a -40 dBm tone, dB (tran) | at least 13; 14 to 19 at tt | 17.3 | 17.4 | 15.0 | 19.6 | 20.8 |
+| Stage 1 current shift over supply, % (supply) | at most 3 | 0.56 | 0.59 | 0.40 | 0.84 | 0.80 |
+| Stage 2 current shift over supply, % (supply) | at most 3 | 0.58 | 0.60 | 0.39 | 1.00 | 0.92 |
+| Current error after trim, % (trim) | at most 4 | 0.18 | 0.12 | 0.12 | 0.22 | 0.23 |
+| Same, worst of 20 mismatch draws, % (trim; ff_cold_rc_wcs own row) | at most 4 | 0.47 | 0.49 | | 0.43 | 0.39 |
+| Supply current at code 16, mA (trim) | reported | 8.98 | 9.19 | 9.19 | 8.73 | 9.20 |
+| Untrimmed spread over mismatch, sigma/mean of 20 draws (trim) | reported | 4.5 % | 3.4 % | | 5.8 % | |
+| Same, 200 draws from operating points (spread, own row) | reported | 4.2 % | 3.2 % | | 5.4 % | 5.0 % |
+| Share of the 200 draws whose computed code lies in 0 to 31 (spread, own row) | reported | 1.000 | 1.000 | | 0.995 | 1.000 |
+| Supply power after trim, mW (trim) | at most 22 | 10.78 | | | | |
+| Settling after EN, us (startup) | at most 5 | 2.07 | 2.71 | 1.79 | 2.25 | 3.11 |
+| Supply current once started, mA (startup) | 7.5 to 10.5 | 8.98 | 8.03 | 10.13 | 7.70 | 8.08 |
 | IREF pin with EN low, V (startup, own row) | at most 1 | 0.41 | 0.46 | 0.45 | 0.38 | 0.38 |
-| Bias loop phase margin, degrees (loop, schematic leaves, extracted DAC) | at least 45 | 58.4 | 61.0 | 59.0 | 59.3 | 61.3 |
-| Input P1dB under a continuous 28 GHz tone, from the bias the tone settles to, dBm (p1db, stretch) | at least -22 | -19.8 | | | | |
-| Drift of node N over a 10 ns hold of the -22 dBm tone, mV/us (p1db, own row) | at most 2 | 1.0 | | | | |
-| Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.008 | 0.008 | 0.023 | 0.022 | 0.025 |
-| Same at -40 C and at 85 C, dB (model, own rows) | at most 0.7 | 0.008, 0.005 | 0.008, 0.022 | 0.010, 0.023 | 0.022, 0.024 | 0.025, 0.026 |
+| Bias loop phase margin, degrees (loop, schematic leaves, extracted DAC) | at least 45 | 73.9 | 81.8 | 74.7 | 68.3 | 72.9 |
+| Input P1dB under a continuous 28 GHz tone, from the bias the tone settles to, dBm (p1db, stretch) | at least -22 | -27.5 (missed) | | | | |
+| Drift of node N over a 10 ns hold of the -22 dBm tone, mV/us (p1db, own row) | at most 2 | 1.4 | | | | |
+| Model against transistors, gain at 28 GHz, dB (model) | at most 0.7 | 0.007 | 0.008 | 0.023 | 0.020 | 0.024 |
+| Same at -40 C and at 85 C, dB (model, own rows) | at most 0.7 | 0.008, 0.005 | 0.008, 0.022 | 0.009, 0.023 | 0.020, 0.023 | 0.024, 0.025 |
 | Model noise figure against .noise at 28 GHz, dB (model, own row) | at most 0.5 | 0.14 | 0.24 | 0.21 | 0.08 | 0.08 |
-| AM sidebands of a 20 mV, 10 MHz ripple, EN held at a quiet 1.2 V, dBc (model, stretch) | at most -40 | -67.6 | -64.5 | -69.1 | -57.4 | -60.0 |
+| AM sidebands of a 20 mV, 10 MHz ripple, EN held at a quiet 1.2 V, dBc (model, stretch) | at most -40 | -64.0 | -62.7 | -71.0 | -57.1 | -59.2 |
 | Share of 200 draws trimmed within 4 %, by transistor read (yield, stretch) | reported | 1.00 | | | | |
 
-The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The gain spreads 6.6 dB over the corners, over the plan's aim of 5 dB, and the untrimmed spread reaches 5.7 % at ff_cold, so 5 sigma lies beyond the trim range; both aims stand in `signoff/pending`, and *Stability* in the doc folder records the attempts on the first. The inductance common to the input pad's ground and the output line's return must stay under 5 pH (see the datasheet's *Integration in the receiver*). The ripple figures hold for an EN without the rail's ripple; EN driven from logic on the shared rail raises them (see the datasheet's *Limitations*).
+The trim rows are judged at 27 C and 1.2 V, the conditions of the specification's trim rows, so ss_cold and ss_hot trim alike. The model rows come from the model built from that corner's block simulations. The gain spreads 6.6 dB over the corners, over the plan's aim of 5 dB, and the untrimmed spread reaches 5.4 % at ff_cold over 200 draws, so 5 sigma lies beyond the trim range; both aims stand in `signoff/pending`, and *Stability* in the doc folder records the attempts on the first. Input P1dB under a continuous tone misses its stretch row at -27.5 dBm and stands in `signoff/pending` after three attempts (see *Design failures*). The inductance common to the input pad's ground and the output line's return must stay under 5 pH (see the datasheet's *Integration in the receiver*). The ripple figures hold for an EN without the rail's ripple; EN driven from logic on the shared rail raises them (see the datasheet's *Limitations*).
 
-The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS and draws 9.24 mA at tt, 10.43 mA at ss_hot and 7.89 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). The drawn DAC, in `signoff/radka28_dac.toml`, has zero DRC errors, matches in LVS, and its worst step error over the 32 codes is 0.019 to 0.034 code at tt, ss_hot and ff_cold against its own row of 0.5 code (extracted). Both end in SIGNOFF PASS.
+The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS and draws 9.20 mA at tt, 10.41 mA at ss_hot and 7.86 mA at ff_cold from the trim currents of code 16 (own row, 7.5 to 10.5 mA, extracted). The drawn DAC, in `signoff/radka28_dac.toml`, has zero DRC errors, matches in LVS, and its worst step error over the 32 codes is 0.019 to 0.034 code at tt, ss_hot and ff_cold against its own row of 0.5 code (extracted). Both end in SIGNOFF PASS.
 
 ### On the drawn inductors
 
@@ -100,13 +102,13 @@ The drawn inductor cell, in `signoff/radka28_inductors.toml`, has zero DRC error
 
 | Figure (bench), drawn inductors | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
-| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 14.24 to 14.96 | 14.46 to 15.49 | 11.88 to 13.00 (missed) | 16.77 to 17.16 | 17.70 to 18.15 |
-| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.73 to 2.83 | 2.30 to 2.39 | 3.76 to 3.82 | 1.80 to 1.93 | 1.71 to 1.78 |
-| S11 worst, dB (sp) | at most -8 | -12.3 | -12.5 | -13.3 | -10.3 | -10.2 |
-| K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.46 | 2.32 | 2.70 | 2.06 | 1.54 |
-| K least with one outside disturbance on top (robust, own row) | above 1 | 2.38 | 2.24 | 2.54 | 1.96 | 1.42 |
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 14.16 to 14.88 | 14.39 to 15.43 | 11.81 to 12.93 (missed) | 16.71 to 17.11 | 17.64 to 18.08 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.75 to 2.86 | 2.32 to 2.41 | 3.79 to 3.85 | 1.82 to 1.95 | 1.72 to 1.80 |
+| S11 worst, dB (sp) | at most -8 | -12.2 | -12.4 | -13.4 | -10.3 | -10.2 |
+| K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.48 | 2.33 | 2.72 | 2.12 | 1.57 |
+| K least with one outside disturbance on top (robust, own row) | above 1 | 2.40 | 2.25 | 2.56 | 2.02 | 1.45 |
 
-That CI run took 31 minutes 34 seconds on 8 cores, with three long transients of another check running beside it on three of the cores (see *Continuous integration*).
+That CI run took 33 minutes 50 seconds on 8 cores. The spread bench's 800 draws took about 20 minutes of the machine in `signoff sim` alone (see *Continuous integration*).
 
 ## Sign-off
 
@@ -130,7 +132,7 @@ That CI run took 31 minutes 34 seconds on 8 cores, with three long transients of
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: radka28_dac, radka28_bias and radka28_bias2 (the bias cells of stages 1 and 2), radka28_stage1, radka28_stage2, radka28_decap |
+| `xschem/` | Leaf cells: radka28_dac, radka28_bias (the bias cell of each stage), radka28_stage1, radka28_stage2, radka28_decap |
 | `spice/` | The core and top levels, the inductors, and the test fixture |
 | `layout/` | The Magic scripts of the core and the DAC, the inductor cell's KLayout script, its sizes and floor plan, the device and picture helpers, and make rules |
 | `benches/` | ngspice decks: sp, noise, tran, startup, ripple, robust, the bypass switch device, the common-return sweep and the core's own bench |
