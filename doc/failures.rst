@@ -236,6 +236,16 @@ Start-up stops 0.28 us after EN at ff, -40 C with slow passives
    is now 5 ns instead of 10 ns, and the crossing is a corner of the CI
    configuration.
 
+Sideband transient stops just after the tone starts (not mended)
+   A copy of the tran bench with a 20 mV, 10 MHz sine on the supply source,
+   EN high from the operating point and a -40 dBm tone from 2 us, breakpoints
+   every 1 ps, stopped with a time step too small on the supply's nodes: at
+   2.005 us on vs with EN on the rail, and with a charge tolerance of 1e-15 C
+   at 2.001 us on vs and, with a quiet EN, at 2.033 us on vr. With 0.5 ps
+   breakpoints the run with EN on the rail passed its 30-minute time-out
+   (``signoff sim`` of the copies at ff_cold, commit eb9c1af). The cause was
+   not found, so the datasheet gives no sideband figure for EN on the rail.
+
 Compression sweep stops from -12 dBm
    The first p1db bench's stepped tone stopped with a time step too small on
    the replica above about -13 dBm of input, where the gain is already 5 dB
