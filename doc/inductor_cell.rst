@@ -37,9 +37,11 @@ short ones (Le, Lb2, Lo) the PCell's default ring of 2 um. An IND marker may lie
 over the core's outline where the core has no shape under it, which lets Le and
 Lb2 sit in the core's empty east corners, next to their pins.
 
-- Le lies just south of stage 1 and is fed as a pair of 6 um lines from the
+- Le lies just south of stage 1 and is fed as a pair of 5 um lines from the
   east end of the emitter bar and from the VSS spine, which run 2.1 um apart at
-  45 degrees into its leads. Each line is one polygon whose sides lie on x, y
+  45 degrees into its leads. Their parallel run is about 50 um, so neither line
+  is wider than 5 um: a wider TopMetal2 line needs 5 um of space over a run of
+  more than 50 um (the kit's recommended rule TM2.bR). Each line is one polygon whose sides lie on x, y
   or x +- y equal to a multiple of the 5 nm grid, so that every corner falls on
   the grid and every edge keeps its angle (``Conductor.bent``).
 - Lb lies below Le and the core; its pair leaves between the other feeds, drops
