@@ -491,10 +491,11 @@ Note the following when you use these figures:
 
 * The specification's figures use lumped inductors with a fixed series
   resistance, that of 28 GHz at every frequency, DC included. The drawn
-  inductors differ from those values (Lo 179.8 against 45.8 pH, Le 75.3
-  against 53.6 pH, from their model), and with them the gain at ss_hot falls
-  to 11.81 dB, under 13 dB (*Drawn inductors*). Their model is quasi-static,
-  computed from the drawn polygons; no full-wave solver was run. Stage 1 runs a few percent below 16
+  inductors differ from those values (Lo 179.8 against 45.8 pH, Le 77.2 against
+  53.6 pH at 28 GHz, from their model), and with them the gain at ss_hot falls
+  to 11.75 dB, under 13 dB (drawn-inductor configuration, CI run of 3013e32;
+  *Drawn inductors*). Their model is quasi-static, computed from the drawn
+  polygons; no full-wave solver was run. Stage 1 runs a few percent below 16
   times its replica's current because of the emitter inductor's resistance, so
   its current depends a little on the real inductor, which the trim corrects.
 * Magic extracts capacitance only. Neither the wire resistance nor the

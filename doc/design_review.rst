@@ -470,11 +470,11 @@ extracted and the DAC as its schematic.
        which are written with their bound added.
      - ``tests/test_inductors.py``; ``make inductors``; robust rows of
        ``signoff/radka28_em.toml``
-     - Model and cell of commit 627cfa7: written models within 0.080 dB and
-       1.34 degrees of S21; robust K at least 1.45 and delta at most 0.78 at
-       every corner (model inductors, extracted core and DAC). The gain at
-       ss_hot misses (11.81 dB against 13 dB) and stands in
-       ``signoff/pending`` (*Drawn inductors*).
+     - Model and cell of commit 3013e32 (CI run of 3013e32): written models
+       within 0.071 dB and 1.35 degrees of S21; robust K at least 1.44 and
+       delta at most 0.77 at every corner (model inductors, extracted core
+       and DAC). The gain at ss_hot misses (11.75 dB against 13 dB) and
+       stands in ``signoff/pending`` (*Drawn inductors*).
    * - X5
      - inductor3 is the kit's centre-tapped coil, and short inductors drawn
        as plain lines without the marker extract as wires (emitter1 to VSS,
@@ -567,8 +567,8 @@ e01593d (549 tests passed, one listed miss) or from the run named in the row.
        Lo. The drawn-inductor configuration's robust rows run on the computed
        couplings plus their error, with the +-0.01 disturbances on top.
      - robust rows of ``signoff/radka28_em.toml``
-     - Model of commit 627cfa7: k(Lb, Lc2) -0.003, bound 0.00005; robust K at
-       least 1.45 at every corner (CI run of fe9e76e, model inductors,
+     - Model of commit 3013e32: k(Lb, Lc2) -0.003, bound 0.00005; robust K at
+       least 1.44 at every corner (CI run of 3013e32, model inductors,
        extracted core and DAC).
    * - Y8
      - Tables of values in the documents gave superseded figures as the

@@ -88,7 +88,7 @@ couplings stay small (k of -0.003 and +0.019 in the model, below).
      - 1
      - north
      - (614.6, 52.0)
-     - 66, 79
+     - 66, 81
    * - Lc1
      - supply1, collector1
      - 10
@@ -126,18 +126,18 @@ couplings stay small (k of -0.003 and +0.019 in the model, below).
      - (720.0, 138.55)
      - 209, 0
 
-The sizes and placements are those of the sizes file at commit 267ef74,
-unchanged since commit 627cfa7. The feed lengths are those that ``make
-layout`` printed for the drawn cell of commit 627cfa7, along the lines'
-centres. Which run of it printed them is not recorded. The cell spans x =
-548.7 to 867.0 um and y = -200.0 to 395.0 um.
+The sizes and placements are those of the sizes file, unchanged since commit
+627cfa7. The feed lengths are those that ``make layout`` printed, along the
+lines' centres, for the drawn cell of commit 3013e32 in the CI run of that
+commit. The cell spans x = 548.7 to 867.0 um and y = -200.0 to 395.0 um.
 
 The inductors from their model
 ------------------------------
 
 ``make inductors`` ran the quasi-static filament model (*Drawn inductors and
-their model*) on this cell at commit 627cfa7 and gave, at 28 GHz, for the series
-branch of each inductor's pi equivalent with its feeds (model, drawn layout):
+their model*) on this cell in the CI run of commit 3013e32 and gave, at 28 GHz,
+for the series branch of each inductor's pi equivalent with its feeds (model,
+drawn layout):
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,15 @@ branch of each inductor's pi equivalent with its feeds (model, drawn layout):
      - 355.6
      - -10 %
    * - Le
-     - 75.3
-     - 7.0
-     - 183.5
+     - 77.2
+     - 6.9
+     - 184.3
      - 53.6
-     - +40 %
+     - +44 %
    * - Lc1
      - 335.2
      - 15.9
-     - 57.5
+     - 57.7
      - 327.8
      - +2 %
    * - Lb2
@@ -187,9 +187,9 @@ branch of each inductor's pi equivalent with its feeds (model, drawn layout):
      - +293 %
 
 The largest couplings, with the feeds, are Lc1-Lo -0.100, Lc2-Lo -0.081,
-Le-Lo -0.057, Lb2-Lc2 +0.054, Lb2-Lo -0.042 and Le-Lc1 -0.028; Lb's couplings
+Le-Lo -0.059, Lb2-Lc2 +0.054, Lb2-Lo -0.042 and Le-Lc1 -0.024; Lb's couplings
 to Lc1, Lc2 and Lo are -0.016, -0.003 and +0.019. The written model met its
-own check against the full solution within 0.080 dB and 1.34 degrees of S21 at
+own check against the full solution within 0.071 dB and 1.35 degrees of S21 at
 28 and 90 GHz.
 
 Sign-off of the cell
@@ -209,16 +209,26 @@ VSS. Its one bench, ``model``, reads each inductor's L at 28 GHz from the
 quasi-static model at the corner's temperature and compares it with the lumped
 value of ``spice/radka28_inductors.spice``.
 
-In the run of that configuration on commit 627cfa7's cell, DRC and LVS passed
-and the row ``inductance_agreement`` missed: 291.8 to 294.1 % against 2 %, all
+In the CI run of commit 3013e32, that configuration's DRC and LVS passed and
+the row ``inductance_agreement`` missed: 291.8 to 294.1 % against 2 %, all
 from Lo. It stands in ``signoff/pending`` with the reason below.
 
-The core and this cell were also merged into one layout outside the
-repository and run once, in the session that drew this floor plan, through the
-kit's KLayout DRC deck (one thread, every table but density, the recommended
-rules included) and its LVS netlist extraction. The merged layout had no
-violation, and every port of the core and of the cell lay on exactly one net,
-none of which held two ports. That run is not part of CI.
+The deck checks the recommended rule TM2.bR (5 um of space beside a TopMetal2
+line wider than 5 um over a run of more than 50 um) with KLayout's separation
+check in its default, shielded mode, which can miss two wide lines side by
+side: on a pair of 6 um lines 2.1 um apart over a 50.25 um run it reported
+nothing, where the same check unshielded reports the pair. Le's pair is
+therefore drawn 5 um wide, so that the rule does not apply to it. In a run
+outside CI and outside the repository, the rule's own operations ran unshielded
+on the cell of commit 3013e32 alone and merged with the core, and found no
+pair; the kit's deck (every table but density, the recommended rules included)
+reported no violation on either.
+
+The core and the cell of commit 627cfa7 were also merged into one layout
+outside the repository and run once through the kit's LVS netlist extraction,
+in the session that drew this floor plan: every port of the core and of the
+cell lay on exactly one net, none of which held two ports. That extraction
+was not repeated for commit 3013e32. None of these runs is part of CI.
 
 The macro on its drawn inductors
 --------------------------------
@@ -226,8 +236,8 @@ The macro on its drawn inductors
 ``signoff/radka28_em.toml`` runs the sp, noise and robust benches at the five
 corners of the specification's configuration on the extracted core and DAC,
 with the written model in place of the lumped inductors. Its rows are the
-specification's limits, held as the configuration's own. The run on commit
-627cfa7 gave (model inductors, extracted core and DAC):
+specification's limits, held as the configuration's own. The CI run of commit
+3013e32 gave (model inductors, extracted core and DAC):
 
 .. list-table::
    :header-rows: 1
@@ -240,43 +250,43 @@ specification's limits, held as the configuration's own. The run on commit
      - K least
      - Robust K least
    * - tt
-     - 14.16 to 14.88
-     - 2.76 to 2.86
-     - -12.22
+     - 14.09 to 14.77
+     - 2.79 to 2.89
+     - -12.01
      - 2.48
      - 2.40
    * - ss_hot
-     - 11.81 to 12.93
-     - 3.79 to 3.85
-     - -13.35
-     - 2.72
+     - 11.75 to 12.84
+     - 3.82 to 3.88
+     - -13.71
+     - 2.73
      - 2.56
    * - ss_cold
-     - 14.40 to 15.43
-     - 2.32 to 2.41
-     - -12.45
+     - 14.33 to 15.33
+     - 2.34 to 2.43
+     - -12.32
      - 2.33
-     - 2.25
+     - 2.26
    * - ff_cold
-     - 16.71 to 17.11
-     - 1.82 to 1.95
-     - -10.32
-     - 2.12
-     - 2.02
+     - 16.62 to 16.99
+     - 1.84 to 1.98
+     - -10.09
+     - 2.11
+     - 2.01
    * - ff_cold_rc_wcs
-     - 17.64 to 18.08
-     - 1.72 to 1.80
-     - -10.16
-     - 1.57
-     - 1.45
+     - 17.55 to 17.97
+     - 1.75 to 1.82
+     - -9.96
+     - 1.56
+     - 1.44
 
-Every row but the gain at ss_hot is met; that row misses by 1.19 dB and stands
+Every row but the gain at ss_hot is met; that row misses by 1.25 dB and stands
 in ``signoff/pending``. Against the lumped inductors (the run of
-``signoff/radka28.toml`` on commit 40f4c18: 14.36 dB at ss_hot, 16.98 to
-17.38 dB at tt, up to 20.94 dB at ff_cold_rc_wcs), the drawn ones lose 2.5 to
-2.9 dB of gain, mostly through Le's 75 pH and Q of 7, which degenerate stage 1
-more. K stays about the same at ff_cold_rc_wcs (1.57 against 1.58), and the
-robust K rises from 1.03 to 1.45.
+``signoff/radka28.toml`` in the same CI run: 14.36 dB at ss_hot, 16.98 to
+17.38 dB at tt, up to 20.94 dB at ff_cold_rc_wcs), the drawn ones lose 2.2 to
+3.0 dB of gain, mostly through Le's 77 pH and Q of 6.9, which degenerate stage
+1 more. K stays about the same at ff_cold_rc_wcs (1.56 against 1.58), and the
+robust K rises from 1.03 to 1.44.
 
 Every operating point of these runs first meets a not-a-number in the VBIC
 temperature limit and starts over from gmin stepping; with the extracted DAC

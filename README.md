@@ -58,7 +58,7 @@ make test    # netlists the cells and runs the tests
 
 The *radka28 datasheet* in the doc folder gives every figure at every corner, with its minimum, typical and maximum, its limit and what it was simulated on, together with the curves, the trim records, the model's agreement and the drawn core. `make datasheet` remakes its tables and plots from the last sign-off runs. The table below is a summary.
 
-The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit f87acf9. Every whole-macro figure simulates the extracted core and the extracted DAC (capacitance only, from Magic) with the lumped inductors. The loop bench alone builds the core from its leaves' schematics, with the extracted DAC. Limits are the specification's unless marked as own rows, and each row holds at every corner except input P1dB, a stretch row missed at tt. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
+The figures below are from `signoff run signoff/radka28.toml` in the CI run of commit 3013e32. Every whole-macro figure simulates the extracted core and the extracted DAC (capacitance only, from Magic) with the lumped inductors. The loop bench alone builds the core from its leaves' schematics, with the extracted DAC. Limits are the specification's unless marked as own rows, and each row holds at every corner except input P1dB, a stretch row missed at tt. The corner ff_cold_rc_wcs (ff, 1.32 V, -40 C, resistors and capacitors at wcs) is a crossing kept in the configuration.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
@@ -98,17 +98,17 @@ The drawn core on its own, in `signoff/radka28_core.toml`, has zero DRC errors i
 
 ### On the drawn inductors
 
-The drawn inductor cell, in `signoff/radka28_inductors.toml`, has zero DRC errors and matches in LVS. Its quasi-static model gives L of 75.3 to 335.2 pH and Q of 7.0 to 16.3 at 28 GHz, and the drawn values differ from the lumped ones by up to 294 % (Lo), so its own row on that difference is missed and the run ends SIGNOFF OPEN. In `signoff/radka28_em.toml` the macro on the drawn inductors' model (extracted core and DAC) gives these figures in the same CI run; the gain at ss_hot is missed and stands in `signoff/pending`, and *Drawn inductors* in the doc folder records the three floor plans tried and why the core's floor plan must change.
+The drawn inductor cell, in `signoff/radka28_inductors.toml`, has zero DRC errors and matches in LVS. Its quasi-static model gives L of 77.2 to 335.2 pH and Q of 6.9 to 16.3 at 28 GHz, and the drawn values differ from the lumped ones by up to 294 % (Lo), so its own row on that difference is missed and the run ends SIGNOFF OPEN. In `signoff/radka28_em.toml` the macro on the drawn inductors' model (extracted core and DAC) gives these figures in the same CI run; the gain at ss_hot is missed and stands in `signoff/pending`, and *Drawn inductors* in the doc folder records the three floor plans tried and why the core's floor plan must change.
 
 | Figure (bench), drawn inductors | Limit | tt | ss_cold | ss_hot | ff_cold | ff_cold_rc_wcs |
 |---|---|---|---|---|---|---|
-| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 14.16 to 14.88 | 14.39 to 15.43 | 11.81 to 12.93 (missed) | 16.71 to 17.11 | 17.64 to 18.08 |
-| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.75 to 2.86 | 2.32 to 2.41 | 3.79 to 3.85 | 1.82 to 1.95 | 1.72 to 1.80 |
-| S11 worst, dB (sp) | at most -8 | -12.2 | -12.4 | -13.4 | -10.3 | -10.2 |
-| K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.48 | 2.33 | 2.72 | 2.12 | 1.57 |
-| K least with one outside disturbance on top (robust, own row) | above 1 | 2.40 | 2.25 | 2.56 | 2.02 | 1.45 |
+| Gain, 26 to 30 GHz, dB (sp) | at least 13; 14 to 19 at tt | 14.09 to 14.77 | 14.33 to 15.33 | 11.75 to 12.84 (missed) | 16.62 to 16.99 | 17.55 to 17.97 |
+| Noise figure, 26 to 30 GHz, dB (noise) | at most 4.5; 4.0 at tt | 2.79 to 2.89 | 2.34 to 2.43 | 3.82 to 3.88 | 1.84 to 1.98 | 1.75 to 1.82 |
+| S11 worst, dB (sp) | at most -8 | -12.0 | -12.3 | -13.7 | -10.1 | -10.0 |
+| K least, 1 to 90 GHz, with the computed couplings (sp) | above 1 | 2.48 | 2.33 | 2.73 | 2.11 | 1.56 |
+| K least with one outside disturbance on top (robust, own row) | above 1 | 2.40 | 2.26 | 2.56 | 2.01 | 1.44 |
 
-That CI run took 33 minutes 50 seconds on 8 cores. The spread bench's 800 draws took about 20 minutes of the machine in `signoff sim` alone (see *Continuous integration*).
+That CI run took 33 minutes 58 seconds on 8 cores. The spread bench's 800 draws took about 20 minutes of the machine in `signoff sim` alone (see *Continuous integration*).
 
 ## Sign-off
 
