@@ -39,13 +39,13 @@ The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
 it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
 benches' commands and post scripts) runs through ``build/venv/bin/python``,
 which ``make venv`` builds on first use. The two commands of the README were
-tried as a new user would, last in a fresh clone of commit f87acf9 with an empty
+tried as a new user would, last in a fresh clone of commit 786f813 with an empty
 HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
 and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
 the netlists and the layouts and ran the sp, noise and tran benches at tt on
-the extracted core and DAC in 107 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
+the extracted core and DAC in 98 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
 figure 2.44 to 2.57 dB). ``make test`` then passed its 583 tests, with the one
-listed miss, in 66 seconds.
+listed miss, in 86 seconds.
 Before the Makefile set the default first, ``make sim`` stopped at the first
 netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
 could not import scikit-rf.
@@ -53,11 +53,11 @@ could not import scikit-rf.
 Run time
 --------
 
-The last run of ``.ci/run`` was on commit f87acf9, in a clean clone with the
+The last run of ``.ci/run`` was on commit 3013e32, in a clean clone with the
 locked files beside it and an empty HOME, alone on 8 cores. It took 33 minutes
-50 seconds of wall time and exited 0, with 583 tests passed and one listed miss
+58 seconds of wall time and exited 0, with 583 tests passed and one listed miss
 (the kit's inductor estimate, expected to fail). ``signoff/radka28.toml`` ended
-SIGNOFF PASS (29 of 29 spec items in 1817 s, both faults in 46 s), with the
+SIGNOFF PASS (29 of 29 spec items in 1811 s, both faults in 42 s), with the
 stretch row of input P1dB printed as missed, ``signoff/radka28_core.toml`` and
 ``signoff/radka28_dac.toml`` SIGNOFF PASS, and
 ``signoff/radka28_inductors.toml`` and ``signoff/radka28_em.toml`` SIGNOFF
@@ -68,9 +68,11 @@ its 800 runs of about 6 s each took about 20 minutes of the machine in
 ``signoff sim`` alone, and they are most of the run's growth past the aim of 30
 minutes. The datasheet's tables and plots were made from that run. The commits
 after it changed only the README, the datasheet, its tables and plots, the
-design review, the design failures, the open items and this page, and CI was
-not run again on them.
+inductor cell's page, the layout pictures, the design review, the open items
+and this page, and CI was not run again on them.
 
+The run on commit f87acf9, before Le's feed pair was narrowed to 5 um, took 33
+minutes 50 seconds with the same 583 tests and the same verdicts.
 The run on commit b73a700, with stage 2's feed lowered, took 31 minutes 34
 seconds with 572 tests and three long transients of another check beside it.
 The run on commit e01593d, before the compression repair, took 22 minutes 30
