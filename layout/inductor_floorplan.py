@@ -34,10 +34,10 @@ VIA = 0.9
 VIA_SPACE = 1.06
 VIA_ENCLOSURE = 0.5
 
-# Le's pair runs 5 um wide and 2.1 um apart at 45 degrees from the emitter bar's end and a VSS
-# plate under the bar straight to its leads; its parallel run is over 50 um, so neither line may
-# be wider than 5 um (TM2.bR). The emitter line's centre lies on x + y = LE_LINE (um), 2.5 um
-# clear of base1's pad above it and of the input pad
+# Le's pair runs 5 um wide, as far apart as its leads, at 45 degrees from the emitter bar's end
+# and a VSS plate under the bar straight to its leads; its parallel run is about 50 um, so
+# neither line may be wider than 5 um (TM2.bR). The emitter line's centre lies on
+# x + y = LE_LINE (um), 2.5 um clear of base1's pad above it and of the input pad
 LE_FEED = 5.0
 LE_LINE = 676.65
 
@@ -290,11 +290,11 @@ def conductors(sizes):
     require(le, "north")
     east, west = stub(le.spec, "LA"), stub(le.spec, "LB")
     le.port("emitter1", 581.2, 102.0)
-    # each line's last leg keeps the inner edge of its lead, so the pair stays 2.1 um apart
+    # each line's last leg keeps the inner edge of its lead, so the pair stays s apart throughout
     stem = east[0] + LE_FEED / 2
     le.bent("TopMetal2", LE_FEED, (582.5, 104.5), (582.5, LE_LINE - 582.5), (stem, LE_LINE - stem), (stem, east[3]))
     le.port("VSS", 550.7, 93.15)
-    line = round(round((LE_LINE - (LE_FEED + 2.1) * math.sqrt(2)) / GRID) * GRID, 3)
+    line = round(round((LE_LINE - (LE_FEED + le.spec["s"]) * math.sqrt(2)) / GRID) * GRID, 3)
     stem = west[2] - LE_FEED / 2
     le.bent("TopMetal2", LE_FEED, (548.7, line - 572.0), (572.0, line - 572.0), (stem, line - stem), (stem, west[3]))
 
