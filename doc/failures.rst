@@ -222,6 +222,19 @@ TopMetal2 notches at Le's 45 degree feeds
    on grid lines of x, y or x +- y, so its corners fall on the grid exactly;
    the merged DRC is clean.
 
+Le's feed pair too close for its width (TM2.bR)
+   Le's emitter and VSS lines were 6 um wide and ran 2.1 um apart at 45
+   degrees, their facing edges side by side for 50.25 um, so the cell broke
+   TM2.bR (5 um of space beside a TopMetal2 line wider than 5 um over a run of
+   more than 50 um) at (595.229, 75.261). Cause: the pair was drawn wider than
+   the 5 um that the floor plan's other close pairs keep, and the kit's deck,
+   whose check of that rule is shielded, did not report it, so neither
+   sign-off nor the merged DRC showed it; the rule's operations run
+   unshielded do. Fix: the
+   two lines are 5 um wide with the same 2.1 um gap, so the rule does not
+   apply; Le rose from 75.3 to 77.2 pH and the gain at ss_hot on the drawn
+   inductors fell from 11.81 to 11.75 dB (CI runs of f87acf9 and 3013e32).
+
 Simulation
 ----------
 
