@@ -39,13 +39,13 @@ The Makefile gives ``PDK_ROOT`` its default (``/opt/pdk``) before any rule uses
 it, and every Python step (``make sim``, ``make test``, ``make datasheet``, the
 benches' commands and post scripts) runs through ``build/venv/bin/python``,
 which ``make venv`` builds on first use. The two commands of the README were
-tried as a new user would, last in a fresh clone of commit 786f813 with an empty
+tried as a new user would, last in a fresh clone of commit f05f0be with an empty
 HOME, the PATH reduced to ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``
 and no ``PDK_ROOT``, by ``env -i``. ``make sim`` built the virtual environment,
 the netlists and the layouts and ran the sp, noise and tran benches at tt on
-the extracted core and DAC in 98 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
+the extracted core and DAC in 86 seconds, exit 0 (gain 16.98 to 17.38 dB, noise
 figure 2.44 to 2.57 dB). ``make test`` then passed its 583 tests, with the one
-listed miss, in 86 seconds.
+listed miss, in 78 seconds.
 Before the Makefile set the default first, ``make sim`` stopped at the first
 netlist, and with ``PDK_ROOT`` set it stopped at the sp post script, which
 could not import scikit-rf.
@@ -67,9 +67,11 @@ inductors). The spread bench reads 200 mismatch draws at each of four corners;
 its 800 runs of about 6 s each took about 20 minutes of the machine in
 ``signoff sim`` alone, and they are most of the run's growth past the aim of 30
 minutes. The datasheet's tables and plots were made from that run. The commits
-after it changed only the README, the datasheet, its tables and plots, the
-inductor cell's page, the layout pictures, the design review, the open items
-and this page, and CI was not run again on them.
+after it changed the documents, the layout pictures and the open items, and
+one tidied the floor plan's code with no shape of the drawn cell changed. CI
+ran again on commit f05f0be, which holds all of them but this page's last
+edit: 32 minutes 48 seconds, exit 0, with the same 583 tests, the same listed
+miss and the same verdicts and figures of the open rows.
 
 The run on commit f87acf9, before Le's feed pair was narrowed to 5 um, took 33
 minutes 50 seconds with the same 583 tests and the same verdicts.
